@@ -1,0 +1,70 @@
+# ==============================================================================
+# Makefile   Build, tests and sign-off of GEOAR
+# ==============================================================================
+
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+DC_INPUT ?= 0.1
+
+BUILD    := build
+COSIM    := $(BUILD)/cosim/geoar_ctrl_cosim.so
+LOCKUP   := $(BUILD)/lockup/lockup_tb
+
+RTL      := rtl/geoar_ctrl.sv
+VFLAGS   := -Wall -Wno-DECLFILENAME --timescale 1ns/1ps
+
+.PHONY: all setup cosim lockup test check dc signoff clean
+
+all: cosim lockup
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+	@for tool in ngspice verilator $(SIGNOFF); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+# vlnggen names the library after the first .v file and builds in the
+# current folder, so it runs inside build/cosim.
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/geoar_ctrl_cosim.v $(RTL)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- $(VFLAGS) \
+	    ../../rtl/geoar_ctrl_cosim.v ../../$(RTL) > vlnggen.log 2>&1
+	test -f $(COSIM) || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+
+$(LOCKUP): $(RTL) model/geoar_model.sv tb/lockup_tb.sv
+	mkdir -p $(BUILD)/lockup
+	verilator --binary --timing $(VFLAGS) --top-module lockup_tb \
+	    --Mdir $(BUILD)/lockup -o lockup_tb $^ > $(BUILD)/lockup/build.log 2>&1 \
+	    || { cat $(BUILD)/lockup/build.log; exit 1; }
+
+# Held inputs from every kind of restart; any lock-up fails.
+lockup: $(LOCKUP)
+	$(LOCKUP) | grep -v '^- ' | tee $(BUILD)/lockup/report.txt
+	grep -q '^lockups = 0$$' $(BUILD)/lockup/report.txt
+
+# ------------------------------------------------------------------------------
+# Tests and runs
+# ------------------------------------------------------------------------------
+
+test: setup lockup
+	$(PYTHON) -m pytest -q tests
+
+check: test
+
+dc: setup cosim
+	$(SIGNOFF) sim signoff/geoar.toml modulator_dc --corner tt --at dc_input=$(DC_INPUT)
+
+signoff: setup cosim
+	$(SIGNOFF) run signoff/geoar.toml
+
+clean:
+	rm -rf $(BUILD)

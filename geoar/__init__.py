@@ -1,0 +1,1 @@
+"""GEOAR measurement, tester and bench drivers."""

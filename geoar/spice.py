@@ -1,0 +1,94 @@
+# ==============================================================================
+# spice.py   ngspice runs for the command benches
+# ==============================================================================
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_from_env():
+    """The corner that signoff hands to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not started by signoff: %s unset" % ", ".join(missing))
+    return {
+        "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+    }
+
+
+def write_spiceinit(folder):
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    osdi = pdk / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI_MODELS:
+        path = osdi / name
+        if not path.is_file():
+            raise SimulationError("kit model %s not found" % path)
+        lines.append("osdi %s" % path)
+    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def assemble(template, header, netlist, params, substitutions):
+    """A runnable deck: title line, kit header, cells, parameters, template body.
+
+    $ROOT is replaced by the project folder, as signoff does in its own decks.
+    """
+    text = pathlib.Path(template).read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    for key, value in substitutions.items():
+        body = body.replace("@%s@" % key, str(value))
+    left = re.findall(r"@[A-Z]+@", body)
+    if left:
+        raise SimulationError("placeholder %s left unfilled in %s" % (left[0], template))
+    lines = [title, ".include %s" % header, ".include %s" % netlist]
+    lines += [".param %s = %s" % (key, value) for key, value in params.items()]
+    return "\n".join(lines) + "\n" + body
+
+
+def run(deck_text, folder, name):
+    """Runs one deck in folder; returns the log, raising on any failure."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / (name + ".sp")
+    log = folder / (name + ".log")
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError("ngspice exited with %d, see %s" % (result.returncode, log))
+    for line in result.stdout.splitlines():
+        lowered = line.lower()
+        # 'simulation interrupted' is left out: decks that step with 'stop when'
+        # and 'resume' print it on every step
+        if lowered.startswith("error") or "timestep too small" in lowered \
+                or "run simulation(s) aborted" in lowered:
+            raise SimulationError("%s: %s" % (log, line.strip()))
+    return result.stdout
+
+
+def bench_main(name, main, errors=()):
+    """Runs a command bench; any failure exits non-zero with one line on stderr."""
+    try:
+        main()
+    except (SimulationError, KeyError, ValueError, OSError) + tuple(errors) as error:
+        print("%s failed: %s" % (name, error), file=sys.stderr)
+        sys.exit(1)

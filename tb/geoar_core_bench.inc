@@ -1,0 +1,32 @@
+* ==============================================================================
+* geoar_core_bench.inc   Supplies, references, clock and logic for geoar_core
+* ==============================================================================
+* Included by the whole-modulator decks, which define the logic and bridge
+* models, add the input, rst_n, tm and test-pin sources and set period.
+
+* ------------------------------------------------------------------------------
+* Supply, references and clock
+* ------------------------------------------------------------------------------
+
+vsup    vdd_src  0        {vdd}
+rsup    vdd_src  vdd      0.5
+vgnd    vss      0        0
+
+vcm     vcm_src  0        {vdd / 2}
+vrefp   refp_src 0        {vdd / 2 + 0.24}
+vrefn   refn_src 0        {vdd / 2 - 0.24}
+rcm     vcm_src  vcm      5
+rrefp   refp_src refp     5
+rrefn   refn_src refn     5
+
+vclk    clk_src  0        pulse(0 {vdd} 0 0.1n 0.1n {period / 2 - 0.1n} {period})
+rclk    clk_src  clk      50
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+
+xdut    vdd vss inp inn refp refn vcm clk rst_n tm tp tn
++       dout5 dout4 dout3 dout2 dout1 dout0
++       therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++       geoar_core

@@ -1,0 +1,237 @@
+shift   Window shift of the second integrator against the digital shift
+
+* ==============================================================================
+* shift.sp   Analog shift of sc_integrator at the comparator instant
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------------
+.options method=gear reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+.param tclk   = 31.25n
+.param vcm    = {vdd/2}
+.param vref   = 0.24
+.param rsrc   = 50
+.param rv1    = 200
+.param rlogic = 200
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+vdd       vdd       0         {vdd}
+vvcm      vcms      0         {vcm}
+vrefp     refps     0         {vcm+vref}
+vrefn     refns     0         {vcm-vref}
+rvcm      vcms      vcm       {rsrc}
+rrefp     refps     refp      {rsrc}
+rrefn     refns     refn      {rsrc}
+
+* bias cell, its other output loaded by a copy of the first integrator's diode
+xbias     vdd       0         ibmil     ib        bias
+xmil      ibmil     ibmil     0         0    sg13_lv_nmos w=4u l=2u ng=1
+
+vclk      clks      0         pulse(0 {vdd} 0 0.1n 0.1n {tclk/2-0.1n} {tclk})
+rclk      clks      clk       {rsrc}
+
+* v1 at zero differential through the first integrator's output impedance
+rv1p      vcm       v1p       {rv1}
+rv1n      vcm       v1n       {rv1}
+
+* integrator reset over the first three cycles
+vrst      rsts      0         pwl(0 {vdd} {3*tclk+5n} {vdd} {3*tclk+5.1n} 0)
+vrstb     rstbs     0         pwl(0 0 {3*tclk+5n} 0 {3*tclk+5.1n} {vdd})
+rrst      rsts      rst       {rlogic}
+rrstb     rstbs     rstb      {rlogic}
+
+* ------------------------------------------------------------------------------
+* Shift code register
+* ------------------------------------------------------------------------------
+* The code has 16 + p ones. For p from -3 to +3 only bits 13 to 18 move, so the
+* others are tied. The register takes the next code on clkl and drives the
+* array 1.5 ns later with 0.1 ns edges, which is the latest the logic allows.
+* Steps of +1, -1, +2, -2, +3 and -3 positions follow eight cycles at mid code,
+* each pair with a cycle at mid code after it.
+rd0       vdd       d0        {rlogic}
+rdb0      0         db0       {rlogic}
+rd1       vdd       d1        {rlogic}
+rdb1      0         db1       {rlogic}
+rd2       vdd       d2        {rlogic}
+rdb2      0         db2       {rlogic}
+rd3       vdd       d3        {rlogic}
+rdb3      0         db3       {rlogic}
+rd4       vdd       d4        {rlogic}
+rdb4      0         db4       {rlogic}
+rd5       vdd       d5        {rlogic}
+rdb5      0         db5       {rlogic}
+rd6       vdd       d6        {rlogic}
+rdb6      0         db6       {rlogic}
+rd7       vdd       d7        {rlogic}
+rdb7      0         db7       {rlogic}
+rd8       vdd       d8        {rlogic}
+rdb8      0         db8       {rlogic}
+rd9       vdd       d9        {rlogic}
+rdb9      0         db9       {rlogic}
+rd10      vdd       d10       {rlogic}
+rdb10     0         db10      {rlogic}
+rd11      vdd       d11       {rlogic}
+rdb11     0         db11      {rlogic}
+rd12      vdd       d12       {rlogic}
+rdb12     0         db12      {rlogic}
+rd19      0         d19       {rlogic}
+rdb19     vdd       db19      {rlogic}
+rd20      0         d20       {rlogic}
+rdb20     vdd       db20      {rlogic}
+rd21      0         d21       {rlogic}
+rdb21     vdd       db21      {rlogic}
+rd22      0         d22       {rlogic}
+rdb22     vdd       db22      {rlogic}
+rd23      0         d23       {rlogic}
+rdb23     vdd       db23      {rlogic}
+rd24      0         d24       {rlogic}
+rdb24     vdd       db24      {rlogic}
+rd25      0         d25       {rlogic}
+rdb25     vdd       db25      {rlogic}
+rd26      0         d26       {rlogic}
+rdb26     vdd       db26      {rlogic}
+rd27      0         d27       {rlogic}
+rdb27     vdd       db27      {rlogic}
+rd28      0         d28       {rlogic}
+rdb28     vdd       db28      {rlogic}
+rd29      0         d29       {rlogic}
+rdb29     vdd       db29      {rlogic}
+rd30      0         d30       {rlogic}
+rdb30     vdd       db30      {rlogic}
+rd31      0         d31       {rlogic}
+rdb31     vdd       db31      {rlogic}
+
+vnext13   next13    0         pwl(0 {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd} 505.00n {0*vdd} 505.10n {1*vdd})
+vnext14   next14    0         pwl(0 {1*vdd} 380.00n {1*vdd} 380.10n {0*vdd} 411.25n {0*vdd} 411.35n {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd} 505.00n {0*vdd} 505.10n {1*vdd})
+vnext15   next15    0         pwl(0 {1*vdd} 286.25n {1*vdd} 286.35n {0*vdd} 317.50n {0*vdd} 317.60n {1*vdd} 380.00n {1*vdd} 380.10n {0*vdd} 411.25n {0*vdd} 411.35n {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd} 505.00n {0*vdd} 505.10n {1*vdd})
+vnext16   next16    0         pwl(0 {0*vdd} 255.00n {0*vdd} 255.10n {1*vdd} 286.25n {1*vdd} 286.35n {0*vdd} 348.75n {0*vdd} 348.85n {1*vdd} 380.00n {1*vdd} 380.10n {0*vdd} 442.50n {0*vdd} 442.60n {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd})
+vnext17   next17    0         pwl(0 {0*vdd} 348.75n {0*vdd} 348.85n {1*vdd} 380.00n {1*vdd} 380.10n {0*vdd} 442.50n {0*vdd} 442.60n {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd})
+vnext18   next18    0         pwl(0 {0*vdd} 442.50n {0*vdd} 442.60n {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd})
+
+aclk      [clkl]              [dclk]              bridge_in
+anext13   [next13]            [dnext13]           bridge_in
+anext14   [next14]            [dnext14]           bridge_in
+anext15   [next15]            [dnext15]           bridge_in
+anext16   [next16]            [dnext16]           bridge_in
+anext17   [next17]            [dnext17]           bridge_in
+anext18   [next18]            [dnext18]           bridge_in
+areg13    dnext13   dclk      dlow      dlow      dq13      dqb13     register
+areg14    dnext14   dclk      dlow      dlow      dq14      dqb14     register
+areg15    dnext15   dclk      dlow      dlow      dq15      dqb15     register
+areg16    dnext16   dclk      dlow      dlow      dq16      dqb16     register
+areg17    dnext17   dclk      dlow      dlow      dq17      dqb17     register
+areg18    dnext18   dclk      dlow      dlow      dq18      dqb18     register
+aout13    [dq13 dqb13]        [qa13 qb13]         bridge_out
+aout14    [dq14 dqb14]        [qa14 qb14]         bridge_out
+aout15    [dq15 dqb15]        [qa15 qb15]         bridge_out
+aout16    [dq16 dqb16]        [qa16 qb16]         bridge_out
+aout17    [dq17 dqb17]        [qa17 qb17]         bridge_out
+aout18    [dq18 dqb18]        [qa18 qb18]         bridge_out
+adlow     dlow      logic_zero
+
+rd13      qa13      d13       {rlogic}
+rdb13     qb13      db13      {rlogic}
+rd14      qa14      d14       {rlogic}
+rdb14     qb14      db14      {rlogic}
+rd15      qa15      d15       {rlogic}
+rdb15     qb15      db15      {rlogic}
+rd16      qa16      d16       {rlogic}
+rdb16     qb16      db16      {rlogic}
+rd17      qa17      d17       {rlogic}
+rdb17     qb17      db17      {rlogic}
+rd18      qa18      d18       {rlogic}
+rdb18     qb18      db18      {rlogic}
+
+.model bridge_in  adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
+.model register   d_dff(clk_delay=1.4n set_delay=1n reset_delay=1n ic=0 rise_delay=1p fall_delay=1p)
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
+.model logic_zero d_pulldown(load=1e-15)
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+xclk      clk ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db clkc clkl vdd 0 clockgen
+xint      v1p v1n v2p v2n
++         d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++         d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
++         db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15
++         db16 db17 db18 db19 db20 db21 db22 db23 db24 db25 db26 db27 db28 db29 db30 db31
++         ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb refp refn vcm ib vdd 0
++         sc_integrator
+
+* next stage: test mux in loop mode and the quantizer with its ladder
+vtm       tm        0         0
+rtp       vcm       tp        {rsrc}
+rtn       vcm       tn        {rsrc}
+xmux      tm tp tn v2p v2n qp qn vdd 0 test_mux
+xquant    qp qn clkc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 refp refn vdd 0 quantizer
+
+* The common-mode feedback node starts near its working point, which saves
+* the cycles that the switched-capacitor loop would need to find it.
+.ic v(xint.cmfb)=0.3
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+.control
+save v(vdd) v(v2p) v(v2n) v(clkc) v(xquant.t0) v(xquant.t9)
+tran 0.5n 565.50n
+let v2 = v(v2p) - v(v2n)
+let half = 0.5*v(vdd)[0]
+
+* v2 at each comparator instant
+meas tran v2_8 find v2 when v(clkc)=half rise=9
+meas tran v2_9 find v2 when v(clkc)=half rise=10
+meas tran v2_10 find v2 when v(clkc)=half rise=11
+meas tran v2_11 find v2 when v(clkc)=half rise=12
+meas tran v2_12 find v2 when v(clkc)=half rise=13
+meas tran v2_13 find v2 when v(clkc)=half rise=14
+meas tran v2_14 find v2 when v(clkc)=half rise=15
+meas tran v2_15 find v2 when v(clkc)=half rise=16
+meas tran v2_16 find v2 when v(clkc)=half rise=17
+meas tran v2_17 find v2 when v(clkc)=half rise=18
+meas tran v2_18 find v2 when v(clkc)=half rise=19
+
+* quantizer step D from the ladder taps
+meas tran tap9 avg v(xquant.t9) from=531.25n to=562.50n
+meas tran tap0 avg v(xquant.t0) from=531.25n to=562.50n
+let step = 2*(tap9 - tap0)/9
+
+* v2 falls by 2 D for each position of p
+let worst = 0
+let ratio = -(v2_9 - v2_8)/(2*step*(1))
+if abs(ratio - 1) > worst
+  let worst = abs(ratio - 1)
+end
+let ratio = -(v2_10 - v2_9)/(2*step*(-1))
+if abs(ratio - 1) > worst
+  let worst = abs(ratio - 1)
+end
+let ratio = -(v2_12 - v2_11)/(2*step*(2))
+if abs(ratio - 1) > worst
+  let worst = abs(ratio - 1)
+end
+let ratio = -(v2_13 - v2_12)/(2*step*(-2))
+if abs(ratio - 1) > worst
+  let worst = abs(ratio - 1)
+end
+let ratio = -(v2_15 - v2_14)/(2*step*(3))
+if abs(ratio - 1) > worst
+  let worst = abs(ratio - 1)
+end
+let ratio = -(v2_16 - v2_15)/(2*step*(-3))
+if abs(ratio - 1) > worst
+  let worst = abs(ratio - 1)
+end
+let error_pct = 100*worst
+echo "error_pct = $&error_pct"
+.endc
+
+.end
