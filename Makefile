@@ -39,6 +39,9 @@ $(COSIM): rtl/geoar_ctrl_cosim.v $(RTL)
 	cd $(BUILD)/cosim && ngspice vlnggen -- $(VFLAGS) \
 	    ../../rtl/geoar_ctrl_cosim.v ../../$(RTL) > vlnggen.log 2>&1
 	test -f $(COSIM) || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+	grep -o 'VL_DATA([0-9]*,[a-z_]*' $(BUILD)/cosim/geoar_ctrl_cosim_obj_dir/outputs.h \
+	    | cut -d, -f2 | tr '\n' ' ' | grep -qx 'ya yb pa pb misc ' \
+	    || { rm -f $(COSIM); echo "d_cosim output ports out of order"; exit 1; }
 
 $(LOCKUP): $(RTL) model/geoar_model.sv tb/lockup_tb.sv
 	mkdir -p $(BUILD)/lockup

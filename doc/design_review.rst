@@ -33,8 +33,9 @@ missed) or minor (a margin or a budget is wrong).
        rst_n, test-mode exit, auto-resets on both sides and excursions beyond
        full scale, and test-mode exit at +-0.8 FS. modulator_dc applies its
        input before the release, with no ramp.
-     - Closed at typical. The restart after a swing was added after the
-       lock-up bench found it (design note 1).
+     - Closed at typical: 0 lock-ups in 368 cases (``make lockup``). The
+       restart after a swing was added after the lock-up bench found 34
+       (design note 1).
    * - DR2
      - A single-ended test pin unbalances the four-input comparator, so the
        outer thresholds never trip.
@@ -60,7 +61,8 @@ missed) or minor (a margin or a budget is wrong).
      - beta x GBW of at least 72 MHz at ss and 105 C, bottom plates switched
        on ph2d after the code is valid, Cd halved to 12.5 fF.
      - ota_fc_loop at every corner, shift at ss_hot and ss_cold.
-     - Open until the corners are closed.
+     - Open. The shift bench gives 2.37% at ss_hot and 4.67% at ss_cold
+       (schematic), so shift_match stands in signoff/pending.
    * - DR5
      - Cs connected to v1 in ph1 pulls the first integrator and leaks 1.0 to
        2.7% a cycle, which moves the mean code beyond the model agreement.
@@ -85,6 +87,8 @@ missed) or minor (a margin or a budget is wrong).
      - Second pole above 0.7 GHz at ss and 105 C, design target of 45 degrees
        in the hold phase.
      - ota_fc_loop prints hold_pm_deg next to the transfer-phase margins.
+       The bench rebuilds the network of sc_integrator around ota_fc, so it
+       must follow changes of that cell by hand.
      - Printed at every corner. Not a locked row.
    * - DR8
      - At 105 C the thermal noise alone leaves 74.7 dB at -6 dBFS, and flicker

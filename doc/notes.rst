@@ -87,10 +87,14 @@ attempts were made at tt on dc_input = 0.8.
 
 A fourth attempt found that ngspice lowers trtol from 7 to 1 for the whole
 circuit once an XSPICE device is present, which multiplies the time points at
-every clock edge. `set xtrtol=3` in the control section, with gear at reltol
-5e-3 and KLU, ran the 163 cycles in 16.5 minutes with the same mean code
-(12.734 LSB at 0.8 of full scale), and this is what the benches use. At
-xtrtol=7 the run stopped with 'timestep too small' after 95 ns.
+every clock edge. With `set xtrtol=3` in the control section, gear at reltol
+5e-3 and KLU, the 163 cycles at tt ran in 16.5 minutes (about 18 minutes with
+eight runs side by side) with the same mean code. In the first full sign-off
+run with it, however, the middle test-mode run at tt, two of the three ff_cold
+runs and all three ss_cold runs stopped with 'timestep too small' after
+singular-matrix warnings at comparator and ladder nodes. At xtrtol=7 even the
+first 95 ns failed. The benches therefore keep ngspice's trtol of 1 and take
+about 24 minutes a run.
 
 The aim of 10 minutes for 160 cycles is not met and stays in signoff/pending.
 
@@ -103,3 +107,15 @@ middle staircase of 2 mV steps now narrows each bracket first, which makes
 187 cycles. The margin beyond each fine bracket stays, because a threshold
 within 0.25 mV of a bracket end was once decided differently from the coarse
 run.
+
+9. First look at the corners
+============================
+
+The first whole sign-off run (typical work only, no corner work yet) met the
+DC rows at ss_hot as well as at tt. At ff_cold the run at -0.7 of full scale
+reset nine times and missed the mean code by 1.93 LSB, and the other ff_cold
+runs and all ss_cold runs stopped with 'timestep too small'. The shift match
+missed at ss_hot (2.45%) and ss_cold (4.67%). These stay in signoff/pending
+for the corner work, with the causes seen so far in the block runs: ph2d
+rising 4.1 to 4.4 ns after T/2 at ss, the bias falling to 6.2 uA at ss_cold,
+and a test mux of 5 kOhm at ss_cold in front of 0.5 pF of comparator inputs.

@@ -2,6 +2,10 @@
 // geoar_ctrl_cosim.v   d_cosim shell of the control logic
 // =============================================================================
 
+// One input vector, and the outputs in five vectors of at most 32 bits,
+// because the d_cosim shim of vlnggen reads each port as one machine word.
+// This order survives Verilator, and the Makefile checks that it does.
+
 module geoar_ctrl_cosim (
     input  [12:0] pins_in,
     output [31:0] ya,

@@ -14,8 +14,9 @@ modulator_dc   Whole modulator on a held DC input
 * time of reltol 1e-3 with sparse and gave the same codes over 18 cycles.
 * Trapezoidal integration was faster again but stopped once with 'timestep
 * too small' in a comparator. Block accuracy is judged in the block benches.
-* ngspice sets trtol to 1 when XSPICE devices are present; xtrtol in the
-* control section raises it to 3 (7 stopped with 'timestep too small').
+* ngspice lowers trtol to 1 once XSPICE devices are present. Raising it
+* with xtrtol ran faster, but stopped with 'timestep too small' in corner
+* and test-mode runs, so the default stays.
 .options method=gear reltol=5e-3 abstol=1e-11 vntol=10u klu
 
 * ------------------------------------------------------------------------------
@@ -67,7 +68,6 @@ rtn     vcm      tn       1k
 .tran 2n {tstop}
 
 .control
-set xtrtol=3
 save v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.rst)
 +    v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vsup)
 run

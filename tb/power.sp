@@ -14,8 +14,9 @@ power   Supply power of the whole modulator
 * time of reltol 1e-3 with sparse and gave the same codes over 18 cycles.
 * Trapezoidal integration was faster again but stopped once with 'timestep
 * too small' in a comparator. Block accuracy is judged in the block benches.
-* ngspice sets trtol to 1 when XSPICE devices are present; xtrtol in the
-* control section raises it to 3 (7 stopped with 'timestep too small').
+* ngspice lowers trtol to 1 once XSPICE devices are present. Raising it
+* with xtrtol ran faster, but stopped with 'timestep too small' in corner
+* and test-mode runs, so the default stays.
 .options method=gear reltol=5e-3 abstol=1e-11 vntol=10u klu
 
 * ------------------------------------------------------------------------------
@@ -70,9 +71,5 @@ rtn     vcm      tn       1k
 .meas tran supply_a avg i(vsup) from={t_start} to={t_stop}
 .meas tran power_mw param='-supply_a * vdd * 1000'
 
-.control
-set xtrtol=3
-run
-.endc
 
 .end

@@ -14,8 +14,9 @@ test_mode   Whole modulator in production test mode
 * time of reltol 1e-3 with sparse and gave the same codes over 18 cycles.
 * Trapezoidal integration was faster again but stopped once with 'timestep
 * too small' in a comparator. Block accuracy is judged in the block benches.
-* ngspice sets trtol to 1 when XSPICE devices are present; xtrtol in the
-* control section raises it to 3 (7 stopped with 'timestep too small').
+* ngspice lowers trtol to 1 once XSPICE devices are present. Raising it
+* with xtrtol ran faster, but stopped with 'timestep too small' in corner
+* and test-mode runs, so the default stays.
 .options method=gear reltol=5e-3 abstol=1e-11 vntol=10u klu
 
 * ------------------------------------------------------------------------------
@@ -66,7 +67,6 @@ rtn     tn_src   tn       1k
 .tran 2n {tstop}
 
 .control
-set xtrtol=3
 save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4)
 +    v(therm5) v(therm6) v(therm7) v(therm8) v(therm9)
 run

@@ -29,13 +29,41 @@ The diagram below shows the signal path of one channel.
 
 ## 2 Results
 
-The table gives every locked row at the typical corner (tt, 1.2 V, 27 C) as
-run here, each with the run that made it. All figures come from the
-schematic (transistors with estimated wire loads); no block is drawn yet and
-the model is not built yet. The corners and mismatch are the subject of
-later work and stand in signoff/pending.
+The table below gives every locked row at the typical corner (tt, 1.2 V,
+27 C) and, where they were run, at the other corners. All figures come from
+the schematic, that is transistors with estimated wire loads. No block is
+drawn yet and the model is not built yet. Rows not met at every corner stand
+in signoff/pending, which CI prints.
 
-RESULTS_TABLE
+| row | limit | figure at tt | other corners | bench |
+|---|---|---|---|---|
+| dc_code_tt, mean code error at -0.7, 0.1, 0.8 FS | 0.5 LSB | 0.052, 0.006, 0.066 LSB | ss_hot 0.052, 0.006, 0.058 | modulator_dc |
+| dc_resets_tt, auto-resets in those runs | 0 | 0, 0, 0 | ss_hot 0, 0, 0 | modulator_dc |
+| power at 1.2 V and 27 C | 3.5 mW | 2.34 mW | | power |
+| shift_match | 2 % | 1.01 % | ss_hot 2.45, ss_cold 4.67, ff_cold 0.54 (missed, pending) | shift |
+| sc_ota_gain | 55 dB | 67.3 dB | 62.7 to 71.3 dB | ota_fc |
+| threshold_sigma, 30 samples | 6 mV | 4.40 mV mean RMS | | quantizer_offset |
+| test_mode_thresholds | 2 mV | 1.0 mV | | test_mode |
+| ota_miller_pm, ota_miller_cm_pm | 60, 45 deg | 76.5, 67.5 deg | 72.8 to 81.5, 58.2 to 68.6 deg | ota_miller_loop |
+| ota_fc_pm, ota_fc_cm_pm | 60, 45 deg | 97.5, 88.6 deg | 85.0 to 101.2, 86.7 to 91.4 deg | ota_fc_loop |
+| bias_startup | 10 us | 0.16 us | 0.12 to 0.20 us | bias_startup |
+| decision_time (stretch, ss_hot) | 2 ns | | ss_hot 0.94 ns | comparator_speed |
+| sndr, model_agreement, logic rows | | not built yet | | pending |
+
+The block runs give these further figures at tt, none of them a row: hold-phase
+margin of the second integrator 85 deg (design target 45, 68.6 deg at ss_cold),
+first-integrator leak from the Cs kick 0.20% a cycle (plan below 0.4%), and an
+effective resistor DAC delay of 5.35 ns or 0.171 T (rdac_step, run by
+`signoff sim signoff/geoar.toml rdac_step --corner tt`). The lock-up bench
+(`make lockup`) finds no lock-up in 368 restarts of the ideal loop.
+
+Figures of the table come from the first run of `.ci/run` on a clean clone
+(sign-off of the four locked corners). The tt figures of test_mode, power
+and modulator_dc come from `signoff sim signoff/geoar.toml BENCH --corner tt`
+runs of the same circuits, because test_mode stopped in that sign-off run
+with a simulator setting that has since been dropped (design note 7).
+Junction areas of every MOSFET are computed by the kit's own subcircuit from
+w and ng.
 
 ## 3 Tools
 
