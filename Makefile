@@ -13,7 +13,7 @@ LOCKUP   := $(BUILD)/lockup/lockup_tb
 RTL      := rtl/geoar_ctrl.sv
 VFLAGS   := -Wall -Wno-DECLFILENAME --timescale 1ns/1ps
 
-.PHONY: all setup cosim lockup test check dc signoff clean
+.PHONY: all setup cosim lockup clip-levels test check dc signoff clean
 
 all: cosim lockup
 
@@ -49,10 +49,23 @@ $(LOCKUP): $(RTL) model/geoar_model.sv tb/lockup_tb.sv
 	    --Mdir $(BUILD)/lockup -o lockup_tb $^ > $(BUILD)/lockup/build.log 2>&1 \
 	    || { cat $(BUILD)/lockup/build.log; exit 1; }
 
-# Held inputs from every kind of restart; any lock-up fails.
-lockup: $(LOCKUP)
-	$(LOCKUP) | grep -v '^- ' | tee $(BUILD)/lockup/report.txt
-	grep -q '^lockups = 0$$' $(BUILD)/lockup/report.txt
+# Held inputs from every kind of restart, once with each corner's integrator
+# swings from tb/clip_levels.txt; any lock-up fails.
+CLIP_LEVELS := tb/clip_levels.txt
+
+lockup: $(LOCKUP) $(CLIP_LEVELS)
+	test $$(grep -cv '^#' $(CLIP_LEVELS)) -eq 4 || { echo "$(CLIP_LEVELS) needs four corners"; exit 1; }
+	grep -v '^#' $(CLIP_LEVELS) | xargs -P 4 -L 1 sh -c \
+	    '$(LOCKUP) +v1_clip=$$1 +v2_clip=$$2 | grep -v "^- " > $(BUILD)/lockup/$$0.txt'
+	@for corner in $$(grep -v '^#' $(CLIP_LEVELS) | cut -d' ' -f1); do \
+	    echo "== $$corner: $$(grep '^$$corner ' $(CLIP_LEVELS))"; \
+	    cat $(BUILD)/lockup/$$corner.txt; done
+	@for corner in $$(grep -v '^#' $(CLIP_LEVELS) | cut -d' ' -f1); do \
+	    grep -q '^lockups = 0$$' $(BUILD)/lockup/$$corner.txt || { echo "lock-ups at $$corner"; exit 1; }; done
+
+# Integrator swings on transistors at the four corners, side by side
+clip-levels: setup
+	$(PYTHON) -m geoar.clip_levels
 
 # ------------------------------------------------------------------------------
 # Tests and runs

@@ -119,3 +119,63 @@ missed at ss_hot (2.45%) and ss_cold (4.67%). These stay in signoff/pending
 for the corner work, with the causes seen so far in the block runs: ph2d
 rising 4.1 to 4.4 ns after T/2 at ss, the bias falling to 6.2 uA at ss_cold,
 and a test mux of 5 kOhm at ss_cold in front of 0.5 pF of comparator inputs.
+
+10. Operating point of the whole modulator at the cold corners
+===============================================================
+
+The whole-modulator decks started from a DC operating point at full supply.
+At ss_cold every DC input and at ff_cold 0.8 of full scale failed it: dynamic
+and true gmin stepping and source stepping gave up with singular matrices at
+ladder taps, at vbp of ota_fc and in a comparator preamplifier, the rppd
+models warned of voltages beyond vmax while Newton wandered, and the
+transient fallback ended with 'timestep too small'. The circuit has no
+floating node. The failures come from the many stable states of the latches,
+the bias loop and the switched-capacitor nodes, which the stepping methods
+cannot find from an arbitrary guess at 1.08 V and -40 C.
+
+The supply, references, inputs and clock of every whole-modulator deck now
+rise from zero in 50 ns (tb/geoar_core_bench.inc), so the operating point at
+time zero is the trivial one with everything off, and rst_n is released 12.25
+cycles later, after the bias has started (about 7 cycles at ss_cold). An
+earlier trial of a ramp under uic stopped at 10 ns with a singular matrix at
+the first integrator's summing node because the input sources sat at full
+value while the supply was still at zero. With the inputs ramped as well, the
+ss_cold runs at -0.7, 0.1 and 0.8 of full scale converted with errors of
+0.028, 0.014 and 0.034 LSB and no auto-reset (schematic, `signoff sim
+signoff/geoar.toml modulator_dc --corner ss_cold`). The start costs 9 cycles
+of the 175 simulated.
+
+11. Windup of the second integrator
+====================================
+
+At ff_cold and -0.7 of full scale the transistor loop ran an 18-cycle limit
+cycle with v2 at up to 21 D and an auto-reset every period. The clip_levels
+bench (open loop, both DACs at mid code) shows that ota_fc swings to 18 D at
+ss_cold, 20 D at tt and 22 D at ff_cold, while the lock-up bench had assumed
+8.3 D. With the measured swings the ideal loop of the lock-up bench locks up
+in 57 of 368 cases, and in 29 with the detector blanked for 64 cycles.
+
+The mechanism is a large limit cycle of the second-order loop. Once v2 is far
+outside the quantizer window the quantization error is several LSB, the
+register swings between its end and mid-range with three-position shifts,
+and v1 and v2 ring around the input. An auto-reset restarts the loop in the
+same state, so the cycle repeats for a held input. A hard bound on v2 between
+6 and 9 D removes every lock-up, 9.5 D and above does not, and which inputs
+lock up depends on the swing in no regular way. A passive clamp on the output
+cannot make such a bound: a diode or follower that holds the slewing current
+of ota_fc at 8 D conducts far too much at the 6 D that a three-position shift
+reaches.
+
+The bound is an overrange reset (spice/overrange.sp). Two comparator cores,
+clocked with the quantizer, compare the quantizer input with +-7 D from their
+own divider and close the reset switches of the second integrator from their
+decision to the end of phase 1, so v2 starts the next transfer from zero. The
+detector is also blanked for 64 cycles after every release. With the reset in
+its model, the lock-up bench found no lock-up for v2 swings of 10, 12, 20, 21
+and 30 D, and a Python copy of the same loop (not committed) found none for
+any swing from 8 to 30 D with v1 swings of 48 and 60 LSB and blanking of 16,
+32 or 64 cycles, and the same SQNR with and without the reset on tones up to
+15 LSB, where it never acts. On transistors, ff_cold at -0.7 of full scale acquired
+within eight cycles after the release (the reset acted three times) with an
+error of 0.059 LSB and no auto-reset, and tt at +15 LSB gave an error of 0.086
+LSB with no auto-reset (schematic, `signoff sim` of modulator_dc).

@@ -14,7 +14,7 @@ import numpy as np
 from geoar import measure, spice
 
 PERIOD = 31.25e-9
-RELEASE_CYCLES = 3.25
+RELEASE_CYCLES = 12.25
 SETTLE = 32
 AVERAGE = 128
 SAMPLE_PHASE = 0.75            # after clkl at T/2 and the code registers

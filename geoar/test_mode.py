@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from geoar import spice, tester
 
 PERIOD_NS = 31.25
-WARMUP_CYCLES = 4
+WARMUP_CYCLES = 6
 # level i is applied a quarter cycle into cycle WARMUP + i, decided at the next
 # clock edge, registered at T/2 after it and read at 3T/4 after it
 START_NS = (WARMUP_CYCLES + 0.25) * PERIOD_NS

@@ -5,13 +5,14 @@
 //   v1(n+1) = v1(n) + k1 (x(n) - y(n-1))
 //   v2(n+1) = v2(n) + k2 v1(n+1) - k3 p(n)
 // v2 is in units of the quantizer step D, read by ten thresholds at k - 4.5.
+// Beyond V2_OVER the overrange comparators reset v2 before the transfer, so
+// then v2(n+1) = k2 v1(n+1) - k3 p(n).
 
 module geoar_model #(
     parameter real K1      = 1.0,
     parameter real K2      = 1.0,
     parameter real K3      = 2.0,
-    parameter real V1_CLIP = 30.0,   // ota_miller swing, LSB
-    parameter real V2_CLIP = 8.3     // ota_fc swing, D
+    parameter real V2_OVER = 7.0     // overrange threshold, D
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -24,6 +25,7 @@ module geoar_model #(
 
     real v1, v2;
     real y_last;
+    real v1_clip, v2_clip;             // integrator swings, LSB and D
 
     logic [9:0]  th;
     logic [31:0] ydac, pdac;
@@ -70,19 +72,26 @@ module geoar_model #(
         return v;
     endfunction
 
+    // Swings measured on transistors reach the model as plusargs; the
+    // defaults are those of the typical corner.
     initial begin
         v1     = 0.0;
         v2     = 0.0;
         y_last = 0.0;
+        if (!$value$plusargs("v1_clip=%f", v1_clip)) v1_clip = 48.0;
+        if (!$value$plusargs("v2_clip=%f", v2_clip)) v2_clip = 19.0;
     end
 
     always @(negedge clk) begin
+        real v1_next, v2_start;
+        v1_next  = clip(v1 + K1 * (x - y_last), v1_clip);
+        v2_start = (v2 > V2_OVER || v2 < -V2_OVER) ? 0.0 : v2;
         if (int_rst) begin
             v1 <= 0.0;
             v2 <= 0.0;
         end else begin
-            v1 <= clip(v1 + K1 * (x - y_last), V1_CLIP);
-            v2 <= clip(v2 + K2 * clip(v1 + K1 * (x - y_last), V1_CLIP) - K3 * level(pdac), V2_CLIP);
+            v1 <= v1_next;
+            v2 <= clip(v2_start + K2 * v1_next - K3 * level(pdac), v2_clip);
         end
         y_last <= level(ydac);
     end

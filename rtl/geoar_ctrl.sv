@@ -14,7 +14,7 @@ module geoar_ctrl (
     output logic [9:0]  therm
 );
 
-    localparam int BLANK_CYCLES = 16;
+    localparam int BLANK_CYCLES = 64;
     localparam int RESET_CYCLES = 2;
 
     // -------------------------------------------------------------------------
@@ -85,7 +85,7 @@ module geoar_ctrl (
     // after a swing rings into the next swing and never settles.
 
     logic [2:0] max_hist, min_hist;
-    logic [4:0] blank;
+    logic [6:0] blank;
     logic [1:0] hold;
 
     wire four_max = at_max & (&max_hist);
@@ -119,12 +119,12 @@ module geoar_ctrl (
         if (!rst_n || tm) begin
             row      <= ROW_START;
             hold     <= '0;
-            blank    <= 5'(BLANK_CYCLES);
+            blank    <= 7'(BLANK_CYCLES);
             max_hist <= '0;
             min_hist <= '0;
         end else if (hold != '0) begin
             hold     <= hold - 2'd1;
-            blank    <= 5'(BLANK_CYCLES);
+            blank    <= 7'(BLANK_CYCLES);
             max_hist <= '0;
             min_hist <= '0;
         end else if (fire) begin
@@ -132,7 +132,7 @@ module geoar_ctrl (
             hold     <= 2'(RESET_CYCLES - 1);
         end else begin
             row      <= 4'($signed({1'b0, row}) + c);
-            blank    <= (blank == '0) ? '0 : blank - 5'd1;
+            blank    <= (blank == '0) ? '0 : blank - 7'd1;
             max_hist <= {max_hist[1:0], at_max};
             min_hist <= {min_hist[1:0], at_min};
         end

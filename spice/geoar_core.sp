@@ -36,7 +36,7 @@ xint2   v1p v1n v2p v2n
 +       pa16 pa17 pa18 pa19 pa20 pa21 pa22 pa23 pa24 pa25 pa26 pa27 pa28 pa29 pa30 pa31
 +       pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pb15
 +       pb16 pb17 pb18 pb19 pb20 pb21 pb22 pb23 pb24 pb25 pb26 pb27 pb28 pb29 pb30 pb31
-+       ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst rstb refp refn vcm ib_fc vdd vss
++       ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst2 rst2b refp refn vcm ib_fc vdd vss
 +       sc_integrator
 
 * ------------------------------------------------------------------------------
@@ -45,6 +45,14 @@ xint2   v1p v1n v2p v2n
 
 xmux    tm tp tn v2p v2n qp qn vdd vss test_mux
 xquant  qp qn clkc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 refp refn vdd vss quantizer
+
+* ------------------------------------------------------------------------------
+* Overrange reset
+* ------------------------------------------------------------------------------
+* Beyond 7 D the second integrator is reset for the rest of phase 1, which
+* bounds its windup near the quantizer window.
+
+xover   qp qn clkc rst rstb rst2 rst2b refp refn vdd vss overrange
 
 * ------------------------------------------------------------------------------
 * Control logic

@@ -3,23 +3,31 @@
 * ==============================================================================
 * Included by the whole-modulator decks, which define the logic and bridge
 * models, add the input, rst_n, tm and test-pin sources and set period.
+* Every source that the decks add must ramp with the supply or stay at zero
+* until tramp.
 
 * ------------------------------------------------------------------------------
 * Supply, references and clock
 * ------------------------------------------------------------------------------
 
-vsup    vdd_src  0        {vdd}
+* The supply and references rise from zero, so the operating point at time
+* zero is the trivial one with everything off. Gmin and source stepping from
+* full supply failed at ss_cold and ff_cold, and the bias must start from
+* zero anyway.
+.param tramp    = 50n
+
+vsup    vdd_src  0        pwl(0 0 {tramp} {vdd})
 rsup    vdd_src  vdd      0.5
 vgnd    vss      0        0
 
-vcm     vcm_src  0        {vdd / 2}
-vrefp   refp_src 0        {vdd / 2 + 0.24}
-vrefn   refn_src 0        {vdd / 2 - 0.24}
+vcm     vcm_src  0        pwl(0 0 {tramp} {vdd / 2})
+vrefp   refp_src 0        pwl(0 0 {tramp} {vdd / 2 + 0.24})
+vrefn   refn_src 0        pwl(0 0 {tramp} {vdd / 2 - 0.24})
 rcm     vcm_src  vcm      5
 rrefp   refp_src refp     5
 rrefn   refn_src refn     5
 
-vclk    clk_src  0        pulse(0 {vdd} 0 0.1n 0.1n {period / 2 - 0.1n} {period})
+vclk    clk_src  0        pulse(0 {vdd} {2 * period} 0.1n 0.1n {period / 2 - 0.1n} {period})
 rclk    clk_src  clk      50
 
 * ------------------------------------------------------------------------------

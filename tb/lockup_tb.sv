@@ -9,8 +9,8 @@
 module lockup_tb;
 
     localparam real PERIOD  = 31.25;
-    localparam int  SETTLE  = 48;      // 16 blanked + 32 settling
-    localparam int  RECOVER = 96;      // room for one more reset and its blanking
+    localparam int  SETTLE  = 96;      // 64 blanked + 32 settling
+    localparam int  RECOVER = 192;     // room for one more reset and its blanking
     localparam int  AVERAGE = 128;
     localparam real OVER    = 24.0;    // beyond full scale, LSB
 

@@ -26,7 +26,7 @@ modulator_dc   Whole modulator on a held DC input
 .param period   = 31.25n
 .param fs_peak  = 0.5
 .param vin      = {dc_input * fs_peak}
-.param release  = {3.25 * period}
+.param release  = {12.25 * period}
 .param tstop    = {release + 163 * period}
 
 * ------------------------------------------------------------------------------
@@ -43,8 +43,8 @@ modulator_dc   Whole modulator on a held DC input
 * Input and control sources
 * ------------------------------------------------------------------------------
 
-vinp    inp_src  0        {vdd / 2 + vin / 2}
-vinn    inn_src  0        {vdd / 2 - vin / 2}
+vinp    inp_src  0        pwl(0 0 {tramp} {vdd / 2 + vin / 2})
+vinn    inn_src  0        pwl(0 0 {tramp} {vdd / 2 - vin / 2})
 rinp    inp_src  inp      50
 rinn    inn_src  inn      50
 

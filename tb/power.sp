@@ -25,7 +25,7 @@ power   Supply power of the whole modulator
 
 .param period   = 31.25n
 .param vin      = 0.05
-.param release  = {3.25 * period}
+.param release  = {12.25 * period}
 .param t_start  = {release + 16 * period}
 .param t_stop   = {t_start + 48 * period}
 
@@ -43,8 +43,8 @@ power   Supply power of the whole modulator
 * Input and control sources
 * ------------------------------------------------------------------------------
 
-vinp    inp_src  0        {vdd / 2 + vin / 2}
-vinn    inn_src  0        {vdd / 2 - vin / 2}
+vinp    inp_src  0        pwl(0 0 {tramp} {vdd / 2 + vin / 2})
+vinn    inn_src  0        pwl(0 0 {tramp} {vdd / 2 - vin / 2})
 rinp    inp_src  inp      50
 rinn    inn_src  inn      50
 

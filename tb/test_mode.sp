@@ -39,14 +39,14 @@ test_mode   Whole modulator in production test mode
 * Input and control sources
 * ------------------------------------------------------------------------------
 
-vinp    inp_src  0        {vdd / 2}
-vinn    inn_src  0        {vdd / 2}
+vinp    inp_src  0        pwl(0 0 {tramp} {vdd / 2})
+vinn    inn_src  0        pwl(0 0 {tramp} {vdd / 2})
 rinp    inp_src  inp      50
 rinn    inn_src  inn      50
 
-vrst    rst_src  0        {vdd}
+vrst    rst_src  0        pwl(0 0 {tramp} {vdd})
 rrst    rst_src  rst_n    1k
-vtm     tm_src   0        {vdd}
+vtm     tm_src   0        pwl(0 0 {tramp} {vdd})
 rtm     tm_src   tm       1k
 
 vtp     tp_src   0        pwl(@TP@)
