@@ -58,7 +58,7 @@ lockup: $(LOCKUP) $(CLIP_LEVELS)
 	grep -v '^#' $(CLIP_LEVELS) | xargs -P 4 -L 1 sh -c \
 	    '$(LOCKUP) +v1_clip=$$1 +v2_clip=$$2 | grep -v "^- " > $(BUILD)/lockup/$$0.txt'
 	@for corner in $$(grep -v '^#' $(CLIP_LEVELS) | cut -d' ' -f1); do \
-	    echo "== $$corner: $$(grep '^$$corner ' $(CLIP_LEVELS))"; \
+	    echo "== $$(grep "^$$corner " $(CLIP_LEVELS) | tr -s ' ') (corner, v1 swing in LSB, v2 swing in D)"; \
 	    cat $(BUILD)/lockup/$$corner.txt; done
 	@for corner in $$(grep -v '^#' $(CLIP_LEVELS) | cut -d' ' -f1); do \
 	    grep -q '^lockups = 0$$' $(BUILD)/lockup/$$corner.txt || { echo "lock-ups at $$corner"; exit 1; }; done
