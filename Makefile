@@ -50,7 +50,7 @@ $(LOCKUP): $(RTL) model/geoar_model.sv tb/lockup_tb.sv
 	    || { cat $(BUILD)/lockup/build.log; exit 1; }
 
 # Held inputs from every kind of restart, once with each corner's integrator
-# swings from tb/clip_levels.txt; any lock-up fails.
+# swings from tb/clip_levels.txt; any lock-up or trap fails.
 CLIP_LEVELS := tb/clip_levels.txt
 
 lockup: $(LOCKUP) $(CLIP_LEVELS)
@@ -61,7 +61,8 @@ lockup: $(LOCKUP) $(CLIP_LEVELS)
 	    echo "== $$(grep "^$$corner " $(CLIP_LEVELS) | tr -s ' ') (corner, v1 swing in LSB, v2 swing in D)"; \
 	    cat $(BUILD)/lockup/$$corner.txt; done
 	@for corner in $$(grep -v '^#' $(CLIP_LEVELS) | cut -d' ' -f1); do \
-	    grep -q '^lockups = 0$$' $(BUILD)/lockup/$$corner.txt || { echo "lock-ups at $$corner"; exit 1; }; done
+	    grep -q '^lockups = 0$$' $(BUILD)/lockup/$$corner.txt && grep -q '^traps = 0$$' $(BUILD)/lockup/$$corner.txt \
+	        || { echo "lock-ups or traps at $$corner"; exit 1; }; done
 
 # Integrator swings on transistors at the four corners, side by side
 clip-levels: setup

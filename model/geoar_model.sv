@@ -6,13 +6,14 @@
 //   v2(n+1) = v2(n) + k2 v1(n+1) - k3 p(n)
 // v2 is in units of the quantizer step D, read by ten thresholds at k - 4.5.
 // Beyond V2_OVER the overrange comparators reset v2 before the transfer, so
-// then v2(n+1) = k2 v1(n+1) - k3 p(n).
+// then v2(n+1) = k2 v1(n+1) - k3 p(n), unless the register sits at its end
+// on that side.
 
 module geoar_model #(
     parameter real K1      = 1.0,
     parameter real K2      = 1.0,
     parameter real K3      = 2.0,
-    parameter real V2_OVER = 7.0     // overrange threshold, D
+    parameter real V2_OVER = 8.0     // overrange threshold, D
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,7 +21,8 @@ module geoar_model #(
     input  real        x,
     output logic [5:0] dout,
     output logic       int_rst,
-    output logic [9:0] therm
+    output logic [9:0] therm,
+    output logic       over
 );
 
     real v1, v2;
@@ -29,6 +31,7 @@ module geoar_model #(
 
     logic [9:0]  th;
     logic [31:0] ydac, pdac;
+    logic [1:0]  over_en;
 
     // -------------------------------------------------------------------------
     // Quantizer
@@ -51,7 +54,8 @@ module geoar_model #(
         .pdac    (pdac),
         .int_rst (int_rst),
         .dout    (dout),
-        .therm   (therm)
+        .therm   (therm),
+        .over_en (over_en)
     );
 
     // -------------------------------------------------------------------------
@@ -82,10 +86,18 @@ module geoar_model #(
         if (!$value$plusargs("v2_clip=%f", v2_clip)) v2_clip = 19.0;
     end
 
+    // The overrange comparators decide with the quantizer, and the reset acts
+    // in phase 1, before the logic's edge moves the register; here that is
+    // the value of over_en just before the rising edge.
+    initial over = 1'b0;
+
+    always @(posedge clk)
+        over <= !int_rst && ((v2 > V2_OVER && over_en[1]) || (v2 < -V2_OVER && over_en[0]));
+
     always @(negedge clk) begin
         real v1_next, v2_start;
         v1_next  = clip(v1 + K1 * (x - y_last), v1_clip);
-        v2_start = (v2 > V2_OVER || v2 < -V2_OVER) ? 0.0 : v2;
+        v2_start = over ? 0.0 : v2;
         if (int_rst) begin
             v1 <= 0.0;
             v2 <= 0.0;

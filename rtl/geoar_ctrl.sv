@@ -11,7 +11,8 @@ module geoar_ctrl (
     output logic [31:0] pdac,
     output logic        int_rst,
     output logic [5:0]  dout,
-    output logic [9:0]  therm
+    output logic [9:0]  therm,
+    output logic [1:0]  over_en
 );
 
     localparam int BLANK_CYCLES = 64;
@@ -110,6 +111,12 @@ module geoar_ctrl (
     endfunction
 
     localparam logic [31:0] MID = 32'h0000_ffff;
+
+    // The overrange reset of v2 is withheld on the side where the register
+    // sits at its end. There v2 beyond the window is a true overload, which
+    // the auto-reset handles, and a reset of v2 alone can trap the loop in a
+    // two-cycle pattern just below full scale.
+    assign over_en = {row != ROW_TOP, row != ROW_BOT};
 
     // The integrators are held and both DACs sit at mid-scale under rst_n, in
     // test mode, and through the two cycles of an auto-reset.

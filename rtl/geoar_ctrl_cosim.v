@@ -12,13 +12,14 @@ module geoar_ctrl_cosim (
     output [31:0] yb,
     output [31:0] pa,
     output [31:0] pb,
-    output [17:0] misc
+    output [19:0] misc
 );
 
     wire [31:0] ydac, pdac;
     wire        int_rst;
     wire [5:0]  dout;
     wire [9:0]  therm;
+    wire [1:0]  over_en;
 
     geoar_ctrl ctrl (
         .clk     (pins_in[12]),
@@ -29,13 +30,14 @@ module geoar_ctrl_cosim (
         .pdac    (pdac),
         .int_rst (int_rst),
         .dout    (dout),
-        .therm   (therm)
+        .therm   (therm),
+        .over_en (over_en)
     );
 
     assign ya   = ydac;
     assign yb   = ~ydac;
     assign pa   = pdac;
     assign pb   = ~pdac;
-    assign misc = {int_rst, ~int_rst, dout, therm};
+    assign misc = {int_rst, ~int_rst, dout, therm, over_en};
 
 endmodule

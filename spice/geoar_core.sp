@@ -49,10 +49,10 @@ xquant  qp qn clkc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 refp refn vdd vss qua
 * ------------------------------------------------------------------------------
 * Overrange reset
 * ------------------------------------------------------------------------------
-* Beyond 7 D the second integrator is reset for the rest of phase 1, which
+* Beyond 8 D the second integrator is reset for the rest of phase 1, which
 * bounds its windup near the quantizer window.
 
-xover   qp qn clkc rst rstb rst2 rst2b refp refn vdd vss overrange
+xover   qp qn clkc en_hi en_lo rstb rst2 rst2b refp refn vdd vss overrange
 
 * ------------------------------------------------------------------------------
 * Control logic
@@ -77,7 +77,8 @@ actrl   [d_clk d_rst_n d_tm d_th9 d_th8 d_th7 d_th6 d_th5 d_th4 d_th3 d_th2 d_th
 +        d_pb20 d_pb19 d_pb18 d_pb17 d_pb16 d_pb15 d_pb14 d_pb13 d_pb12 d_pb11 d_pb10
 +        d_pb9 d_pb8 d_pb7 d_pb6 d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0
 +        d_rst d_rstb d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
-+        d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0]
++        d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
++        d_en_hi d_en_lo]
 +       geoar_ctrl
 
 about   [d_ya31 d_ya30 d_ya29 d_ya28 d_ya27 d_ya26 d_ya25 d_ya24 d_ya23 d_ya22 d_ya21
@@ -93,7 +94,8 @@ about   [d_ya31 d_ya30 d_ya29 d_ya28 d_ya27 d_ya26 d_ya25 d_ya24 d_ya23 d_ya22 d
 +        d_pb20 d_pb19 d_pb18 d_pb17 d_pb16 d_pb15 d_pb14 d_pb13 d_pb12 d_pb11 d_pb10
 +        d_pb9 d_pb8 d_pb7 d_pb6 d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0
 +        d_rst d_rstb d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
-+        d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0]
++        d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
++        d_en_hi d_en_lo]
 +       [ya31 ya30 ya29 ya28 ya27 ya26 ya25 ya24 ya23 ya22 ya21
 +        ya20 ya19 ya18 ya17 ya16 ya15 ya14 ya13 ya12 ya11 ya10
 +        ya9 ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0
@@ -107,7 +109,8 @@ about   [d_ya31 d_ya30 d_ya29 d_ya28 d_ya27 d_ya26 d_ya25 d_ya24 d_ya23 d_ya22 d
 +        pb20 pb19 pb18 pb17 pb16 pb15 pb14 pb13 pb12 pb11 pb10
 +        pb9 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0
 +        rst rstb dout5 dout4 dout3 dout2 dout1 dout0
-+        therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0]
++        therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++        en_hi en_lo]
 +       geoar_out
 
 .ends geoar_core

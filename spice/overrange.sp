@@ -1,61 +1,61 @@
 * ============================================================================
-* overrange.sp   Second-integrator reset beyond seven quantizer steps
+* overrange.sp   Second-integrator reset beyond eight quantizer steps
 * ============================================================================
 
-.subckt overrange qp qn clk rst rstb rst2 rst2b refp refn vdd vss
-
-* ----------------------------------------------------------------------------
-* Reference taps at vcm +- 0.21 V
-* ----------------------------------------------------------------------------
-* 1 + 14 + 1 units of 2 kOhm between refp and refn put the taps 7 D apart
-* (0.42 V). The threshold only has to sit between the 6 D reached by a
-* three-position shift and the 9 D at which the loop can ring, so the
-* contact resistance that spoils the 1:14 ratio does not matter.
-xrhi    refp    taphi   vss   rppd w=1u l=7.6u   b=0
-xrmid   taphi   taplo   vss   rppd w=1u l=107.5u b=0
-xrlo    taplo   refn    vss   rppd w=1u l=7.6u   b=0
-xchi    taphi   vss     cap_cmim w=8u l=8u
-xclo    taplo   vss     cap_cmim w=8u l=8u
+.subckt overrange qp qn clk en_hi en_lo rstb rst2 rst2b refp refn vdd vss
 
 * ----------------------------------------------------------------------------
 * Comparators
 * ----------------------------------------------------------------------------
-* Clocked with the quantizer. xahi falls when qp - qn > +7 D and xblo when
-* qp - qn < -7 D, and both stay high while clk is low, so the reset below
-* lasts from the decision to the end of phase 1 and never reaches phase 2.
-xcmphi  qp qn taphi taplo clk xahi xbhi vdd vss  comparator_core
-xcmplo  qp qn taplo taphi clk xalo xblo vdd vss  comparator_core
+* The threshold is refp - refn, 8 D, so the references need no taps of their
+* own. Clocked with the quantizer: xahi falls when qp - qn > +8 D and xblo
+* when qp - qn < -8 D, and both stay high while clk is low, so the reset
+* below lasts from the decision to the end of phase 1 and never reaches
+* phase 2.
+xcmphi  qp qn refp refn clk xahi xbhi vdd vss  comparator_core
+xcmplo  qp qn refn refp clk xalo xblo vdd vss  comparator_core
+
+* ----------------------------------------------------------------------------
+* Latch outputs
+* ----------------------------------------------------------------------------
+* The spare inverters load the other latch outputs the same, so neither
+* comparator gets an offset.
+xihip   uphi    xahi    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u
+xihin   uphi    xahi    vss     vss   sg13_lv_nmos w=0.5u l=0.13u
+xilop   uplo    xblo    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u
+xilon   uplo    xblo    vss     vss   sg13_lv_nmos w=0.5u l=0.13u
+xishp   sparehi xbhi    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u
+xishn   sparehi xbhi    vss     vss   sg13_lv_nmos w=0.5u l=0.13u
+xislp   sparelo xalo    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u
+xisln   sparelo xalo    vss     vss   sg13_lv_nmos w=0.5u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Reset of the second integrator
 * ----------------------------------------------------------------------------
-* over = not xahi or not xblo; rst2 = rst or over. The spare gate loads the
-* other latch outputs the same, so neither comparator gets an offset.
-xovn1   over    xahi    ovs     vss   sg13_lv_nmos w=1u   l=0.13u
-xovn2   ovs     xblo    vss     vss   sg13_lv_nmos w=1u   l=0.13u
-xovp1   over    xahi    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u
-xovp2   over    xblo    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u
+* overb = not (uphi and en_hi or uplo and en_lo); rst2 = not (overb and rstb).
+* The logic clears en_hi while the register sits at +11 and en_lo at -11.
+xaon1   overb   uphi    aos1    vss   sg13_lv_nmos w=1u   l=0.13u
+xaon2   aos1    en_hi   vss     vss   sg13_lv_nmos w=1u   l=0.13u
+xaon3   overb   uplo    aos2    vss   sg13_lv_nmos w=1u   l=0.13u
+xaon4   aos2    en_lo   vss     vss   sg13_lv_nmos w=1u   l=0.13u
+xaop1   aop     uphi    vdd     vdd   sg13_lv_pmos w=2u   l=0.13u
+xaop2   aop     en_hi   vdd     vdd   sg13_lv_pmos w=2u   l=0.13u
+xaop3   overb   uplo    aop     vdd   sg13_lv_pmos w=2u   l=0.13u
+xaop4   overb   en_lo   aop     vdd   sg13_lv_pmos w=2u   l=0.13u
 
-xspn1   spare   xbhi    sps     vss   sg13_lv_nmos w=1u   l=0.13u
-xspn2   sps     xalo    vss     vss   sg13_lv_nmos w=1u   l=0.13u
-xspp1   spare   xbhi    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u
-xspp2   spare   xalo    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u
+xndn1   rst2    overb   nds     vss   sg13_lv_nmos w=1u   l=0.13u
+xndn2   nds     rstb    vss     vss   sg13_lv_nmos w=1u   l=0.13u
+xndp1   rst2    overb   vdd     vdd   sg13_lv_pmos w=1u   l=0.13u
+xndp2   rst2    rstb    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u
 
-xnrp1   nrs     rst     vdd     vdd   sg13_lv_pmos w=2u   l=0.13u
-xnrp2   rst2b   over    nrs     vdd   sg13_lv_pmos w=2u   l=0.13u
-xnrn1   rst2b   rst     vss     vss   sg13_lv_nmos w=0.5u l=0.13u
-xnrn2   rst2b   over    vss     vss   sg13_lv_nmos w=0.5u l=0.13u
-
-xinvp   rst2    rst2b   vdd     vdd   sg13_lv_pmos w=2u   l=0.13u
-xinvn   rst2    rst2b   vss     vss   sg13_lv_nmos w=1u   l=0.13u
+xinvp   rst2b   rst2    vdd     vdd   sg13_lv_pmos w=2u   l=0.13u
+xinvn   rst2b   rst2    vss     vss   sg13_lv_nmos w=1u   l=0.13u
 
 * ----------------------------------------------------------------------------
 * Wiring
 * ----------------------------------------------------------------------------
-cw_over   over    vss   1f    $ wire estimate
+cw_overb  overb   vss   1f    $ wire estimate
 cw_rst2   rst2    vss   8f    $ wire estimate
 cw_rst2b  rst2b   vss   8f    $ wire estimate
-cw_taphi  taphi   vss   3f    $ wire estimate
-cw_taplo  taplo   vss   3f    $ wire estimate
 
 .ends overrange

@@ -2,7 +2,9 @@
 // lockup_tb.sv   Held DC inputs against every kind of restart
 // =============================================================================
 // A case locks up when an auto-reset fires after the restart has settled, or
-// when the mean code of the last 128 cycles misses the input by 0.5 LSB.
+// when the mean code of the last 128 cycles misses the input by 0.5 LSB. It
+// is trapped when the overrange reset still acts in those 128 cycles, which
+// a settled loop never needs.
 
 `timescale 1ns / 1ps
 
@@ -21,6 +23,7 @@ module lockup_tb;
     logic [9:0] therm;
     logic [5:0] dout;
     logic       int_rst;
+    logic       overrange;
 
     initial begin
         clk   = 1'b0;
@@ -37,7 +40,8 @@ module lockup_tb;
         .x       (x),
         .dout    (dout),
         .int_rst (int_rst),
-        .therm   (therm)
+        .therm   (therm),
+        .over    (overrange)
     );
 
     // -------------------------------------------------------------------------
@@ -65,14 +69,17 @@ module lockup_tb;
     // Counts resets over the settling and averaging cycles, and over the
     // averaging cycles alone.
     task automatic measure(input real held, input int settle,
-                           output int fired, output int fired_late, output real error);
+                           output int fired, output int fired_late, output real error,
+                           output int overs_late);
         resets = 0;
         cycles(settle);
         fired = resets;
         code_sum = 0.0;
+        overs_late = 0;
         for (int k = 0; k < AVERAGE; k++) begin
             cycles(1);
             code_sum += real'(dout) - 16.0;
+            overs_late += int'(overrange);
         end
         fired_late = resets - fired;
         fired = resets;
@@ -131,6 +138,7 @@ module lockup_tb;
     // -------------------------------------------------------------------------
 
     int  lockups [6];
+    int  traps [6];
     int  test_mode_errors;
     int  recovery_resets;
     int  cases;
@@ -141,11 +149,11 @@ module lockup_tb;
     // an auto-reset or an excursion may reset again while it settles, and
     // must then hold the input with no reset over the averaging cycles.
     task automatic judge(input logic [2:0] kind, input real held);
-        int  fired, fired_late;
+        int  fired, fired_late, overs_late;
         real error;
         logic strict;
         strict = (kind < 3'd2);
-        measure(held, strict ? SETTLE : RECOVER, fired, fired_late, error);
+        measure(held, strict ? SETTLE : RECOVER, fired, fired_late, error, overs_late);
         cases++;
         if (!strict)
             recovery_resets += fired - fired_late;
@@ -153,6 +161,11 @@ module lockup_tb;
             lockups[kind]++;
             $display("lockup %s input %6.2f LSB: %0d resets, %0d in the average, mean error %6.3f LSB",
                      kinds[kind], held, fired, fired_late, error);
+        end
+        if (overs_late != 0) begin
+            traps[kind]++;
+            $display("trap %s input %6.2f LSB: %0d overrange resets in the average",
+                     kinds[kind], held, overs_late);
         end
     endtask
 
@@ -164,6 +177,7 @@ module lockup_tb;
         test_mode_errors = 0;
         recovery_resets = 0;
         foreach (lockups[k]) lockups[k] = 0;
+        foreach (traps[k]) traps[k] = 0;
 
         for (int step = -30; step <= 30; step++) begin
             real held;
@@ -198,10 +212,13 @@ module lockup_tb;
 
         foreach (lockups[k])
             $display("lockups_%s = %0d", kinds[k], lockups[k]);
+        foreach (traps[k])
+            $display("traps_%s = %0d", kinds[k], traps[k]);
         $display("overloads_without_reset = %0d", missed_triggers);
         $display("test_mode_code_errors = %0d", test_mode_errors);
         $display("recovery_resets = %0d", recovery_resets);
         $display("cases = %0d", cases);
+        $display("traps = %0d", traps.sum());
         $display("lockups = %0d", lockups.sum());
         $finish;
     end
