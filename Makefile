@@ -68,6 +68,18 @@ clip-levels: setup
 	$(PYTHON) -m geoar.clip_levels
 
 # ------------------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------------------
+# Block benches at the corners of tb/crossed.toml, run once outside CI. Use
+# CROSSED_JOBS=4 while the machine is shared.
+
+CROSSED_JOBS ?= 8
+
+.PHONY: crossed
+crossed: setup
+	$(PYTHON) -m geoar.crossed --jobs $(CROSSED_JOBS)
+
+# ------------------------------------------------------------------------------
 # Tests and runs
 # ------------------------------------------------------------------------------
 
