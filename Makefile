@@ -50,21 +50,22 @@ $(LOCKUP): $(RTL) model/geoar_model.sv tb/lockup_tb.sv
 	    || { cat $(BUILD)/lockup/build.log; exit 1; }
 
 # Held inputs from every kind of restart, once with each corner's integrator
-# swings from tb/clip_levels.txt; any lock-up or trap fails.
+# swings and overrange trip from tb/clip_levels.txt; any lock-up or trap fails.
 CLIP_LEVELS := tb/clip_levels.txt
 
 lockup: $(LOCKUP) $(CLIP_LEVELS)
 	test $$(grep -cv '^#' $(CLIP_LEVELS)) -eq 4 || { echo "$(CLIP_LEVELS) needs four corners"; exit 1; }
+	awk '!/^#/ && NF != 4 { exit 1 }' $(CLIP_LEVELS) || { echo "$(CLIP_LEVELS) needs four columns"; exit 1; }
 	grep -v '^#' $(CLIP_LEVELS) | xargs -P 4 -L 1 sh -c \
-	    '$(LOCKUP) +v1_clip=$$1 +v2_clip=$$2 | grep -v "^- " > $(BUILD)/lockup/$$0.txt'
+	    '$(LOCKUP) +v1_clip=$$1 +v2_clip=$$2 +v2_over=$$3 | grep -v "^- " > $(BUILD)/lockup/$$0.txt'
 	@for corner in $$(grep -v '^#' $(CLIP_LEVELS) | cut -d' ' -f1); do \
-	    echo "== $$(grep "^$$corner " $(CLIP_LEVELS) | tr -s ' ') (corner, v1 swing in LSB, v2 swing in D)"; \
+	    echo "== $$(grep "^$$corner " $(CLIP_LEVELS) | tr -s ' ') (corner, v1 swing in LSB, v2 swing and overrange trip in D)"; \
 	    cat $(BUILD)/lockup/$$corner.txt; done
 	@for corner in $$(grep -v '^#' $(CLIP_LEVELS) | cut -d' ' -f1); do \
 	    grep -q '^lockups = 0$$' $(BUILD)/lockup/$$corner.txt && grep -q '^traps = 0$$' $(BUILD)/lockup/$$corner.txt \
 	        || { echo "lock-ups or traps at $$corner"; exit 1; }; done
 
-# Integrator swings on transistors at the four corners, side by side
+# Integrator swings and overrange trip on transistors at the four corners
 clip-levels: setup
 	$(PYTHON) -m geoar.clip_levels
 

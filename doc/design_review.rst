@@ -6,7 +6,9 @@ The plan was reviewed against the specification before any circuit was
 designed, by reading, hand calculation and small behavioural loop models. No
 circuit was simulated in that review. Nine faults were found and the plan was
 fixed for each. The table below keeps them with the test or run that covers
-each fault now, and its status in this tree.
+each fault now, and its status in this tree. A second reading of the plan
+raised one more case (SR1), and the overrange reset that bounds the second
+integrator was reviewed twice before it was built (OV1 to OV7).
 
 Severity is fatal (the modulator does not convert), serious (a binding row is
 missed) or minor (a margin or a budget is wrong).
@@ -33,9 +35,14 @@ missed) or minor (a margin or a budget is wrong).
        rst_n, test-mode exit, auto-resets on both sides and excursions beyond
        full scale, and test-mode exit at +-0.8 FS. modulator_dc applies its
        input before the release, with no ramp.
-     - Closed at typical: 0 lock-ups in 368 cases (``make lockup``). The
-       restart after a swing was added after the lock-up bench found 34
-       (design note 1).
+     - Closed at the four corners. With the swings measured on transistors
+       (ota_fc 18 to 22 D) the rules above still locked up in 57 of 368
+       cases, and ff_cold ran a limit cycle at -0.7 FS (design note 11).
+       The detector is now blanked for 64 cycles and v2 is bounded by the
+       overrange reset (OV1 below). ``make lockup`` runs the sweep with each
+       corner's measured swings and overrange trip and finds no lock-up and
+       no trap. modulator_dc at ss_cold (three inputs), ff_cold (-0.7 FS)
+       and tt (+15 LSB) converted with no auto-reset (schematic).
    * - DR2
      - A single-ended test pin unbalances the four-input comparator, so the
        outer thresholds never trip.
@@ -108,3 +115,133 @@ missed) or minor (a margin or a budget is wrong).
      - tb/rdac_step.sp prints dac_delay_ns and delay_t. The model with the
        measured delay is pending.
      - Delay measured. The model is pending.
+
+2. Second reading of the plan
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - SR1
+     - An input held at +15 LSB and an auto-reset after a +5 history restart
+       at +11, v2 stays clipped for 20 cycles and the detector, blanked for
+       16 cycles only, fires again and again.
+     - fatal
+     - Detector blanked for 64 cycles after every release, v2 bounded by the
+       overrange reset.
+     - ``make lockup`` with the measured swings per corner. The row pair
+       dc_code_full_scale and dc_resets_full_scale of signoff/geoar.toml
+       (+15 LSB from rst_n at tt on transistors).
+     - Fixed. The sequence as written does not occur in the loop of the
+       lock-up bench, which reaches +16 by cycle 4 and settles by cycle 9,
+       but the same input held from rst_n fired one auto-reset with 16
+       blanked cycles and the measured swings of 12 and 21 D. On
+       transistors at tt the +15 LSB run gave 0.086 LSB of error and no
+       auto-reset.
+
+3. Review of the overrange reset
+================================
+
+The bound on v2 was changed twice after review. The first version reset the
+second integrator beyond 7 D on both sides. The second moved the trip to
+refp - refn (8 D) and withheld the reset on the side where the register sits
+at its end. The one built takes its trip from a supply ratio (about 11 D at
+1.2 V) because the transistor runs showed the four-input comparators moving
+their trip by twice the common-mode error of v2. Each reviewer read only the
+specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - OV1
+     - x = +14.125 LSB from rst_n. The reset acts every other cycle, v2
+       alternates near 8 D and 1 D with the register at +11, and in-band
+       noise rises by 4 to 22 dB while the mean code stays right.
+     - serious
+     - The logic drives en_hi and en_lo from the register, and the reset is
+       withheld on the side where the register sits at its end.
+     - ``make lockup`` counts overrange resets in the 128 averaged cycles as
+       a trap. Without the gating it reports 64 such resets at -15 LSB; with
+       it none at any corner.
+     - Fixed.
+   * - OV2
+     - The model of the plan had no overrange reset, so the model and the
+       transistors would disagree after every acquisition.
+     - serious
+     - model/geoar_model.sv resets v2 like the circuit, with the trip
+       measured per corner.
+     - The lock-up bench, with tb/clip_levels.txt from the clip_levels and
+       overrange benches.
+     - Fixed.
+   * - OV3
+     - With the DAC delay of 0.25 T and a leak of 0.4%, tones reach 7.3 to
+       7.5 D, so a trip at 7 D fires on a 15 LSB tone at 450 kHz, and at 6 D
+       on -6 dBFS. A trip at 7 or 7.5 D also leaves two-cycle traps (for
+       example +9.5 LSB from rst_n with the register between +7 and +11).
+     - serious
+     - The trip must lie between 8 and 15 D. The loop sweep with the gating
+       shows no lock-up and no trap for trips from 8 to 16 D, DAC delays of
+       0 to 0.25 T, leaks up to 0.4%, v1 swings of 57 and 100 LSB and v2
+       swings of 18 and 30 D, and traps at 7.75 D.
+     - overrange bench rows overrange_fire (at least 8 D) and
+       overrange_hold (at most 15 D) at every corner.
+     - Met on the schematic: 10.0 to 10.3 D at tt, 9.0 to 9.2 D at ss_hot,
+       11.5 to 11.8 D at ss_cold, 11.1 to 11.4 D at ff_cold.
+   * - OV4
+     - At the trip only the two high gates of each four-input preamplifier
+       conduct, so a common-mode error of v2 moves the trip by twice that
+       error. v2 sits 39 mV below vcm at ss_cold and 23 mV above at ss_hot,
+       which put a trip at refp - refn anywhere from 7.3 to 10 D.
+     - serious
+     - The trip is taken from a divider of the supply (0.55 vdd apart), well
+       inside the 8 to 15 D window, and the comparator core is the
+       quantizer's own preamplifier and StrongARM latch.
+     - overrange bench at every corner, which runs the real integrator with
+       its common-mode feedback and prints v2_cm_mv.
+     - Met (OV3). The mismatch of the two cores is not run. Its sigma is
+       about twice the 2.4 mV of an input pair, 0.1 D, against a margin of
+       1 D at ss_hot.
+   * - OV5
+     - The budget of the plan counts neither the +15 LSB run, nor the
+       overrange and clip-level benches, nor the 28 CPU-minutes that a
+       whole-modulator run takes today.
+     - minor
+     - The configurations are signed off side by side in CI, and the time
+       of every bench is printed. The clip-level and overrange benches at
+       the four corners are run by ``make clip-levels`` and not in CI
+       (apart from the overrange rows).
+     - .ci/run, its bench times.
+     - See the README for the measured CI time.
+   * - OV6
+     - rst_n is synchronous, so before the first clock edge the integrators
+       are free, and an input present during the supply ramp could wind v1
+       up to its rail.
+     - minor
+     - The benches hold rst_n low for 12 cycles after the supply ramp, and
+       the integrators are held in reset from the first clock edge, nine
+       cycles before the release. A system must likewise hold rst_n for at
+       least two clock cycles.
+     - modulator_dc (v1 at zero through the reset in every run).
+     - Closed for the benches. Written in the datasheet once it exists.
+   * - OV7
+     - The lock-up bench and the logic bench must not rely on exact-integer,
+       noiseless inputs, where the loop can find knife-edge orbits (v2
+       cycling 5, -8, -6, 7 D at exactly -5.0 LSB with a trip of 8.5 D).
+     - minor
+     - None in this issue. The lock-up bench sweeps in 0.5 LSB steps.
+     - ``make lockup``
+     - Open for the logic bench.

@@ -167,15 +167,34 @@ of ota_fc at 8 D conducts far too much at the 6 D that a three-position shift
 reaches.
 
 The bound is an overrange reset (spice/overrange.sp). Two comparator cores,
-clocked with the quantizer, compare the quantizer input with +-7 D from their
-own divider and close the reset switches of the second integrator from their
-decision to the end of phase 1, so v2 starts the next transfer from zero. The
-detector is also blanked for 64 cycles after every release. With the reset in
-its model, the lock-up bench found no lock-up for v2 swings of 10, 12, 20, 21
-and 30 D, and a Python copy of the same loop (not committed) found none for
-any swing from 8 to 30 D with v1 swings of 48 and 60 LSB and blanking of 16,
-32 or 64 cycles, and the same SQNR with and without the reset on tones up to
-15 LSB, where it never acts. On transistors, ff_cold at -0.7 of full scale acquired
-within eight cycles after the release (the reset acted three times) with an
-error of 0.059 LSB and no auto-reset, and tt at +15 LSB gave an error of 0.086
-LSB with no auto-reset (schematic, `signoff sim` of modulator_dc).
+clocked with the quantizer, compare the quantizer input with taps of their
+own and close the reset switches of the second integrator from their decision
+to the end of phase 1, so v2 starts the next transfer from zero. The detector
+is also blanked for 64 cycles after every release.
+
+The first version reset v2 beyond 7 D on both sides. A review of the plan
+found that it traps the loop just below full scale (at +14.125 LSB the reset
+acts every other cycle with the register at +11 and the mean code right), and
+that tones reach 7.5 D once the DAC is late. The logic now withholds the
+reset on the side where the register sits at its end (en_hi, en_lo), and the
+lock-up bench counts any overrange reset in the averaged cycles as a trap.
+With the gating, a Python copy of the loop (not committed) finds neither
+lock-up nor trap for trips from 8 to 16 D, DAC delays of 0 to 0.25 T, leaks
+up to 0.4% and swings of v1 from 57 to 100 LSB and of v2 from 18 to 30 D,
+and traps at 7.75 D.
+
+The second version tripped at refp - refn, 8 D. The overrange bench then
+gave 7.3 D at ss_hot and 9.8 to 10 D at ss_cold, because at the trip only the
+two high gates of each four-input preamplifier conduct and the common mode
+of v2 sits 23 mV above vcm at ss_hot and 39 mV below at ss_cold, which moves
+the trip by twice as much. The taps now divide the supply (0.55 vdd apart),
+which puts the trip at 9.0 to 9.2 D at ss_hot, 10.0 to 10.3 D at tt, 11.5
+to 11.8 D at ss_cold and 11.1 to 11.4 D at ff_cold (schematic, `signoff sim
+signoff/geoar.toml overrange`), all inside the window of 8 to 15 D. The
+reset lets go 2.1 to 3.4 ns before ph2d rises.
+
+On transistors, with the trip at 8 D and before the gating, ff_cold at -0.7
+of full scale acquired within eight cycles after the release (the reset
+acted three times) with an error of 0.059 LSB and no auto-reset, and tt at
++15 LSB gave an error of 0.086 LSB with no auto-reset (`signoff sim` of
+modulator_dc). The final circuit is judged by the sign-off run.

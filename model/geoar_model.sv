@@ -5,15 +5,14 @@
 //   v1(n+1) = v1(n) + k1 (x(n) - y(n-1))
 //   v2(n+1) = v2(n) + k2 v1(n+1) - k3 p(n)
 // v2 is in units of the quantizer step D, read by ten thresholds at k - 4.5.
-// Beyond V2_OVER the overrange comparators reset v2 before the transfer, so
+// Beyond v2_over the overrange comparators reset v2 before the transfer, so
 // then v2(n+1) = k2 v1(n+1) - k3 p(n), unless the register sits at its end
 // on that side.
 
 module geoar_model #(
-    parameter real K1      = 1.0,
-    parameter real K2      = 1.0,
-    parameter real K3      = 2.0,
-    parameter real V2_OVER = 8.0     // overrange threshold, D
+    parameter real K1 = 1.0,
+    parameter real K2 = 1.0,
+    parameter real K3 = 2.0
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -28,6 +27,7 @@ module geoar_model #(
     real v1, v2;
     real y_last;
     real v1_clip, v2_clip;             // integrator swings, LSB and D
+    real v2_over;                      // overrange trip, D
 
     logic [9:0]  th;
     logic [31:0] ydac, pdac;
@@ -76,14 +76,15 @@ module geoar_model #(
         return v;
     endfunction
 
-    // Swings measured on transistors reach the model as plusargs; the
-    // defaults are those of the typical corner.
+    // Swings and the overrange trip measured on transistors reach the model
+    // as plusargs; the defaults are those of the typical corner.
     initial begin
         v1     = 0.0;
         v2     = 0.0;
         y_last = 0.0;
-        if (!$value$plusargs("v1_clip=%f", v1_clip)) v1_clip = 48.0;
-        if (!$value$plusargs("v2_clip=%f", v2_clip)) v2_clip = 19.0;
+        if (!$value$plusargs("v1_clip=%f", v1_clip)) v1_clip = 78.0;
+        if (!$value$plusargs("v2_clip=%f", v2_clip)) v2_clip = 20.0;
+        if (!$value$plusargs("v2_over=%f", v2_over)) v2_over = 11.0;
     end
 
     // The overrange comparators decide with the quantizer, and the reset acts
@@ -92,7 +93,7 @@ module geoar_model #(
     initial over = 1'b0;
 
     always @(posedge clk)
-        over <= !int_rst && ((v2 > V2_OVER && over_en[1]) || (v2 < -V2_OVER && over_en[0]));
+        over <= !int_rst && ((v2 > v2_over && over_en[1]) || (v2 < -v2_over && over_en[0]));
 
     always @(negedge clk) begin
         real v1_next, v2_start;

@@ -49,10 +49,10 @@ xquant  qp qn clkc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 refp refn vdd vss qua
 * ------------------------------------------------------------------------------
 * Overrange reset
 * ------------------------------------------------------------------------------
-* Beyond 8 D the second integrator is reset for the rest of phase 1, which
-* bounds its windup near the quantizer window.
+* Far outside the quantizer window the second integrator is reset for the
+* rest of phase 1, which bounds its windup.
 
-xover   qp qn clkc en_hi en_lo rstb rst2 rst2b refp refn vdd vss overrange
+xover   qp qn clkc en_hi en_lo rstb rst2 rst2b vdd vss overrange
 
 * ------------------------------------------------------------------------------
 * Control logic

@@ -1,19 +1,33 @@
 * ============================================================================
-* overrange.sp   Second-integrator reset beyond eight quantizer steps
+* overrange.sp   Second-integrator reset far outside the quantizer window
 * ============================================================================
 
-.subckt overrange qp qn clk en_hi en_lo rstb rst2 rst2b refp refn vdd vss
+.subckt overrange qp qn clk en_hi en_lo rstb rst2 rst2b vdd vss
+
+* ----------------------------------------------------------------------------
+* Threshold taps
+* ----------------------------------------------------------------------------
+* 9 + 22 + 9 units of 5 kOhm from vdd put the taps 0.55 vdd apart: 11 D at
+* 1.2 V, 9.9 D at 1.08 V and 12.1 D at 1.32 V. The reset only has to act
+* between the 8 D below which it can trap the loop and the 16 D beyond
+* which it comes too late, and the four-input comparators move their trip by
+* twice the common-mode error of v2 (up to 40 mV at the corners), so a
+* supply ratio serves better than refp - refn at 8 D.
+xrhi    vdd     taphi   vss   rppd w=0.5u l=86.5u b=0
+xrmid   taphi   taplo   vss   rppd w=0.5u l=211.4u b=0
+xrlo    taplo   vss     vss   rppd w=0.5u l=86.5u b=0
+xchi    taphi   vss     cap_cmim w=8u l=8u
+xclo    taplo   vss     cap_cmim w=8u l=8u
 
 * ----------------------------------------------------------------------------
 * Comparators
 * ----------------------------------------------------------------------------
-* The threshold is refp - refn, 8 D, so the references need no taps of their
-* own. Clocked with the quantizer: xahi falls when qp - qn > +8 D and xblo
-* when qp - qn < -8 D, and both stay high while clk is low, so the reset
-* below lasts from the decision to the end of phase 1 and never reaches
-* phase 2.
-xcmphi  qp qn refp refn clk xahi xbhi vdd vss  comparator_core
-xcmplo  qp qn refn refp clk xalo xblo vdd vss  comparator_core
+* Clocked with the quantizer: xahi falls when qp - qn > taphi - taplo and
+* xblo when qp - qn < taplo - taphi, and both stay high while clk is low, so
+* the reset below lasts from the decision to the end of phase 1 and never
+* reaches phase 2.
+xcmphi  qp qn taphi taplo clk xahi xbhi vdd vss  comparator_core
+xcmplo  qp qn taplo taphi clk xalo xblo vdd vss  comparator_core
 
 * ----------------------------------------------------------------------------
 * Latch outputs
@@ -57,5 +71,7 @@ xinvn   rst2b   rst2    vss     vss   sg13_lv_nmos w=1u   l=0.13u
 cw_overb  overb   vss   1f    $ wire estimate
 cw_rst2   rst2    vss   8f    $ wire estimate
 cw_rst2b  rst2b   vss   8f    $ wire estimate
+cw_taphi  taphi   vss   3f    $ wire estimate
+cw_taplo  taplo   vss   3f    $ wire estimate
 
 .ends overrange

@@ -99,7 +99,7 @@ xint2     v1p v1n v2p v2n
 
 xmux      tm tp tn v2p v2n qp qn vdd 0 test_mux
 xquant    qp qn clkc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 refp refn vdd 0 quantizer
-xover     qp qn clkc hi hi rstb ovr ovrb refp refn vdd 0 overrange
+xover     qp qn clkc hi hi rstb ovr ovrb vdd 0 overrange
 
 * ------------------------------------------------------------------------------
 * Control

@@ -3,7 +3,7 @@ overrange   Threshold and timing of the second-integrator overrange reset
 * ==============================================================================
 * overrange.sp   Overrange reset of sc_integrator on a v2 staircase
 * ==============================================================================
-* v1 is held at a small difference, so v2 climbs by about 0.3 D a cycle until
+* v1 is held at a small difference, so v2 climbs by about 0.37 D a cycle until
 * the overrange reset returns it to zero, first upwards and then, after a
 * second release from the loop reset, downwards.
 * At every comparator instant v2 is read with the reset that followed, and the
@@ -20,10 +20,10 @@ overrange   Threshold and timing of the second-integrator overrange reset
 .param period   = 31.25n
 .param tramp    = 50n
 .param release  = {12.25 * period}
-.param cycles   = 38
+.param cycles   = 42
 .param tflip    = {release + cycles * period}
 .param tstop    = {release + 2 * cycles * period + 2.5 * period}
-.param vstep    = 5m
+.param vstep    = 6m
 .param rsrc     = 50
 .param rv1      = 200
 .param rlogic   = 200
@@ -91,7 +91,7 @@ xint      v1p v1n v2p v2n
 +         sc_integrator
 xmux      tm tp tn v2p v2n qp qn vdd 0 test_mux
 xquant    qp qn clkc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 refp refn vdd 0 quantizer
-xover     qp qn clkc hi hi rstb rst2 rst2b refp refn vdd 0 overrange
+xover     qp qn clkc hi hi rstb rst2 rst2b vdd 0 overrange
 
 * ------------------------------------------------------------------------------
 * Control
