@@ -1,0 +1,389 @@
+# ==============================================================================
+# sc_integrator.tcl   Layout of the second integrator
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Switch sizes
+# ------------------------------------------------------------------------------
+# w and l in um and the number of gates, as in spice/sc_integrator.sp and
+# spice/sc_cmfb.sp. A pair such as xtcmp and xtcmn shares one entry.
+array set switch {
+    xtcm     {12    0.3   2}
+    xtsm     {40    0.3   4}
+    xdum     {20    0.3   2}
+    xrstn    {2     0.3   1}
+    xrstp    {2     0.13  1}
+    xsinn    {8     0.3   1}
+    xsinp    {8     0.13  1}
+    xshort   {40    0.3   4}
+    xhcmn    {8     0.3   1}
+    xhcmp    {8     0.13  1}
+    xhref    {16    0.13  2}
+    xlcmn    {8     0.3   1}
+    xlcmp    {8     0.13  1}
+    xlref    {8     0.2   1}
+    xdrvp    {4     0.13  1}
+    xdrvn    {0.5   0.3   1}
+    xvcmn    {1     0.3   1}
+    xvcmp    {1     0.13  1}
+    xoutn    {1     0.3   1}
+    xoutp    {1     0.13  1}
+    xref     {0.5   0.13  1}
+    xcmfb    {0.5   0.13  1}
+}
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+# Coordinates are in um on the 5 nm grid. x = 0 is the axis of symmetry.
+
+proc grid {value} { expr {round($value * 200) / 200.0} }
+proc um {value} { format %.3fum [grid $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Vias from metal $from up to metal $to. Pads between the ends meet the
+# minimum area of a lone metal piece.
+proc stack {x y from to} {
+    for {set k $from} {$k <= $to} {incr k} {
+        square metal$k $x $y [expr {$k == $from || $k == $to ? 0.15 : 0.2}]
+    }
+    for {set k $from} {$k < $to} {incr k} {
+        square via$k $x $y 0.1
+    }
+}
+
+proc pin {name layer x y} {
+    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name c $layer
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# Every transistor comes from the kit's generator with its gates joined along
+# the top and no via on source or drain. Even strips (A) are joined by a Metal2
+# bar under the device, odd strips (B) by a Metal1 bar below that. One
+# definition is made for each size and placed as often as needed.
+
+proc device {type w l nf} {
+    global definition
+    set key "$type $w $l $nf"
+    if {![info exists definition($key)]} {
+        box -200um -200um -200um -200um
+        magic::gencell sg13g2::sg13_lv_$type scratch w $w l $l nf $nf \
+            botc 0 conn_gates 1 viasrc 0 viadrn 0 guard 0
+        set definition($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    return $definition($key)
+}
+
+proc capacitor {} {
+    global definition
+    if {![info exists definition(cap)]} {
+        box -200um -200um -200um -200um
+        magic::gencell sg13g2::cap_cmim scratch w 2.835 l 2.835
+        set definition(cap) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    return $definition(cap)
+}
+
+proc place {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+proc strip {x l nf i} { expr {$x + ($i - $nf / 2.0) * ($l + 0.38)} }
+
+# A transistor whose diffusion starts at yb, centred on x. The generator puts
+# the diffusion 0.095 um below the cell origin.
+proc transistor {type w l nf x yb} {
+    place [device $type $w $l $nf] $x [expr {$yb + $w / 2.0 + 0.095}]
+}
+
+# Bars under a transistor: A in Metal2 at yb - 0.33, B in Metal1 at yb - 0.83.
+proc bars {x yb l nf} {
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [strip $x $l $nf $i]
+        if {$i % 2 == 0} {
+            vwire metal1 $sx [expr {$yb + 0.07}] [expr {$yb - 0.33}] 0.26
+            square metal1 $sx [expr {$yb - 0.33}] 0.15
+            square via1 $sx [expr {$yb - 0.33}] 0.1
+        } else {
+            vwire metal1 $sx [expr {$yb + 0.07}] [expr {$yb - 0.83}] 0.26
+        }
+    }
+    set last [expr {$nf - ($nf % 2)}]
+    hwire metal2 [expr {$yb - 0.33}] [strip $x $l $nf 0] [strip $x $l $nf $last] 0.4
+    if {$nf > 1} {
+        hwire metal1 [expr {$yb - 0.83}] [strip $x $l $nf 1] [strip $x $l $nf [expr {$nf - 1 + ($nf % 2)}]]
+    }
+}
+
+# Gate pad: Via2 from the generator's Metal2 gate bar at x.
+proc gate {x yt} {
+    rect metal2 [expr {$x - 0.3}] [expr {$yt + 0.07}] [expr {$x + 0.3}] [expr {$yt + 0.37}]
+    square metal3 $x [expr {$yt + 0.22}] 0.15
+    square via2 $x [expr {$yt + 0.22}] 0.1
+}
+
+# ------------------------------------------------------------------------------
+# Start
+# ------------------------------------------------------------------------------
+drc off
+crashbackups stop
+load sc_integrator -silent
+snap internal
+
+# ==============================================================================
+# Capacitor array
+# ==============================================================================
+# Eighteen columns of eight units, p and n columns taking turns, so that every
+# p column has its mirror n column about x = 0. Cf of each side is one whole
+# column next to the axis, and the Cs and shift columns of a side sit in
+# mirrored pairs about its Cf column. A ring of dummy units surrounds them.
+# Each column has one TopMetal1 strip on its top plate, and every bottom plate
+# leaves on its own Metal4 track under the column.
+
+set pitch    5.0
+set plate    2.02
+set lastrow  35.0
+set topring  41.5
+set exit     38.35
+set jog      -9.6
+set samp(p)  -8.2
+set samp(n)  -8.8
+
+proc column_x {c} { expr {($c - 8.5) * $::pitch} }
+
+# shift rows of the two column patterns
+set pattern(a) {0 3 4 7}
+set pattern(b) {1 2 5 6}
+
+# p columns: pattern, whether row 0 is a dummy
+set pcolumns {
+    0   b   1
+    2   a   0
+    4   b   0
+    6   a   0
+    10  a   0
+    12  b   0
+    14  a   0
+    16  b   1
+}
+
+# Shift unit k sits in column order[k % 8], in the (k / 8)th of its shift rows.
+set order {6 10 4 12 2 14 0 16}
+set slots {-1.5 -0.75 0.75 1.5}
+
+# units: column, row, kind, shift index, track offset (p frame)
+set units {}
+for {set r 0} {$r < 8} {incr r} {
+    lappend units [list 8 $r cf {} -1.5]
+}
+foreach {c kind dummy} $pcolumns {
+    for {set r $dummy} {$r < 8} {incr r} {
+        set slot [lsearch $pattern($kind) $r]
+        if {$slot < 0} {
+            lappend units [list $c $r cs {} 0]
+        } else {
+            set k [expr {[lsearch $order $c] + 8 * $slot}]
+            lappend units [list $c $r shift $k [lindex $slots $slot]]
+        }
+    }
+}
+
+# Bottom plate of a unit: a Metal5 tab below the plate carries Via4, clear of
+# the MIM, onto the unit's Metal4 track.
+proc tab {x y} {
+    rect metal5 [expr {$x - 0.3}] [expr {$y - 2.62}] [expr {$x + 0.3}] [expr {$y - 2.02}]
+    square metal4 $x [expr {$y - 2.42}] 0.15
+    square via4 $x [expr {$y - 2.42}] 0.1
+}
+
+# ------------------------------------------------------------------------------
+# Active units
+# ------------------------------------------------------------------------------
+foreach unit $units {
+    lassign $unit c r kind k offset
+    foreach side {p n} sign {1 -1} column [list $c [expr {17 - $c}]] {
+        set x [column_x $column]
+        set y [expr {$r * $pitch}]
+        set track [expr {$x + $sign * $offset}]
+        place [capacitor] $x $y
+        tab $track $y
+        switch $kind {
+            cf    { vwire metal4 $track [expr {$y - 2.42}] $exit }
+            cs    { vwire metal4 $track [expr {$y - 2.42}] $samp($side)
+                    square via3 $track $samp($side) 0.1 }
+            shift { vwire metal4 $track [expr {$y - 2.42}] $jog }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Top plate strips
+# ------------------------------------------------------------------------------
+# Each strip ends past the last row on a TopVia1 landing that drops to Metal4.
+for {set c 0} {$c < 18} {incr c} {
+    set x [column_x $c]
+    set start [expr {$c in {0 1 16 17} ? 2.9 : -2.1}]
+    rect metal6 [expr {$x - 1.22}] $start [expr {$x + 1.22}] 38.3
+    rect metal5 [expr {$x - 0.31}] 37.32 [expr {$x + 0.31}] 38.6
+    rect via5 [expr {$x - 0.31}] 37.32 [expr {$x + 0.31}] 37.94
+    square metal4 $x $exit 0.15
+    square via4 $x $exit 0.1
+}
+
+# ------------------------------------------------------------------------------
+# Dummy units
+# ------------------------------------------------------------------------------
+# Both plates of a dummy are tied together by TopVia1 at its outer edge, and
+# the bottom plates of all dummies are joined in Metal5.
+proc dummy {x y toward} {
+    place [capacitor] $x $y
+    switch $toward {
+        down  { rect via5 [expr {$x - 0.31}] [expr {$y - 2.02}] [expr {$x + 0.31}] [expr {$y - 1.4}]
+                rect metal6 [expr {$x - 1.22}] [expr {$y - 2.34}] [expr {$x + 1.22}] $y }
+        up    { rect via5 [expr {$x - 0.31}] [expr {$y + 1.4}] [expr {$x + 0.31}] [expr {$y + 2.02}]
+                rect metal6 [expr {$x - 1.22}] $y [expr {$x + 1.22}] [expr {$y + 2.34}] }
+        left  { rect via5 [expr {$x - 2.02}] [expr {$y - 0.31}] [expr {$x - 1.4}] [expr {$y + 0.31}]
+                rect metal6 [expr {$x - 2.34}] [expr {$y - 1.22}] $x [expr {$y + 1.22}] }
+        right { rect via5 [expr {$x + 1.4}] [expr {$y - 0.31}] [expr {$x + 2.02}] [expr {$y + 0.31}]
+                rect metal6 $x [expr {$y - 1.22}] [expr {$x + 2.34}] [expr {$y + 1.22}] }
+    }
+}
+
+set ringrows [list -5.0]
+for {set r 0} {$r < 8} {incr r} { lappend ringrows [expr {$r * $pitch}] }
+lappend ringrows $topring
+
+for {set c 0} {$c < 18} {incr c} {
+    set x [column_x $c]
+    dummy $x -5.0 down
+    dummy $x $topring up
+    rect metal5 [expr {$x + $plate}] -5.5 [expr {$x + $pitch - $plate}] -4.5
+    rect metal5 [expr {$x + $plate}] [expr {$topring - 0.5}] [expr {$x + $pitch - $plate}] [expr {$topring + 0.5}]
+}
+foreach c {-1 18} toward {left right} {
+    set x [column_x $c]
+    foreach y $ringrows { dummy $x $y $toward }
+    foreach y [lrange $ringrows 0 end-1] next [lrange $ringrows 1 end] {
+        rect metal5 [expr {$x - 0.5}] [expr {$y + $plate}] [expr {$x + 0.5}] [expr {$next - $plate}]
+    }
+}
+rect metal5 [expr {[column_x -1] + $plate}] -5.5 [expr {[column_x 0] - $plate}] -4.5
+rect metal5 [expr {[column_x -1] + $plate}] [expr {$topring - 0.5}] [expr {[column_x 0] - $plate}] [expr {$topring + 0.5}]
+
+# Row 0 of the outer columns is a dummy too, joined to the ring below it.
+foreach c {0 1 16 17} {
+    set x [column_x $c]
+    dummy $x 0.0 down
+    rect metal5 [expr {$x - 0.5}] -2.98 [expr {$x + 0.5}] -2.02
+    rect metal6 [expr {$x - 1.22}] -3.78 [expr {$x + 1.22}] -2.34
+}
+
+
+# ------------------------------------------------------------------------------
+# Buses under the array
+# ------------------------------------------------------------------------------
+# Cs tracks drop onto one Metal3 bus for each side, and the shift tracks fan
+# out to the lines of their drivers.
+set left  [expr {[column_x -1] - $plate}]
+set right [expr {[column_x 18] + $plate}]
+foreach side {p n} { hwire metal3 $samp($side) $left $right }
+
+# ==============================================================================
+# Shift unit drivers
+# ==============================================================================
+# Four drivers under each Cs and shift column, two in each half of the column.
+# The outer driver of a half sits in the upper pmos and nmos rows and takes
+# the outer track, the inner one the lower rows and the inner track. Outputs
+# come down in Metal4, gates go down to the pins in Metal3.
+
+lassign $switch(xdrvp) wp lp np
+lassign $switch(xdrvn) wn ln nn
+
+array set line {-1.5 -2.2  -0.75 -0.3  0.75 0.3  1.5 2.2}
+set half 1.25
+
+set yb(p1)  [expr {-10.8 - $wp}]
+set yb(p2)  [expr {$yb(p1) - 1.6 - $wp}]
+set ntap    [expr {$yb(p2) - 1.35}]
+set yb(n1)  [expr {$yb(p2) - 2.6 - $wn}]
+set yb(n2)  [expr {$yb(n1) - 1.6 - $wn}]
+set ptap    [expr {$yb(n2) - 1.35}]
+set bottom  [expr {$ptap - 0.8}]
+
+proc driver {type w l nf x yb gateline outline} {
+    transistor $type $w $l $nf $x $yb
+    bars $x $yb $l $nf
+    set xd [strip $x $l $nf 0]
+    stack $xd [expr {$yb - 0.33}] 2 4
+    hwire metal4 [expr {$yb - 0.33}] $xd $outline
+    gate $x [expr {$yb + $w}]
+    hwire metal3 [expr {$yb + $w + 0.22}] $x $gateline
+}
+
+foreach unit $units {
+    lassign $unit c r kind k offset
+    if {$kind ne "shift"} { continue }
+    foreach side {p n} sign {1 -1} column [list $c [expr {17 - $c}]] code {db d} {
+        set x [column_x $column]
+        set track [expr {$x + $sign * $offset}]
+        set out [expr {$x + $sign * $line($offset)}]
+        set lane [expr {$x + $sign * ($offset < 0 ? -$half : $half)}]
+        set rows [expr {abs($offset) > 1 ? {p1 n1} : {p2 n2}}]
+        hwire metal4 $jog $track $out
+        vwire metal4 $out $jog [expr {$yb([lindex $rows 1]) - 0.33}]
+        vwire metal3 $out $bottom [expr {$yb([lindex $rows 0]) + $wp + 0.22}]
+        driver pmos $wp $lp $np $lane $yb([lindex $rows 0]) $out $out
+        driver nmos $wn $ln $nn $lane $yb([lindex $rows 1]) $out $out
+        pin $code$k metal3 $out $bottom
+    }
+}
+
+# rails, taps and the pmos well
+foreach row {p1 p2 n1 n2} {
+    hwire metal1 [expr {$yb($row) - 0.83}] $left $right
+}
+proc tap {kind y x1 x2} {
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
+    rect $diffusion $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    hwire metal1 $y $x1 $x2
+}
+tap n $ntap $left $right
+tap p $ptap $left $right
+rect nwell [expr {$left - 0.3}] [expr {$ntap - 0.45}] [expr {$right + 0.3}] [expr {$yb(p1) + $wp + 0.45}]
+
+# ==============================================================================
+# Output
+# ==============================================================================
+select top cell
+gds write build/layout/sc_integrator.gds
+quit -noprompt
