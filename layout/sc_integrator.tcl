@@ -72,6 +72,16 @@ proc stack {x y from to} {
     }
 }
 
+# Substrate or well tie along y: n (in a well) or p.
+proc tap {kind y x1 x2} {
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    rect $diffusion $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    hwire metal1 $y $x1 $x2
+}
+
 proc pin {name layer x y} {
     box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $name c $layer
@@ -143,11 +153,131 @@ proc bars {x yb l nf} {
     }
 }
 
-# Gate pad: Via2 from the generator's Metal2 gate bar at x.
+# Metal2 pad on the generator's gate bar at x
 proc gate {x yt} {
     rect metal2 [expr {$x - 0.3}] [expr {$yt + 0.07}] [expr {$x + 0.3}] [expr {$yt + 0.37}]
-    square metal3 $x [expr {$yt + 0.22}] 0.15
-    square via2 $x [expr {$yt + 0.22}] 0.1
+}
+
+# ------------------------------------------------------------------------------
+# Rows of transistors
+# ------------------------------------------------------------------------------
+# A row holds transistors on one diffusion baseline yb. Each unit is
+# {type w l nf x g a b}: centred on x, its gate goes to net g, its A strips to
+# net a and its B strips to net b. Every source and drain net gets a Metal3
+# strap below the row and every gate net one above it, in order of first use.
+# A strap spans the units on its net and any x listed in reach(net), where a
+# Metal4 link will land. The straps of each net are kept in strap(net).
+
+proc line_up {x dir units} {
+    set placed {}
+    foreach unit $units {
+        lassign $unit type w l nf g a b
+        set width [expr {$nf * ($l + 0.38) + 0.3}]
+        lappend placed [list $type $w $l $nf [expr {$x + $dir * $width / 2.0}] $g $a $b]
+        set x [expr {$x + $dir * ($width + 1.0)}]
+    }
+    return $placed
+}
+
+# The mirror image of units about x = 0, with the nets renamed by names.
+proc mirror {units names} {
+    set placed {}
+    foreach unit $units {
+        lassign $unit type w l nf x g a b
+        lappend placed [list $type $w $l $nf [expr {-$x}] {*}[string map $names [list $g $a $b]]]
+    }
+    return $placed
+}
+
+proc row {yb units {tapkind ""}} {
+    global strap reach
+    set below {}
+    set above {}
+    set top $yb
+    set left 1e9
+    set right -1e9
+    foreach unit $units {
+        lassign $unit type w l nf x g a b
+        set half [expr {($nf * ($l + 0.38) + 0.3) / 2.0}]
+        set xa($unit) [expr {[strip $x $l $nf 0] - 0.3}]
+        set xb($unit) [expr {[strip $x $l $nf $nf] + 0.3}]
+        foreach net [list $a $b] where [list $xa($unit) $xb($unit)] {
+            if {$net ni $below} { lappend below $net }
+            lappend span($net,below) $where
+        }
+        if {$g ni $above} { lappend above $g }
+        lappend span($g,above) $x
+        set top [expr {max($top, $yb + $w)}]
+        set left [expr {min($left, $x - $half)}]
+        set right [expr {max($right, $x + $half)}]
+    }
+    foreach side {below above} {
+        foreach net [set $side] {
+            set n [lsearch [set $side] $net]
+            set y($net,$side) [expr {$side eq "below" ? $yb - 1.5 - 0.6 * $n : $top + 1.3 + 0.6 * $n}]
+            set xs $span($net,$side)
+            if {[info exists reach($net)]} { lappend xs {*}$reach($net) }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            hwire metal3 $y($net,$side) $x1 $x2
+            lappend strap($net) [list $y($net,$side) $x1 $x2]
+        }
+    }
+    foreach unit $units {
+        lassign $unit type w l nf x g a b
+        transistor $type $w $l $nf $x $yb
+        bars $x $yb $l $nf
+        gate $x [expr {$yb + $w}]
+
+        hwire metal2 [expr {$yb - 0.33}] $xa($unit) [strip $x $l $nf 0] 0.4
+        vwire metal2 $xa($unit) [expr {$yb - 0.33}] $y($a,below)
+        square via2 $xa($unit) $y($a,below) 0.1
+
+        hwire metal1 [expr {$yb - 0.83}] [strip $x $l $nf 1] $xb($unit)
+        vwire metal1 $xb($unit) [expr {$yb - 0.83}] $y($b,below)
+        stack $xb($unit) $y($b,below) 1 3
+
+        vwire metal2 $x [expr {$yb + $w + 0.22}] $y($g,above)
+        square via2 $x $y($g,above) 0.1
+    }
+    if {$tapkind ne ""} {
+        set net [expr {$tapkind eq "n" ? "vdd" : "vss"}]
+        set xs [list $left $right]
+        if {[info exists reach($net)]} { lappend xs {*}$reach($net) }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        tap $tapkind [expr {$top + 0.75}] $left $right
+        hwire metal1 [expr {$top + 0.75}] $x1 $x2
+        lappend strap($net) [list [expr {$top + 0.75}] $x1 $x2 metal1]
+    }
+    if {$tapkind eq "n"} {
+        rect nwell [expr {$left - 0.3}] [expr {$yb - 0.31}] [expr {$right + 0.3}] [expr {$top + 1.14}]
+    }
+    return [list $top [expr {$yb - 1.5 - 0.6 * ([llength $below] - 1)}] [expr {$top + 1.3 + 0.6 * ([llength $above] - 1)}]]
+}
+
+# A Metal4 line at x joining every strap of net that it crosses, stretched to
+# reach y1 and y2 where given.
+proc link {net x args} {
+    global strap
+    set ys $args
+    foreach piece $strap($net) {
+        lassign $piece y x1 x2 layer
+        if {$x >= min($x1, $x2) && $x <= max($x1, $x2)} {
+            lappend ys $y
+            switch $layer {
+                metal1  { stack $x $y 1 4 }
+                metal5  { square via4 $x $y 0.1 }
+                default { square via3 $x $y 0.1 }
+            }
+        }
+    }
+    vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+proc fingers {w} {
+    set nf [expr {int(ceil($w / 4.0 - 1e-6))}]
+    list [grid [expr {$w / $nf}]] $nf
 }
 
 # ------------------------------------------------------------------------------
@@ -345,6 +475,7 @@ proc driver {type w l nf x yb gateline outline} {
     stack $xd [expr {$yb - 0.33}] 2 4
     hwire metal4 [expr {$yb - 0.33}] $xd $outline
     gate $x [expr {$yb + $w}]
+    square via2 $x [expr {$yb + $w + 0.22}] 0.1
     hwire metal3 [expr {$yb + $w + 0.22}] $x $gateline
 }
 
@@ -366,20 +497,87 @@ foreach unit $units {
     }
 }
 
-# rails, taps and the pmos well
-foreach row {p1 p2 n1 n2} {
-    hwire metal1 [expr {$yb($row) - 0.83}] $left $right
-}
-proc tap {kind y x1 x2} {
-    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
-    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
-    rect $diffusion $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-    hwire metal1 $y $x1 $x2
-}
+# taps and the pmos well; the rails and taps are extended with the blocks
 tap n $ntap $left $right
 tap p $ptap $left $right
 rect nwell [expr {$left - 0.3}] [expr {$ntap - 0.45}] [expr {$right + 0.3}] [expr {$yb(p1) + $wp + 0.45}]
+
+# ==============================================================================
+# Sampling and rail switches
+# ==============================================================================
+# One block on each side of the drivers, the right one the mirror of the left.
+# The short and the rail switches are split in two halves, one in each block.
+# The rails, supplies and vcm rise on Metal4 lines between the drivers and the
+# blocks, the other nets on Metal4 links over the blocks and Metal5 lines
+# across the drivers.
+
+proc half {name} {
+    lassign $::switch($name) w l nf
+    concat [fingers [expr {$w / 2.0}]] $l
+}
+proc whole {name} {
+    lassign $::switch($name) w l nf
+    concat [fingers $w] $l
+}
+
+array set edge {rhigh 50.1  rlow 50.7  vdd 51.3  vss 51.9  vcm 52.5}
+
+# rails and taps of the drivers
+foreach row {p1 p2} { lappend strap(rhigh) [list [expr {$yb($row) - 0.83}] -$edge(rhigh) $edge(rhigh) metal1] }
+foreach row {n1 n2} { lappend strap(rlow) [list [expr {$yb($row) - 0.83}] -$edge(rlow) $edge(rlow) metal1] }
+lappend strap(vdd) [list $ntap -$edge(vdd) $edge(vdd) metal1]
+lappend strap(vss) [list $ptap -$edge(vss) $edge(vss) metal1]
+foreach piece [concat $strap(rhigh) $strap(rlow) $strap(vdd) $strap(vss)] {
+    lassign $piece y x1 x2
+    hwire metal1 $y $x1 $x2
+}
+
+# Metal5 lines shared by the two blocks
+set outer {refp refn ph1d ph1db ph2d ph2db}
+foreach {net y} {refp -12.0  refn -12.8  ph1d -13.6  ph1db -14.4  ph2d -15.2  ph2db -16.0
+                 vcm -16.8  vdd -17.8  vss -18.8} {
+    hwire metal5 $y -60.0 60.0 [expr {$net in {vdd vss} ? 0.6 : 0.4}]
+    lappend strap($net) [list $y -60.0 60.0 metal5]
+    set line5($net) $y
+}
+
+# sampling buses
+foreach side {p n} {
+    hwire metal3 $samp($side) -55.0 55.0
+    lappend strap(samp$side) [list $samp($side) -55.0 55.0]
+}
+
+foreach side {p n} sign {-1 1} other {n p} {
+    array unset reach
+    foreach net {rhigh rlow vdd vss vcm} { set reach($net) [expr {$sign * $edge($net)}] }
+    set links [concat samp$side samp$other v1$side $outer]
+    foreach net $links { set reach($net) [expr {$sign * (53.8 + 0.6 * [lsearch $links $net])}] }
+
+    set block(pmos) {}
+    set block(nmos) {}
+    foreach {type name g a b} [list \
+        pmos xsinp  ph1db  samp$side  v1$side \
+        pmos xhcmp  ph2d   rhigh      vcm     \
+        pmos xhref  ph2db  rhigh      refp    \
+        pmos xlcmp  ph2d   rlow       vcm     \
+        nmos xshort ph2d   samp$side  samp$other \
+        nmos xsinn  ph1d   samp$side  v1$side \
+        nmos xhcmn  ph2db  rhigh      vcm     \
+        nmos xlcmn  ph2db  rlow       vcm     \
+        nmos xlref  ph2d   rlow       refn    ] {
+        lassign [expr {$name in {xsinp xsinn} ? [whole $name] : [half $name]}] w nf l
+        lappend block($type) [list $type $w $l $nf $g $a $b]
+    }
+    row -15.9 [line_up [expr {$sign * 53.5}] $sign $block(pmos)] n
+    row -27.8 [line_up [expr {$sign * 53.5}] $sign $block(nmos)] p
+
+    foreach net $links { link $net $reach($net) }
+    foreach net {rhigh rlow} { link $net $reach($net) }
+    pin v1$side metal4 $reach(v1$side) -25.0
+}
+foreach net [concat $outer vcm] {
+    pin $net metal5 -59.0 $line5($net)
+}
 
 # ==============================================================================
 # Output
