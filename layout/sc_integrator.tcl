@@ -388,6 +388,21 @@ for {set c 0} {$c < 18} {incr c} {
     square via4 $x $exit 0.1
 }
 
+# Top plate buses: Metal3 above the ring, p columns on the lower one
+set topbus(p) 44.5
+set topbus(n) 45.3
+foreach side {p n} first {0 1} {
+    for {set c $first} {$c < 18} {incr c 2} {
+        if {$c in {8 9}} { continue }
+        vwire metal4 [column_x $c] $exit $topbus($side)
+        square via3 [column_x $c] $topbus($side) 0.1
+    }
+    set x1 [column_x $first]
+    set x2 [column_x [expr {$first + 16}]]
+    hwire metal3 $topbus($side) $x1 $x2
+    lappend strap(top$side) [list $topbus($side) $x1 $x2]
+}
+
 # ------------------------------------------------------------------------------
 # Dummy units
 # ------------------------------------------------------------------------------
@@ -427,6 +442,12 @@ foreach c {-1 18} toward {left right} {
 }
 rect metal5 [expr {[column_x -1] + $plate}] -5.5 [expr {[column_x 0] - $plate}] -4.5
 rect metal5 [expr {[column_x -1] + $plate}] [expr {$topring - 0.5}] [expr {[column_x 0] - $plate}] [expr {$topring + 0.5}]
+
+# The ring meets the vss lines at the edges in Metal5.
+foreach sign {-1 1} {
+    hwire metal5 15.0 [expr {$sign * 49.0}] [expr {$sign * 52.2}] 1.0
+}
+lappend strap(vss) [list 15.0 -52.2 52.2 metal5]
 
 # Row 0 of the outer columns is a dummy too, joined to the ring below it.
 foreach c {0 1 16 17} {
@@ -575,8 +596,15 @@ foreach side {p n} sign {-1 1} other {n p} {
     foreach net {rhigh rlow} { link $net $reach($net) }
     pin v1$side metal4 $reach(v1$side) -25.0
 }
-foreach net [concat $outer vcm] {
+foreach net [concat $outer vcm vdd vss] {
     pin $net metal5 -59.0 $line5($net)
+}
+
+# ==============================================================================
+# Supply and vcm lines
+# ==============================================================================
+foreach sign {-1 1} {
+    foreach net {vdd vss vcm} { link $net [expr {$sign * $edge($net)}] }
 }
 
 # ==============================================================================
