@@ -179,21 +179,31 @@ proc line_up {x dir units} {
     return $placed
 }
 
-# The mirror image of units about x = 0, with the nets renamed by names.
-proc mirror {units names} {
+# The mirror image of units about x = 0, with nets renamed by the pairs in swap
+proc mirror {units} {
     set placed {}
     foreach unit $units {
         lassign $unit type w l nf x g a b
-        lappend placed [list $type $w $l $nf [expr {-$x}] {*}[string map $names [list $g $a $b]]]
+        set nets {}
+        foreach net [list $g $a $b] {
+            lappend nets [expr {[dict exists $::swap $net] ? [dict get $::swap $net] : $net}]
+        }
+        lappend placed [list $type $w $l $nf [expr {-$x}] {*}$nets]
     }
     return $placed
 }
 
-proc row {yb units {tapkind ""}} {
+# Units lined up leftward from -start, and their mirror image
+proc sides {start units} {
+    set left [line_up [expr {-$start}] -1 $units]
+    concat $left [mirror $left]
+}
+
+proc row {base units {tapkind ""}} {
     global strap reach
     set below {}
     set above {}
-    set top $yb
+    set tallest 0
     set left 1e9
     set right -1e9
     foreach unit $units {
@@ -207,22 +217,50 @@ proc row {yb units {tapkind ""}} {
         }
         if {$g ni $above} { lappend above $g }
         lappend span($g,above) $x
-        set top [expr {max($top, $yb + $w)}]
+        set tallest [expr {max($tallest, $w)}]
         set left [expr {min($left, $x - $half)}]
         set right [expr {max($right, $x + $half)}]
     }
+
+    # Nets whose straps do not overlap share a level, as the two sides do.
     foreach side {below above} {
+        set levels($side) {}
         foreach net [set $side] {
-            set n [lsearch [set $side] $net]
-            set y($net,$side) [expr {$side eq "below" ? $yb - 1.5 - 0.6 * $n : $top + 1.3 + 0.6 * $n}]
             set xs $span($net,$side)
             if {[info exists reach($net)]} { lappend xs {*}$reach($net) }
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            set n 0
+            foreach taken $levels($side) {
+                set free 1
+                foreach {t1 t2} $taken {
+                    if {$x1 < $t2 + 0.6 && $x2 > $t1 - 0.6} { set free 0 }
+                }
+                if {$free} { break }
+                incr n
+            }
+            if {$n == [llength $levels($side)]} { lappend levels($side) {} }
+            lset levels($side) $n [concat [lindex $levels($side) $n] $x1 $x2]
+            set level($net,$side) [list $n $x1 $x2]
+        }
+    }
+
+    # A base of the form floor:y puts the lowest strap 0.6 um above y.
+    if {[string match floor:* $base]} {
+        set yb [expr {[string range $base 6 end] + 2.1 + 0.6 * ([llength $levels(below)] - 1)}]
+    } else {
+        set yb $base
+    }
+    set top [expr {$yb + $tallest}]
+    foreach side {below above} {
+        foreach net [set $side] {
+            lassign $level($net,$side) n x1 x2
+            set y($net,$side) [expr {$side eq "below" ? $yb - 1.5 - 0.6 * $n : $top + 1.3 + 0.6 * $n}]
             hwire metal3 $y($net,$side) $x1 $x2
             lappend strap($net) [list $y($net,$side) $x1 $x2]
         }
     }
+
     foreach unit $units {
         lassign $unit type w l nf x g a b
         transistor $type $w $l $nf $x $yb
@@ -240,6 +278,7 @@ proc row {yb units {tapkind ""}} {
         vwire metal2 $x [expr {$yb + $w + 0.22}] $y($g,above)
         square via2 $x $y($g,above) 0.1
     }
+
     if {$tapkind ne ""} {
         set net [expr {$tapkind eq "n" ? "vdd" : "vss"}]
         set xs [list $left $right]
@@ -253,7 +292,7 @@ proc row {yb units {tapkind ""}} {
     if {$tapkind eq "n"} {
         rect nwell [expr {$left - 0.3}] [expr {$yb - 0.31}] [expr {$right + 0.3}] [expr {$top + 1.14}]
     }
-    return [list $top [expr {$yb - 1.5 - 0.6 * ([llength $below] - 1)}] [expr {$top + 1.3 + 0.6 * ([llength $above] - 1)}]]
+    expr {$top + 1.45 + 0.6 * ([llength $levels(above)] - 1)}
 }
 
 # A Metal4 line at x joining every strap of net that it crosses, stretched to
@@ -272,7 +311,8 @@ proc link {net x args} {
             }
         }
     }
-    vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    set low [tcl::mathfunc::min {*}$ys]
+    vwire metal4 $x $low [expr {max([tcl::mathfunc::max {*}$ys], $low + 0.4)}]
 }
 
 proc fingers {w} {
@@ -599,6 +639,171 @@ foreach side {p n} sign {-1 1} other {n p} {
 foreach net [concat $outer vcm vdd vss] {
     pin $net metal5 -59.0 $line5($net)
 }
+
+# ==============================================================================
+# Summing node switches, amplifier and common-mode feedback
+# ==============================================================================
+# Rows rise from the top plate buses, each mirrored about x = 0 with the p
+# side on the left: summing node switches, the reset pmos, ota_fc in five rows
+# and sc_cmfb with its capacitors. Nets of one row reach the next on Metal4
+# links at fixed x, mirrored for the two sides.
+
+set swap {sump sumn topp topn v2p v2n drainn drainp foldn foldp sinkn sinkp
+          ngaten ngatep pgaten pgatep nbtailn nbtailp nbmirn nbmirp leveln levelp
+          refreshp refreshn}
+set swap [concat $swap [lreverse $swap]]
+
+proc switch_unit {type name g a b} {
+    lassign [whole $name] w nf l
+    list $type $w $l $nf $g $a $b
+}
+
+array unset reach
+foreach {net x} {
+    sump -2.5  v2p -4.0  drainn -5.5  foldn -7.0  sinkn -8.5  ngaten -10.0
+    pgaten -11.5  topp -12.5  nbmirn -13.0  leveln -14.5  refreshp -11.0
+} {
+    set reach($net) $x
+    set reach([dict get $swap $net]) [expr {-$x}]
+}
+foreach {net x} {tail 16.0  vcasc 17.0  vbp 18.0  vref 20.0  vrefg 21.0  cmfb 2.0  shared 9.0} {
+    set reach($net) [list -$x $x]
+}
+set global {ph1 -30.6  ph1b -31.2  ph2 -31.8  ph2b -32.4  rst -33.0  rstb -33.6  ib -34.2}
+foreach {net x} $global { set reach($net) $x }
+foreach net {vdd vss vcm} { set reach($net) [list -$edge($net) $edge($net)] }
+
+# summing node switches and resets
+set floor [expr {$topbus(n) + 0.15}]
+set floor [row floor:$floor [sides 1.0 [list \
+    [switch_unit nmos xdum  ph2b sump sump] \
+    [switch_unit nmos xtsm  ph2  sump topp] \
+    [switch_unit nmos xrstn rst  sump v2p ] \
+    [switch_unit nmos xtcm  ph1  topp vcm ]]] p]
+set floor [row floor:$floor [sides 1.0 [list [switch_unit pmos xrstp rstb sump v2p]]] n]
+
+# ------------------------------------------------------------------------------
+# ota_fc
+# ------------------------------------------------------------------------------
+# The input pair, the current sinks and the current sources each form one
+# common-centroid line ABBA BAAB across the axis. The tail current source is
+# split between the two ends of the input pair's row.
+
+set floor [row floor:$floor [sides 0.5 {
+    {nmos 8.44  0.18 4  sump   drainn tail}
+    {nmos 8.44  0.18 4  sumn   drainp tail}
+    {nmos 8.44  0.18 4  sumn   drainp tail}
+    {nmos 8.44  0.18 4  sump   drainn tail}
+    {nmos 8.5   0.5  15 ib     tail   vss}
+}] p]
+
+set floor [row floor:$floor [sides 0.5 {
+    {nmos 6     0.5  2  cmfb   sinkn  vss}
+    {nmos 6     0.5  2  cmfb   sinkp  vss}
+    {nmos 6     0.5  2  cmfb   sinkp  vss}
+    {nmos 6     0.5  2  cmfb   sinkn  vss}
+    {nmos 8     0.13 4  vcasc  foldn  drainn}
+    {nmos 7.5   0.5  6  ngaten v2p    sinkn}
+}] p]
+
+set floor [row floor:$floor [sides 0.5 {
+    {pmos 11    0.3  5  vbp    foldn  vdd}
+    {pmos 11    0.3  5  vbp    foldp  vdd}
+    {pmos 11    0.3  5  vbp    foldp  vdd}
+    {pmos 11    0.3  5  vbp    foldn  vdd}
+    {pmos 10    0.15 4  pgaten v2p    foldn}
+}] n]
+
+# bias and cascode boosters
+set floor [row floor:$floor [concat [line_up -2.81 1 {
+    {pmos 3     0.3  1  vbp    vcasc  vdd}
+    {pmos 3     0.3  2  vbp    vbp    vdd}
+    {pmos 3     0.3  1  vbp    vrefg  vdd}
+}] [sides 3.9 {
+    {pmos 3     0.3  1  vbp    nbtailn vdd}
+    {pmos 3     0.5  1  sinkn  ngaten  nbtailn}
+    {pmos 3     0.5  1  vref   nbmirn  nbtailn}
+    {pmos 1.6   0.5  1  leveln pgaten  vdd}
+}]] n]
+
+set floor [row floor:$floor [concat [line_up -8.84 1 {
+    {nmos 2     0.5  1  vrefg  vref   vss}
+    {nmos 3     0.5  2  ib     ib     vss}
+    {nmos 4     0.5  5  vrefg  vrefg  vref}
+    {nmos 3     0.5  2  ib     vbp    vss}
+    {nmos 0.4   3    1  vcasc  vcasc  tail}
+}] [sides 9.9 {
+    {nmos 3     1    2  nbmirn ngaten vss}
+    {nmos 3     1    2  nbmirn nbmirn vss}
+    {nmos 2     0.3  1  foldn  vdd    leveln}
+    {nmos 3     0.5  2  ib     leveln vss}
+    {nmos 3     1    2  ib     pgaten vss}
+}]] p]
+
+# ------------------------------------------------------------------------------
+# sc_cmfb
+# ------------------------------------------------------------------------------
+set floor [row floor:$floor [concat [list \
+    [concat [lrange [switch_unit nmos xref  ph1 shared ib  ] 0 3] -1.0 ph1 shared ib  ] \
+    [concat [lrange [switch_unit nmos xcmfb ph2 shared cmfb] 0 3]  1.0 ph2 shared cmfb] \
+] [sides 2.5 [list \
+    [switch_unit nmos xvcmn ph1 refreshp vcm] \
+    [switch_unit nmos xoutn ph2 refreshp v2p]]]] p]
+set floor [row floor:$floor [sides 1.0 [list \
+    [switch_unit pmos xvcmp ph1b refreshp vcm] \
+    [switch_unit pmos xoutp ph2b refreshp v2p]]] n]
+
+# Sensing and refresh capacitors, top plate out on the left of each, bottom
+# plate on the right, mirrored on the n side.
+proc cmfb_capacitor {x y sign top bottom} {
+    global definition
+    if {![info exists definition(cmfbcap)]} {
+        box -200um -200um -200um -200um
+        magic::gencell sg13g2::cap_cmim scratch w 4.03 l 4.03
+        set definition(cmfbcap) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    place $definition(cmfbcap) $x $y
+    set xt [expr {$x - $sign}]
+    rect metal6 [expr {$xt - 0.82}] $y [expr {$xt + 0.82}] [expr {$y + 3.9}]
+    rect metal5 [expr {$xt - 0.31}] [expr {$y + 2.915}] [expr {$xt + 0.31}] [expr {$y + 4.135}]
+    rect via5 [expr {$xt - 0.31}] [expr {$y + 2.915}] [expr {$xt + 0.31}] [expr {$y + 3.535}]
+    square metal4 $xt [expr {$y + 3.85}] 0.15
+    square via4 $xt [expr {$y + 3.85}] 0.1
+    link $top $xt [expr {$y + 3.85}]
+    set xb [expr {$x + $sign}]
+    rect metal5 [expr {$xb - 0.3}] [expr {$y - 3.215}] [expr {$xb + 0.3}] [expr {$y - 2.615}]
+    square metal4 $xb [expr {$y - 3.015}] 0.15
+    square via4 $xb [expr {$y - 3.015}] 0.1
+    link $bottom $xb [expr {$y - 3.015}]
+}
+set capy [expr {$floor + 3.8}]
+cmfb_capacitor -3.0  $capy 1  v2p      cmfb
+cmfb_capacitor -10.0 $capy 1  refreshp shared
+cmfb_capacitor 3.0   $capy -1 v2n      cmfb
+cmfb_capacitor 10.0  $capy -1 refreshn shared
+
+# ------------------------------------------------------------------------------
+# Links
+# ------------------------------------------------------------------------------
+link sump -2.5 $exit
+link sumn 2.5 $exit
+link v2p -4.0 $exit
+link v2n 4.0 $exit
+foreach net {drainn foldn sinkn ngaten pgaten topp nbmirn leveln} {
+    link $net $reach($net)
+    link [dict get $swap $net] $reach([dict get $swap $net])
+}
+foreach net {tail vcasc vbp vref vrefg} {
+    foreach x $reach($net) { link $net $x }
+}
+foreach {net x} $global {
+    link $net $x
+    pin $net metal4 $x [lindex [lindex $strap($net) 0] 0]
+}
+pin v2p metal4 -4.0 [expr {$exit + 1.0}]
+pin v2n metal4 4.0 [expr {$exit + 1.0}]
 
 # ==============================================================================
 # Supply and vcm lines
