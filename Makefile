@@ -13,9 +13,9 @@ LOCKUP   := $(BUILD)/lockup/lockup_tb
 RTL      := rtl/geoar_ctrl.sv
 VFLAGS   := -Wall -Wno-DECLFILENAME --timescale 1ns/1ps
 
-.PHONY: all setup cosim lockup test check dc signoff clean
+.PHONY: all setup cosim lockup layout layout-plot test check dc signoff clean
 
-all: cosim lockup
+all: cosim lockup layout
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -53,6 +53,31 @@ $(LOCKUP): $(RTL) model/geoar_model.sv tb/lockup_tb.sv
 lockup: $(LOCKUP)
 	$(LOCKUP) | grep -v '^- ' | tee $(BUILD)/lockup/report.txt
 	grep -q '^lockups = 0$$' $(BUILD)/lockup/report.txt
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Magic reports a failing script only in its log, so the GDS is removed first
+# and the log is searched afterwards.
+
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := $(BUILD)/layout/sc_integrator.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sc_integrator.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_integrator.tcl \
+	    </dev/null > $(BUILD)/layout/magic.log 2>&1
+	! grep -i "error" $(BUILD)/layout/magic.log
+	test -s $@
+
+layout-plot: doc/sc_integrator_layout.png
+
+doc/sc_integrator_layout.png: layout/plot_layout.py $(LAYOUT)
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) $@
 
 # ------------------------------------------------------------------------------
 # Tests and runs

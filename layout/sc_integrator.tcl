@@ -43,7 +43,7 @@ proc um {value} { format %.3fum [grid $value] }
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
@@ -83,7 +83,7 @@ proc tap {kind y x1 x2} {
 }
 
 proc pin {name layer x y} {
-    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $name c $layer
 }
 
@@ -99,7 +99,7 @@ proc device {type w l nf} {
     global definition
     set key "$type $w $l $nf"
     if {![info exists definition($key)]} {
-        box -200um -200um -200um -200um
+        box values -200um -200um -200um -200um
         magic::gencell sg13g2::sg13_lv_$type scratch w $w l $l nf $nf \
             botc 0 conn_gates 1 viasrc 0 viadrn 0 guard 0
         set definition($key) [instance list celldef scratch]
@@ -112,7 +112,7 @@ proc device {type w l nf} {
 proc capacitor {} {
     global definition
     if {![info exists definition(cap)]} {
-        box -200um -200um -200um -200um
+        box values -200um -200um -200um -200um
         magic::gencell sg13g2::cap_cmim scratch w 2.835 l 2.835
         set definition(cap) [instance list celldef scratch]
         select cell scratch
@@ -122,7 +122,7 @@ proc capacitor {} {
 }
 
 proc place {cell x y} {
-    box [um $x] [um $y] [um $x] [um $y]
+    box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
@@ -331,12 +331,14 @@ snap internal
 # ==============================================================================
 # Capacitor array
 # ==============================================================================
-# Eighteen columns of eight units, p and n columns taking turns, so that every
-# p column has its mirror n column about x = 0. Cf of each side is one whole
-# column next to the axis, and the Cs and shift columns of a side sit in
-# mirrored pairs about its Cf column. A ring of dummy units surrounds them.
-# Each column has one TopMetal1 strip on its top plate, and every bottom plate
-# leaves on its own Metal4 track under the column.
+# Eighteen columns of eight units, the p side on the left and its mirror image
+# on the right. Cf of a side is the middle column of its half, and the Cs and
+# shift columns sit in mirrored pairs about it, so that Cs, Cf and the shift
+# units of a side share one centroid. A ring of dummy units surrounds them.
+# Each column has one TopMetal1 strip on its top plates, and every bottom
+# plate leaves on its own Metal4 track under the column. The two sides do not
+# take turns, because neighbouring strips of topp and topn would couple the
+# summing nodes.
 
 set pitch    5.0
 set plate    2.02
@@ -354,25 +356,27 @@ set pattern(a) {0 3 4 7}
 set pattern(b) {1 2 5 6}
 
 # p columns: pattern, whether row 0 is a dummy
+set cf 4
 set pcolumns {
     0   b   1
-    2   a   0
-    4   b   0
-    6   a   0
-    10  a   0
-    12  b   0
-    14  a   0
-    16  b   1
+    1   a   0
+    2   b   0
+    3   a   0
+    5   a   0
+    6   b   0
+    7   a   0
+    8   b   1
 }
+set dummies {0 8 9 17}
 
 # Shift unit k sits in column order[k % 8], in the (k / 8)th of its shift rows.
-set order {6 10 4 12 2 14 0 16}
+set order {3 5 2 6 1 7 0 8}
 set slots {-1.5 -0.75 0.75 1.5}
 
 # units: column, row, kind, shift index, track offset (p frame)
 set units {}
 for {set r 0} {$r < 8} {incr r} {
-    lappend units [list 8 $r cf {} -1.5]
+    lappend units [list $cf $r cf {} -1.5]
 }
 foreach {c kind dummy} $pcolumns {
     for {set r $dummy} {$r < 8} {incr r} {
@@ -420,7 +424,7 @@ foreach unit $units {
 # Each strip ends past the last row on a TopVia1 landing that drops to Metal4.
 for {set c 0} {$c < 18} {incr c} {
     set x [column_x $c]
-    set start [expr {$c in {0 1 16 17} ? 2.9 : -2.1}]
+    set start [expr {$c in $dummies ? 2.9 : -2.1}]
     rect metal6 [expr {$x - 1.22}] $start [expr {$x + 1.22}] 38.3
     rect metal5 [expr {$x - 0.31}] 37.32 [expr {$x + 0.31}] 38.6
     rect via5 [expr {$x - 0.31}] 37.32 [expr {$x + 0.31}] 37.94
@@ -428,19 +432,27 @@ for {set c 0} {$c < 18} {incr c} {
     square via4 $x $exit 0.1
 }
 
-# Top plate buses: Metal3 above the ring, p columns on the lower one
-set topbus(p) 44.5
-set topbus(n) 45.3
-foreach side {p n} first {0 1} {
-    for {set c $first} {$c < 18} {incr c 2} {
-        if {$c in {8 9}} { continue }
-        vwire metal4 [column_x $c] $exit $topbus($side)
-        square via3 [column_x $c] $topbus($side) 0.1
+# Top plate buses: Metal3 above the ring, one for each half
+set topbus 44.5
+foreach {c kind dummy} $pcolumns {
+    foreach x [list [column_x $c] [column_x [expr {17 - $c}]]] {
+        vwire metal4 $x $exit $topbus
+        square via3 $x $topbus 0.1
     }
-    set x1 [column_x $first]
-    set x2 [column_x [expr {$first + 16}]]
-    hwire metal3 $topbus($side) $x1 $x2
-    lappend strap(top$side) [list $topbus($side) $x1 $x2]
+}
+foreach side {p n} sign {-1 1} {
+    set x1 [expr {$sign * [column_x 17]}]
+    set x2 [expr {$sign * [column_x 9]}]
+    hwire metal3 $topbus $x1 $x2
+    lappend strap(top$side) [list $topbus $x1 $x2]
+}
+
+# Cf bottoms leave upward, stepped away from the summing node.
+set v2jog 46.0
+foreach sign {-1 1} {
+    set x [expr {$sign * ([column_x 13] + 1.5)}]
+    vwire metal4 $x $exit $v2jog
+    hwire metal4 $v2jog $x [expr {$sign * ([column_x 13] + 3.0)}]
 }
 
 # ------------------------------------------------------------------------------
@@ -490,7 +502,7 @@ foreach sign {-1 1} {
 lappend strap(vss) [list 15.0 -52.2 52.2 metal5]
 
 # Row 0 of the outer columns is a dummy too, joined to the ring below it.
-foreach c {0 1 16 17} {
+foreach c $dummies {
     set x [column_x $c]
     dummy $x 0.0 down
     rect metal5 [expr {$x - 0.5}] -2.98 [expr {$x + 0.5}] -2.02
@@ -660,7 +672,7 @@ proc switch_unit {type name g a b} {
 
 array unset reach
 foreach {net x} {
-    sump -2.5  v2p -4.0  drainn -5.5  foldn -7.0  sinkn -8.5  ngaten -10.0
+    sump -22.5  v2p -25.5  drainn -5.5  foldn -7.0  sinkn -8.5  ngaten -10.0
     pgaten -11.5  topp -12.5  nbmirn -13.0  leveln -14.5  refreshp -11.0
 } {
     set reach($net) $x
@@ -674,13 +686,13 @@ foreach {net x} $global { set reach($net) $x }
 foreach net {vdd vss vcm} { set reach($net) [list -$edge($net) $edge($net)] }
 
 # summing node switches and resets
-set floor [expr {$topbus(n) + 0.15}]
-set floor [row floor:$floor [sides 1.0 [list \
-    [switch_unit nmos xdum  ph2b sump sump] \
+set floor [expr {$topbus + 0.15}]
+set floor [row floor:$floor [sides 8.0 [list \
+    [switch_unit nmos xtcm  ph1  topp vcm ] \
     [switch_unit nmos xtsm  ph2  sump topp] \
-    [switch_unit nmos xrstn rst  sump v2p ] \
-    [switch_unit nmos xtcm  ph1  topp vcm ]]] p]
-set floor [row floor:$floor [sides 1.0 [list [switch_unit pmos xrstp rstb sump v2p]]] n]
+    [switch_unit nmos xdum  ph2b sump sump] \
+    [switch_unit nmos xrstn rst  sump v2p ]]] p]
+set floor [row floor:$floor [sides 23.0 [list [switch_unit pmos xrstp rstb sump v2p]]] n]
 
 # ------------------------------------------------------------------------------
 # ota_fc
@@ -743,6 +755,10 @@ set floor [row floor:$floor [concat [line_up -8.84 1 {
 # ------------------------------------------------------------------------------
 # sc_cmfb
 # ------------------------------------------------------------------------------
+# The outputs reach the sensing capacitors near the axis as well.
+set reach(v2p) {-25.5 -4.0}
+set reach(v2n) {25.5 4.0}
+
 set floor [row floor:$floor [concat [list \
     [concat [lrange [switch_unit nmos xref  ph1 shared ib  ] 0 3] -1.0 ph1 shared ib  ] \
     [concat [lrange [switch_unit nmos xcmfb ph2 shared cmfb] 0 3]  1.0 ph2 shared cmfb] \
@@ -758,7 +774,7 @@ set floor [row floor:$floor [sides 1.0 [list \
 proc cmfb_capacitor {x y sign top bottom} {
     global definition
     if {![info exists definition(cmfbcap)]} {
-        box -200um -200um -200um -200um
+        box values -200um -200um -200um -200um
         magic::gencell sg13g2::cap_cmim scratch w 4.03 l 4.03
         set definition(cmfbcap) [instance list celldef scratch]
         select cell scratch
@@ -787,10 +803,10 @@ cmfb_capacitor 10.0  $capy -1 refreshn shared
 # ------------------------------------------------------------------------------
 # Links
 # ------------------------------------------------------------------------------
-link sump -2.5 $exit
-link sumn 2.5 $exit
-link v2p -4.0 $exit
-link v2n 4.0 $exit
+link sump -22.5 $exit
+link sumn 22.5 $exit
+link v2p -25.5 $v2jog
+link v2n 25.5 $v2jog
 foreach net {drainn foldn sinkn ngaten pgaten topp nbmirn leveln} {
     link $net $reach($net)
     link [dict get $swap $net] $reach([dict get $swap $net])
@@ -802,8 +818,8 @@ foreach {net x} $global {
     link $net $x
     pin $net metal4 $x [lindex [lindex $strap($net) 0] 0]
 }
-pin v2p metal4 -4.0 [expr {$exit + 1.0}]
-pin v2n metal4 4.0 [expr {$exit + 1.0}]
+pin v2p metal4 -25.5 [expr {$v2jog + 1.0}]
+pin v2n metal4 25.5 [expr {$v2jog + 1.0}]
 
 # ==============================================================================
 # Supply and vcm lines
