@@ -5,31 +5,32 @@
 # ------------------------------------------------------------------------------
 # Switch sizes
 # ------------------------------------------------------------------------------
-# w and l in um and the number of gates, as in spice/sc_integrator.sp and
-# spice/sc_cmfb.sp. A pair such as xtcmp and xtcmn shares one entry.
+# Total w and l in um, as in spice/sc_integrator.sp and spice/sc_cmfb.sp. The
+# two devices of a pair such as xtcmp and xtcmn share one entry, and xdrvp and
+# xdrvn stand for the 64 shift unit drivers. Fingers are chosen here.
 array set switch {
-    xtcm     {12    0.3   2}
-    xtsm     {40    0.3   4}
-    xdum     {20    0.3   2}
-    xrstn    {2     0.3   1}
-    xrstp    {2     0.13  1}
-    xsinn    {8     0.3   1}
-    xsinp    {8     0.13  1}
-    xshort   {40    0.3   4}
-    xhcmn    {8     0.3   1}
-    xhcmp    {8     0.13  1}
-    xhref    {16    0.13  2}
-    xlcmn    {8     0.3   1}
-    xlcmp    {8     0.13  1}
-    xlref    {8     0.2   1}
-    xdrvp    {4     0.13  1}
-    xdrvn    {0.5   0.3   1}
-    xvcmn    {1     0.3   1}
-    xvcmp    {1     0.13  1}
-    xoutn    {1     0.3   1}
-    xoutp    {1     0.13  1}
-    xref     {0.5   0.13  1}
-    xcmfb    {0.5   0.13  1}
+    xtcm     {12    0.3 }
+    xtsm     {40    0.3 }
+    xdum     {20    0.3 }
+    xrstn    {2     0.3 }
+    xrstp    {2     0.13}
+    xsinn    {8     0.3 }
+    xsinp    {8     0.13}
+    xshort   {40    0.3 }
+    xhcmn    {8     0.3 }
+    xhcmp    {8     0.13}
+    xhref    {16    0.13}
+    xlcmn    {8     0.3 }
+    xlcmp    {8     0.13}
+    xlref    {8     0.2 }
+    xdrvp    {4     0.13}
+    xdrvn    {0.5   0.3 }
+    xvcmn    {1     0.3 }
+    xvcmp    {1     0.13}
+    xoutn    {1     0.3 }
+    xoutp    {1     0.13}
+    xref     {0.5   0.13}
+    xcmfb    {0.5   0.13}
 }
 
 # ------------------------------------------------------------------------------
@@ -52,13 +53,13 @@ proc square {layer x y half} {
 }
 
 proc hwire {layer y x1 x2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
 proc vwire {layer x y1 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # Vias from metal $from up to metal $to. Pads between the ends meet the
@@ -137,13 +138,13 @@ proc transistor {type w l nf x yb} {
 # Bars under a transistor: A in Metal2 at yb - 0.33, B in Metal1 at yb - 0.83.
 proc bars {x yb l nf} {
     for {set i 0} {$i <= $nf} {incr i} {
-        set sx [strip $x $l $nf $i]
+        set position [strip $x $l $nf $i]
         if {$i % 2 == 0} {
-            vwire metal1 $sx [expr {$yb + 0.07}] [expr {$yb - 0.33}] 0.26
-            square metal1 $sx [expr {$yb - 0.33}] 0.15
-            square via1 $sx [expr {$yb - 0.33}] 0.1
+            vwire metal1 $position [expr {$yb + 0.07}] [expr {$yb - 0.33}] 0.26
+            square metal1 $position [expr {$yb - 0.33}] 0.15
+            square via1 $position [expr {$yb - 0.33}] 0.1
         } else {
-            vwire metal1 $sx [expr {$yb + 0.07}] [expr {$yb - 0.83}] 0.26
+            vwire metal1 $position [expr {$yb + 0.07}] [expr {$yb - 0.83}] 0.26
         }
     }
     set last [expr {$nf - ($nf % 2)}]
@@ -179,11 +180,13 @@ proc line_up {x dir units} {
     return $placed
 }
 
-# The mirror image of units about x = 0, with nets renamed by the pairs in swap
+# The mirror image of units about x = 0, with nets renamed by the pairs in
+# swap. With an odd number of gates the A and B strips trade places too.
 proc mirror {units} {
     set placed {}
     foreach unit $units {
         lassign $unit type w l nf x g a b
+        if {$nf % 2} { lassign [list $b $a] a b }
         set nets {}
         foreach net [list $g $a $b] {
             lappend nets [expr {[dict exists $::swap $net] ? [dict get $::swap $net] : $net}]
@@ -342,9 +345,8 @@ snap internal
 
 set pitch    5.0
 set plate    2.02
-set lastrow  35.0
-set topring  41.5
-set exit     38.35
+set topring  42.5
+set exit     39.35
 set jog      -9.6
 set samp(p)  -8.2
 set samp(n)  -8.8
@@ -369,14 +371,17 @@ set pcolumns {
 }
 set dummies {0 8 9 17}
 
-# Shift unit k sits in column order[k % 8], in the (k / 8)th of its shift rows.
+# Shift unit k sits in column order[k % 8]. Its row is the (k / 8)th shift row
+# of the column in the first four columns of order and two rows further on in
+# the others, so that codes below and above 16 hold equal numbers of low and
+# high rows, whose wiring differs slightly.
 set order {3 5 2 6 1 7 0 8}
-set slots {-1.5 -0.75 0.75 1.5}
+set slots {-1.87 -1.45 1.45 1.87}
 
 # units: column, row, kind, shift index, track offset (p frame)
 set units {}
 for {set r 0} {$r < 8} {incr r} {
-    lappend units [list $cf $r cf {} -1.5]
+    lappend units [list $cf $r cf {} -1.87]
 }
 foreach {c kind dummy} $pcolumns {
     for {set r $dummy} {$r < 8} {incr r} {
@@ -384,17 +389,23 @@ foreach {c kind dummy} $pcolumns {
         if {$slot < 0} {
             lappend units [list $c $r cs {} 0]
         } else {
-            set k [expr {[lsearch $order $c] + 8 * $slot}]
+            set i [lsearch $order $c]
+            set k [expr {$i + 8 * ($i < 4 ? $slot : ($slot + 2) % 4)}]
             lappend units [list $c $r shift $k [lindex $slots $slot]]
         }
     }
 }
 
+# Outer tracks turn toward their drivers 0.6 um above the inner ones.
+proc fan {offset} {
+    expr {abs($offset) > 1.6 ? $::jog : $::jog - 0.6}
+}
+
 # Bottom plate of a unit: a Metal5 tab below the plate carries Via4, clear of
 # the MIM, onto the unit's Metal4 track.
 proc tab {x y} {
-    rect metal5 [expr {$x - 0.3}] [expr {$y - 2.62}] [expr {$x + 0.3}] [expr {$y - 2.02}]
-    square metal4 $x [expr {$y - 2.42}] 0.15
+    rect metal5 [expr {$x - 0.2}] [expr {$y - 2.62}] [expr {$x + 0.2}] [expr {$y - 2.02}]
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 2.57}] [expr {$x + 0.1}] [expr {$y - 2.27}]
     square via4 $x [expr {$y - 2.42}] 0.1
 }
 
@@ -410,10 +421,11 @@ foreach unit $units {
         place [capacitor] $x $y
         tab $track $y
         switch $kind {
-            cf    { vwire metal4 $track [expr {$y - 2.42}] $exit }
-            cs    { vwire metal4 $track [expr {$y - 2.42}] $samp($side)
+            cf    { vwire metal4 $track [expr {$y - 2.42}] $exit 0.2 }
+            cs    { vwire metal4 $track [expr {$y - 2.42}] $samp($side) 0.2
+                    square metal4 $track $samp($side) 0.15
                     square via3 $track $samp($side) 0.1 }
-            shift { vwire metal4 $track [expr {$y - 2.42}] $jog }
+            shift { vwire metal4 $track [expr {$y - 2.42}] [fan $offset] 0.2 }
         }
     }
 }
@@ -422,18 +434,20 @@ foreach unit $units {
 # Top plate strips
 # ------------------------------------------------------------------------------
 # Each strip ends past the last row on a TopVia1 landing that drops to Metal4.
+# The landing of a Cf column sits toward the axis, away from its v2 track.
 for {set c 0} {$c < 18} {incr c} {
     set x [column_x $c]
     set start [expr {$c in $dummies ? 2.9 : -2.1}]
-    rect metal6 [expr {$x - 1.22}] $start [expr {$x + 1.22}] 38.3
-    rect metal5 [expr {$x - 0.31}] 37.32 [expr {$x + 0.31}] 38.6
-    rect via5 [expr {$x - 0.31}] 37.32 [expr {$x + 0.31}] 37.94
+    rect metal6 [expr {$x - 1.22}] $start [expr {$x + 1.22}] 39.3
+    if {$c in [list $cf [expr {17 - $cf}]]} { set x [expr {$x - 0.55 * $x / abs($x)}] }
+    rect metal5 [expr {$x - 0.31}] 38.3 [expr {$x + 0.31}] 39.6
+    rect via5 [expr {$x - 0.31}] 38.3 [expr {$x + 0.31}] 38.92
     square metal4 $x $exit 0.15
     square via4 $x $exit 0.1
 }
 
 # Top plate buses: Metal3 above the ring, one for each half
-set topbus 44.5
+set topbus 45.2
 foreach {c kind dummy} $pcolumns {
     foreach x [list [column_x $c] [column_x [expr {17 - $c}]]] {
         vwire metal4 $x $exit $topbus
@@ -448,9 +462,9 @@ foreach side {p n} sign {-1 1} {
 }
 
 # Cf bottoms leave upward, stepped away from the summing node.
-set v2jog 46.0
+set v2jog 46.2
 foreach sign {-1 1} {
-    set x [expr {$sign * ([column_x 13] + 1.5)}]
+    set x [expr {$sign * ([column_x 13] + 1.87)}]
     vwire metal4 $x $exit $v2jog
     hwire metal4 $v2jog $x [expr {$sign * ([column_x 13] + 3.0)}]
 }
@@ -509,15 +523,8 @@ foreach c $dummies {
     rect metal6 [expr {$x - 1.22}] -3.78 [expr {$x + 1.22}] -2.34
 }
 
-
-# ------------------------------------------------------------------------------
-# Buses under the array
-# ------------------------------------------------------------------------------
-# Cs tracks drop onto one Metal3 bus for each side, and the shift tracks fan
-# out to the lines of their drivers.
 set left  [expr {[column_x -1] - $plate}]
 set right [expr {[column_x 18] + $plate}]
-foreach side {p n} { hwire metal3 $samp($side) $left $right }
 
 # ==============================================================================
 # Shift unit drivers
@@ -527,17 +534,17 @@ foreach side {p n} { hwire metal3 $samp($side) $left $right }
 # the outer track, the inner one the lower rows and the inner track. Outputs
 # come down in Metal4, gates go down to the pins in Metal3.
 
-lassign $switch(xdrvp) wp lp np
-lassign $switch(xdrvn) wn ln nn
+lassign $switch(xdrvp) width(p) length(p)
+lassign $switch(xdrvn) width(n) length(n)
 
-array set line {-1.5 -2.2  -0.75 -0.3  0.75 0.3  1.5 2.2}
+array set line {-1.87 -2.2  -1.45 -0.3  1.45 0.3  1.87 2.2}
 set half 1.25
 
-set yb(p1)  [expr {-10.8 - $wp}]
-set yb(p2)  [expr {$yb(p1) - 1.6 - $wp}]
+set yb(p1)  [expr {-11.2 - $width(p)}]
+set yb(p2)  [expr {$yb(p1) - 1.6 - $width(p)}]
 set ntap    [expr {$yb(p2) - 1.35}]
-set yb(n1)  [expr {$yb(p2) - 2.6 - $wn}]
-set yb(n2)  [expr {$yb(n1) - 1.6 - $wn}]
+set yb(n1)  [expr {$yb(p2) - 2.6 - $width(n)}]
+set yb(n2)  [expr {$yb(n1) - 1.6 - $width(n)}]
 set ptap    [expr {$yb(n2) - 1.35}]
 set bottom  [expr {$ptap - 0.8}]
 
@@ -560,12 +567,17 @@ foreach unit $units {
         set track [expr {$x + $sign * $offset}]
         set out [expr {$x + $sign * $line($offset)}]
         set lane [expr {$x + $sign * ($offset < 0 ? -$half : $half)}]
-        set rows [expr {abs($offset) > 1 ? {p1 n1} : {p2 n2}}]
-        hwire metal4 $jog $track $out
-        vwire metal4 $out $jog [expr {$yb([lindex $rows 1]) - 0.33}]
-        vwire metal3 $out $bottom [expr {$yb([lindex $rows 0]) + $wp + 0.22}]
-        driver pmos $wp $lp $np $lane $yb([lindex $rows 0]) $out $out
-        driver nmos $wn $ln $nn $lane $yb([lindex $rows 1]) $out $out
+        set rows [expr {abs($offset) > 1.6 ? {p1 n1} : {p2 n2}}]
+        set level [fan $offset]
+        if {$out > $track} {
+            rect metal4 [expr {$track - 0.1}] [expr {$level - 0.15}] [expr {$out + 0.15}] [expr {$level + 0.15}]
+        } else {
+            rect metal4 [expr {$out - 0.15}] [expr {$level - 0.15}] [expr {$track + 0.1}] [expr {$level + 0.15}]
+        }
+        vwire metal4 $out $level [expr {$yb([lindex $rows 1]) - 0.33}]
+        vwire metal3 $out $bottom [expr {$yb([lindex $rows 0]) + $width(p) + 0.22}]
+        driver pmos $width(p) $length(p) 1 $lane $yb([lindex $rows 0]) $out $out
+        driver nmos $width(n) $length(n) 1 $lane $yb([lindex $rows 1]) $out $out
         pin $code$k metal3 $out $bottom
     }
 }
@@ -573,7 +585,7 @@ foreach unit $units {
 # taps and the pmos well; the rails and taps are extended with the blocks
 tap n $ntap $left $right
 tap p $ptap $left $right
-rect nwell [expr {$left - 0.3}] [expr {$ntap - 0.45}] [expr {$right + 0.3}] [expr {$yb(p1) + $wp + 0.45}]
+rect nwell [expr {$left - 0.3}] [expr {$ntap - 0.45}] [expr {$right + 0.3}] [expr {$yb(p1) + $width(p) + 0.45}]
 
 # ==============================================================================
 # Sampling and rail switches
@@ -585,11 +597,11 @@ rect nwell [expr {$left - 0.3}] [expr {$ntap - 0.45}] [expr {$right + 0.3}] [exp
 # across the drivers.
 
 proc half {name} {
-    lassign $::switch($name) w l nf
+    lassign $::switch($name) w l
     concat [fingers [expr {$w / 2.0}]] $l
 }
 proc whole {name} {
-    lassign $::switch($name) w l nf
+    lassign $::switch($name) w l
     concat [fingers $w] $l
 }
 
@@ -672,7 +684,7 @@ proc switch_unit {type name g a b} {
 
 array unset reach
 foreach {net x} {
-    sump -22.5  v2p -25.5  drainn -5.5  foldn -7.0  sinkn -8.5  ngaten -10.0
+    sump -21.95  v2p -25.5  drainn -5.5  foldn -7.0  sinkn -8.5  ngaten -10.0
     pgaten -11.5  topp -12.5  nbmirn -13.0  leveln -14.5  refreshp -11.0
 } {
     set reach($net) $x
@@ -691,8 +703,8 @@ set floor [row floor:$floor [sides 8.0 [list \
     [switch_unit nmos xtcm  ph1  topp vcm ] \
     [switch_unit nmos xtsm  ph2  sump topp] \
     [switch_unit nmos xdum  ph2b sump sump] \
-    [switch_unit nmos xrstn rst  sump v2p ]]] p]
-set floor [row floor:$floor [sides 23.0 [list [switch_unit pmos xrstp rstb sump v2p]]] n]
+    [switch_unit nmos xrstn rst  v2p  sump]]] p]
+set floor [row floor:$floor [sides 24.0 [list [switch_unit pmos xrstp rstb v2p sump]]] n]
 
 # ------------------------------------------------------------------------------
 # ota_fc
@@ -803,8 +815,8 @@ cmfb_capacitor 10.0  $capy -1 refreshn shared
 # ------------------------------------------------------------------------------
 # Links
 # ------------------------------------------------------------------------------
-link sump -22.5 $exit
-link sumn 22.5 $exit
+link sump -21.95 $exit
+link sumn 21.95 $exit
 link v2p -25.5 $v2jog
 link v2n 25.5 $v2jog
 foreach net {drainn foldn sinkn ngaten pgaten topp nbmirn leveln} {
