@@ -5,9 +5,8 @@
 # ------------------------------------------------------------------------------
 # Switch sizes
 # ------------------------------------------------------------------------------
-# Total w and l in um, as in spice/sc_integrator.sp and spice/sc_cmfb.sp. The
-# two devices of a pair such as xtcmp and xtcmn share one entry, and xdrvp and
-# xdrvn stand for the 64 shift unit drivers. Fingers are chosen here.
+# Total w and l in um, one entry for each mirrored pair (xtcmp and xtcmn share
+# xtcm). xdrvp and xdrvn are the pmos and nmos of the 64 shift unit drivers.
 array set switch {
     xtcm     {12    0.3 }
     xtsm     {40    0.3 }
@@ -36,7 +35,7 @@ array set switch {
 # ------------------------------------------------------------------------------
 # Drawing primitives
 # ------------------------------------------------------------------------------
-# Coordinates are in um on the 5 nm grid. x = 0 is the axis of symmetry.
+# um on the 5 nm grid, x = 0 on the axis of symmetry
 
 proc grid {value} { expr {round($value * 200) / 200.0} }
 proc um {value} { format %.3fum [grid $value] }
@@ -62,8 +61,8 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# Vias from metal $from up to metal $to. Pads between the ends meet the
-# minimum area of a lone metal piece.
+# Via stack. The pads between its ends are 0.4 um square, because a lone
+# pad of 0.3 um fails the minimum area of Metal2 to Metal5.
 proc stack {x y from to} {
     for {set k $from} {$k <= $to} {incr k} {
         square metal$k $x $y [expr {$k == $from || $k == $to ? 0.15 : 0.2}]
@@ -73,7 +72,7 @@ proc stack {x y from to} {
     }
 }
 
-# Substrate or well tie along y: n (in a well) or p.
+# substrate (p) or well (n) tie
 proc tap {kind y x1 x2} {
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
     set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
@@ -91,10 +90,9 @@ proc pin {name layer x y} {
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# Every transistor comes from the kit's generator with its gates joined along
-# the top and no via on source or drain. Even strips (A) are joined by a Metal2
-# bar under the device, odd strips (B) by a Metal1 bar below that. One
-# definition is made for each size and placed as often as needed.
+# Generated transistors get no via on source or drain, so that small widths
+# leave no Metal2 too close to the gate bar. Even strips (A) are joined by a
+# Metal2 bar under the device, odd strips (B) by a Metal1 bar below that.
 
 proc device {type w l nf} {
     global definition
@@ -129,13 +127,12 @@ proc place {cell x y} {
 
 proc strip {x l nf i} { expr {$x + ($i - $nf / 2.0) * ($l + 0.38)} }
 
-# A transistor whose diffusion starts at yb, centred on x. The generator puts
-# the diffusion 0.095 um below the cell origin.
+# The generator puts the diffusion 0.095 um below the cell origin.
 proc transistor {type w l nf x yb} {
     place [device $type $w $l $nf] $x [expr {$yb + $w / 2.0 + 0.095}]
 }
 
-# Bars under a transistor: A in Metal2 at yb - 0.33, B in Metal1 at yb - 0.83.
+# A bar at yb - 0.33, B bar at yb - 0.83
 proc bars {x yb l nf} {
     for {set i 0} {$i <= $nf} {incr i} {
         set position [strip $x $l $nf $i]
@@ -154,20 +151,20 @@ proc bars {x yb l nf} {
     }
 }
 
-# Metal2 pad on the generator's gate bar at x
-proc gate {x yt} {
-    rect metal2 [expr {$x - 0.3}] [expr {$yt + 0.07}] [expr {$x + 0.3}] [expr {$yt + 0.37}]
+# Metal2 pad over the whole gate bar, which leaves no notch at its contacts
+proc gate {x yt l nf} {
+    set x1 [expr {min([strip $x $l $nf 0], $x - 0.3)}]
+    set x2 [expr {max([strip $x $l $nf $nf], $x + 0.3)}]
+    rect metal2 $x1 [expr {$yt + 0.07}] $x2 [expr {$yt + 0.37}]
 }
 
 # ------------------------------------------------------------------------------
 # Rows of transistors
 # ------------------------------------------------------------------------------
-# A row holds transistors on one diffusion baseline yb. Each unit is
-# {type w l nf x g a b}: centred on x, its gate goes to net g, its A strips to
-# net a and its B strips to net b. Every source and drain net gets a Metal3
-# strap below the row and every gate net one above it, in order of first use.
-# A strap spans the units on its net and any x listed in reach(net), where a
-# Metal4 link will land. The straps of each net are kept in strap(net).
+# A unit is {type w l nf x g a b}: centred on x, gate on net g, A strips on a
+# and B strips on b. Source and drain nets get Metal3 straps below the row,
+# gate nets above it. A strap spans its units and any x in reach(net), where a
+# Metal4 link will land.
 
 proc line_up {x dir units} {
     set placed {}
@@ -180,8 +177,7 @@ proc line_up {x dir units} {
     return $placed
 }
 
-# The mirror image of units about x = 0, with nets renamed by the pairs in
-# swap. With an odd number of gates the A and B strips trade places too.
+# mirror image, p and n nets exchanged
 proc mirror {units} {
     set placed {}
     foreach unit $units {
@@ -196,7 +192,7 @@ proc mirror {units} {
     return $placed
 }
 
-# Units lined up leftward from -start, and their mirror image
+# left half and its mirror
 proc sides {start units} {
     set left [line_up [expr {-$start}] -1 $units]
     concat $left [mirror $left]
@@ -225,7 +221,7 @@ proc row {base units {tapkind ""}} {
         set right [expr {max($right, $x + $half)}]
     }
 
-    # Nets whose straps do not overlap share a level, as the two sides do.
+    # levels, shared by straps that do not overlap
     foreach side {below above} {
         set levels($side) {}
         foreach net [set $side] {
@@ -248,7 +244,7 @@ proc row {base units {tapkind ""}} {
         }
     }
 
-    # A base of the form floor:y puts the lowest strap 0.6 um above y.
+    # baseline, or floor:y for the lowest strap 0.6 um above y
     if {[string match floor:* $base]} {
         set yb [expr {[string range $base 6 end] + 2.1 + 0.6 * ([llength $levels(below)] - 1)}]
     } else {
@@ -268,7 +264,7 @@ proc row {base units {tapkind ""}} {
         lassign $unit type w l nf x g a b
         transistor $type $w $l $nf $x $yb
         bars $x $yb $l $nf
-        gate $x [expr {$yb + $w}]
+        gate $x [expr {$yb + $w}] $l $nf
 
         hwire metal2 [expr {$yb - 0.33}] $xa($unit) [strip $x $l $nf 0] 0.4
         vwire metal2 $xa($unit) [expr {$yb - 0.33}] $y($a,below)
@@ -298,8 +294,7 @@ proc row {base units {tapkind ""}} {
     expr {$top + 1.45 + 0.6 * ([llength $levels(above)] - 1)}
 }
 
-# A Metal4 line at x joining every strap of net that it crosses, stretched to
-# reach y1 and y2 where given.
+# Metal4 link across every strap of a net, and any y given
 proc link {net x args} {
     global strap
     set ys $args
@@ -318,9 +313,10 @@ proc link {net x args} {
     vwire metal4 $x $low [expr {max([tcl::mathfunc::max {*}$ys], $low + 0.4)}]
 }
 
+# fingers of at most 4 um
 proc fingers {w} {
     set nf [expr {int(ceil($w / 4.0 - 1e-6))}]
-    list [grid [expr {$w / $nf}]] $nf
+    list [grid [expr {double($w) / $nf}]] $nf
 }
 
 # ------------------------------------------------------------------------------
@@ -334,14 +330,10 @@ snap internal
 # ==============================================================================
 # Capacitor array
 # ==============================================================================
-# Eighteen columns of eight units, the p side on the left and its mirror image
-# on the right. Cf of a side is the middle column of its half, and the Cs and
-# shift columns sit in mirrored pairs about it, so that Cs, Cf and the shift
-# units of a side share one centroid. A ring of dummy units surrounds them.
-# Each column has one TopMetal1 strip on its top plates, and every bottom
-# plate leaves on its own Metal4 track under the column. The two sides do not
-# take turns, because neighbouring strips of topp and topn would couple the
-# summing nodes.
+# The two sides are not interleaved column by column, because the TopMetal1
+# strips of neighbouring topp and topn columns coupled 38 fF between the
+# summing nodes. Each half instead has its Cf column in the middle and its Cs
+# and shift columns in mirrored pairs about it.
 
 set pitch    5.0
 set plate    2.02
@@ -353,11 +345,11 @@ set samp(n)  -8.8
 
 proc column_x {c} { expr {($c - 8.5) * $::pitch} }
 
-# shift rows of the two column patterns
+# shift rows of each column pattern
 set pattern(a) {0 3 4 7}
 set pattern(b) {1 2 5 6}
 
-# p columns: pattern, whether row 0 is a dummy
+# p columns: pattern, dummy in row 0
 set cf 4
 set pcolumns {
     0   b   1
@@ -371,14 +363,14 @@ set pcolumns {
 }
 set dummies {0 8 9 17}
 
-# Shift unit k sits in column order[k % 8]. Its row is the (k / 8)th shift row
-# of the column in the first four columns of order and two rows further on in
-# the others, so that codes below and above 16 hold equal numbers of low and
-# high rows, whose wiring differs slightly.
+# Unit k sits in column order[k % 8]. Its row comes from k / 8, shifted by two
+# rows in the last four columns, so that codes below and above 16 hold as many
+# low rows as high ones. The top-bottom parasitic of a unit grows with its row
+# (0.35 to 0.55 fF), and an unbalanced split drifted v2 by 7 mV a cycle.
 set order {3 5 2 6 1 7 0 8}
 set slots {-1.87 -1.45 1.45 1.87}
 
-# units: column, row, kind, shift index, track offset (p frame)
+# column, row, kind, shift index, track offset
 set units {}
 for {set r 0} {$r < 8} {incr r} {
     lappend units [list $cf $r cf {} -1.87]
@@ -396,13 +388,13 @@ foreach {c kind dummy} $pcolumns {
     }
 }
 
-# Outer tracks turn toward their drivers 0.6 um above the inner ones.
+# level where a track turns to its driver
 proc fan {offset} {
     expr {abs($offset) > 1.6 ? $::jog : $::jog - 0.6}
 }
 
-# Bottom plate of a unit: a Metal5 tab below the plate carries Via4, clear of
-# the MIM, onto the unit's Metal4 track.
+# Via4 sits on a tab below the plate, 0.9 um from the MIM, because Magic's
+# rules keep Via4 at least 0.81 um from a MIM.
 proc tab {x y} {
     rect metal5 [expr {$x - 0.2}] [expr {$y - 2.62}] [expr {$x + 0.2}] [expr {$y - 2.02}]
     rect metal4 [expr {$x - 0.1}] [expr {$y - 2.57}] [expr {$x + 0.1}] [expr {$y - 2.27}]
@@ -433,8 +425,7 @@ foreach unit $units {
 # ------------------------------------------------------------------------------
 # Top plate strips
 # ------------------------------------------------------------------------------
-# Each strip ends past the last row on a TopVia1 landing that drops to Metal4.
-# The landing of a Cf column sits toward the axis, away from its v2 track.
+# TopVia1 landing of each strip, the Cf landing off centre toward the axis
 for {set c 0} {$c < 18} {incr c} {
     set x [column_x $c]
     set start [expr {$c in $dummies ? 2.9 : -2.1}]
@@ -446,7 +437,7 @@ for {set c 0} {$c < 18} {incr c} {
     square via4 $x $exit 0.1
 }
 
-# Top plate buses: Metal3 above the ring, one for each half
+# top plate buses
 set topbus 45.2
 foreach {c kind dummy} $pcolumns {
     foreach x [list [column_x $c] [column_x [expr {17 - $c}]]] {
@@ -461,7 +452,7 @@ foreach side {p n} sign {-1 1} {
     lappend strap(top$side) [list $topbus $x1 $x2]
 }
 
-# Cf bottoms leave upward, stepped away from the summing node.
+# Cf bottom tracks up and away from the summing node
 set v2jog 46.2
 foreach sign {-1 1} {
     set x [expr {$sign * ([column_x 13] + 1.87)}]
@@ -472,8 +463,7 @@ foreach sign {-1 1} {
 # ------------------------------------------------------------------------------
 # Dummy units
 # ------------------------------------------------------------------------------
-# Both plates of a dummy are tied together by TopVia1 at its outer edge, and
-# the bottom plates of all dummies are joined in Metal5.
+# both plates tied through TopVia1 at the outer edge
 proc dummy {x y toward} {
     place [capacitor] $x $y
     switch $toward {
@@ -509,13 +499,13 @@ foreach c {-1 18} toward {left right} {
 rect metal5 [expr {[column_x -1] + $plate}] -5.5 [expr {[column_x 0] - $plate}] -4.5
 rect metal5 [expr {[column_x -1] + $plate}] [expr {$topring - 0.5}] [expr {[column_x 0] - $plate}] [expr {$topring + 0.5}]
 
-# The ring meets the vss lines at the edges in Metal5.
+# ring to vss
 foreach sign {-1 1} {
     hwire metal5 15.0 [expr {$sign * 49.0}] [expr {$sign * 52.2}] 1.0
 }
 lappend strap(vss) [list 15.0 -52.2 52.2 metal5]
 
-# Row 0 of the outer columns is a dummy too, joined to the ring below it.
+# dummies in row 0 of the outer columns
 foreach c $dummies {
     set x [column_x $c]
     dummy $x 0.0 down
@@ -529,10 +519,9 @@ set right [expr {[column_x 18] + $plate}]
 # ==============================================================================
 # Shift unit drivers
 # ==============================================================================
-# Four drivers under each Cs and shift column, two in each half of the column.
-# The outer driver of a half sits in the upper pmos and nmos rows and takes
-# the outer track, the inner one the lower rows and the inner track. Outputs
-# come down in Metal4, gates go down to the pins in Metal3.
+# Four drivers under each Cs and shift column, two in each half. The outer
+# track's driver sits in the upper pmos and nmos rows, the inner one's in the
+# lower rows. Outputs come down in Metal4, gates go down to the pins in Metal3.
 
 lassign $switch(xdrvp) width(p) length(p)
 lassign $switch(xdrvn) width(n) length(n)
@@ -554,7 +543,7 @@ proc driver {type w l nf x yb gateline outline} {
     set xd [strip $x $l $nf 0]
     stack $xd [expr {$yb - 0.33}] 2 4
     hwire metal4 [expr {$yb - 0.33}] $xd $outline
-    gate $x [expr {$yb + $w}]
+    gate $x [expr {$yb + $w}] $l $nf
     square via2 $x [expr {$yb + $w + 0.22}] 0.1
     hwire metal3 [expr {$yb + $w + 0.22}] $x $gateline
 }
@@ -582,7 +571,7 @@ foreach unit $units {
     }
 }
 
-# taps and the pmos well; the rails and taps are extended with the blocks
+# taps and well
 tap n $ntap $left $right
 tap p $ptap $left $right
 rect nwell [expr {$left - 0.3}] [expr {$ntap - 0.45}] [expr {$right + 0.3}] [expr {$yb(p1) + $width(p) + 0.45}]
@@ -592,9 +581,6 @@ rect nwell [expr {$left - 0.3}] [expr {$ntap - 0.45}] [expr {$right + 0.3}] [exp
 # ==============================================================================
 # One block on each side of the drivers, the right one the mirror of the left.
 # The short and the rail switches are split in two halves, one in each block.
-# The rails, supplies and vcm rise on Metal4 lines between the drivers and the
-# blocks, the other nets on Metal4 links over the blocks and Metal5 lines
-# across the drivers.
 
 proc half {name} {
     lassign $::switch($name) w l
@@ -607,7 +593,7 @@ proc whole {name} {
 
 array set edge {rhigh 50.1  rlow 50.7  vdd 51.3  vss 51.9  vcm 52.5}
 
-# rails and taps of the drivers
+# rails and taps out to the edge lines
 foreach row {p1 p2} { lappend strap(rhigh) [list [expr {$yb($row) - 0.83}] -$edge(rhigh) $edge(rhigh) metal1] }
 foreach row {n1 n2} { lappend strap(rlow) [list [expr {$yb($row) - 0.83}] -$edge(rlow) $edge(rlow) metal1] }
 lappend strap(vdd) [list $ntap -$edge(vdd) $edge(vdd) metal1]
@@ -617,12 +603,12 @@ foreach piece [concat $strap(rhigh) $strap(rlow) $strap(vdd) $strap(vss)] {
     hwire metal1 $y $x1 $x2
 }
 
-# Metal5 lines shared by the two blocks
+# Metal5 lines across the drivers
 set outer {refp refn ph1d ph1db ph2d ph2db}
 foreach {net y} {refp -12.0  refn -12.8  ph1d -13.6  ph1db -14.4  ph2d -15.2  ph2db -16.0
-                 vcm -16.8  vdd -17.8  vss -18.8} {
-    hwire metal5 $y -60.0 60.0 [expr {$net in {vdd vss} ? 0.6 : 0.4}]
-    lappend strap($net) [list $y -60.0 60.0 metal5]
+                 vcm -16.8  vdd -17.8  vss -18.8  rhigh -19.8  rlow -20.6} {
+    hwire metal5 $y -62.0 62.0 [expr {$net in {vdd vss} ? 0.6 : 0.4}]
+    lappend strap($net) [list $y -62.0 62.0 metal5]
     set line5($net) $y
 }
 
@@ -634,8 +620,8 @@ foreach side {p n} {
 
 foreach side {p n} sign {-1 1} other {n p} {
     array unset reach
-    foreach net {rhigh rlow vdd vss vcm} { set reach($net) [expr {$sign * $edge($net)}] }
-    set links [concat samp$side samp$other v1$side $outer]
+    foreach net {vdd vss} { set reach($net) [expr {$sign * $edge($net)}] }
+    set links [concat samp$side samp$other v1$side $outer rhigh rlow vcm]
     foreach net $links { set reach($net) [expr {$sign * (53.8 + 0.6 * [lsearch $links $net])}] }
 
     set block(pmos) {}
@@ -657,20 +643,18 @@ foreach side {p n} sign {-1 1} other {n p} {
     row -27.8 [line_up [expr {$sign * 53.5}] $sign $block(nmos)] p
 
     foreach net $links { link $net $reach($net) }
-    foreach net {rhigh rlow} { link $net $reach($net) }
+    foreach net {rhigh rlow} { link $net [expr {$sign * $edge($net)}] }
     pin v1$side metal4 $reach(v1$side) -25.0
 }
 foreach net [concat $outer vcm vdd vss] {
-    pin $net metal5 -59.0 $line5($net)
+    pin $net metal5 -61.5 $line5($net)
 }
 
 # ==============================================================================
 # Summing node switches, amplifier and common-mode feedback
 # ==============================================================================
 # Rows rise from the top plate buses, each mirrored about x = 0 with the p
-# side on the left: summing node switches, the reset pmos, ota_fc in five rows
-# and sc_cmfb with its capacitors. Nets of one row reach the next on Metal4
-# links at fixed x, mirrored for the two sides.
+# side on the left. Nets pass between rows on Metal4 links at fixed x.
 
 set swap {sump sumn topp topn v2p v2n drainn drainp foldn foldp sinkn sinkp
           ngaten ngatep pgaten pgatep nbtailn nbtailp nbmirn nbmirp leveln levelp
@@ -697,7 +681,7 @@ set global {ph1 -30.6  ph1b -31.2  ph2 -31.8  ph2b -32.4  rst -33.0  rstb -33.6 
 foreach {net x} $global { set reach($net) $x }
 foreach net {vdd vss vcm} { set reach($net) [list -$edge($net) $edge($net)] }
 
-# summing node switches and resets
+# summing node switches and resets, over the Cf column
 set floor [expr {$topbus + 0.15}]
 set floor [row floor:$floor [sides 8.0 [list \
     [switch_unit nmos xtcm  ph1  topp vcm ] \
@@ -709,9 +693,7 @@ set floor [row floor:$floor [sides 24.0 [list [switch_unit pmos xrstp rstb v2p s
 # ------------------------------------------------------------------------------
 # ota_fc
 # ------------------------------------------------------------------------------
-# The input pair, the current sinks and the current sources each form one
-# common-centroid line ABBA BAAB across the axis. The tail current source is
-# split between the two ends of the input pair's row.
+# input pair and tail, ABBA BAAB
 
 set floor [row floor:$floor [sides 0.5 {
     {nmos 8.44  0.18 4  sump   drainn tail}
@@ -721,6 +703,7 @@ set floor [row floor:$floor [sides 0.5 {
     {nmos 8.5   0.5  15 ib     tail   vss}
 }] p]
 
+# current sinks ABBA BAAB, input cascodes, output cascodes
 set floor [row floor:$floor [sides 0.5 {
     {nmos 6     0.5  2  cmfb   sinkn  vss}
     {nmos 6     0.5  2  cmfb   sinkp  vss}
@@ -730,6 +713,7 @@ set floor [row floor:$floor [sides 0.5 {
     {nmos 7.5   0.5  6  ngaten v2p    sinkn}
 }] p]
 
+# current sources ABBA BAAB, output cascodes
 set floor [row floor:$floor [sides 0.5 {
     {pmos 11    0.3  5  vbp    foldn  vdd}
     {pmos 11    0.3  5  vbp    foldp  vdd}
@@ -767,7 +751,7 @@ set floor [row floor:$floor [concat [line_up -8.84 1 {
 # ------------------------------------------------------------------------------
 # sc_cmfb
 # ------------------------------------------------------------------------------
-# The outputs reach the sensing capacitors near the axis as well.
+# outputs also reach the sensing capacitors
 set reach(v2p) {-25.5 -4.0}
 set reach(v2n) {25.5 4.0}
 
@@ -781,8 +765,7 @@ set floor [row floor:$floor [sides 1.0 [list \
     [switch_unit pmos xvcmp ph1b refreshp vcm] \
     [switch_unit pmos xoutp ph2b refreshp v2p]]] n]
 
-# Sensing and refresh capacitors, top plate out on the left of each, bottom
-# plate on the right, mirrored on the n side.
+# capacitor with its top plate out on one side and its bottom on the other
 proc cmfb_capacitor {x y sign top bottom} {
     global definition
     if {![info exists definition(cmfbcap)]} {
