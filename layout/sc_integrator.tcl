@@ -5,31 +5,32 @@
 # ------------------------------------------------------------------------------
 # Switch sizes
 # ------------------------------------------------------------------------------
-# Total w and l in um, one entry for each mirrored pair (xtcmp and xtcmn share
-# xtcm). xdrvp and xdrvn are the pmos and nmos of the 64 shift unit drivers.
+# Total w and l in um and the number of gates, one entry for each mirrored
+# pair (xtcmp and xtcmn share xtcm). xdrvp and xdrvn are the pmos and nmos of
+# the 64 shift unit drivers.
 array set switch {
-    xtcm     {12    0.3 }
-    xtsm     {40    0.3 }
-    xdum     {20    0.3 }
-    xrstn    {2     0.3 }
-    xrstp    {2     0.13}
-    xsinn    {8     0.3 }
-    xsinp    {8     0.13}
-    xshort   {40    0.3 }
-    xhcmn    {8     0.3 }
-    xhcmp    {8     0.13}
-    xhref    {16    0.13}
-    xlcmn    {8     0.3 }
-    xlcmp    {8     0.13}
-    xlref    {8     0.2 }
-    xdrvp    {4     0.13}
-    xdrvn    {0.5   0.3 }
-    xvcmn    {1     0.3 }
-    xvcmp    {1     0.13}
-    xoutn    {1     0.3 }
-    xoutp    {1     0.13}
-    xref     {0.5   0.13}
-    xcmfb    {0.5   0.13}
+    xtcm     {12    0.3   2}
+    xtsm     {40    0.3   4}
+    xdum     {20    0.3   2}
+    xrstn    {2     0.3   1}
+    xrstp    {2     0.13  1}
+    xsinn    {8     0.3   1}
+    xsinp    {8     0.13  1}
+    xshort   {40    0.3   4}
+    xhcmn    {8     0.3   1}
+    xhcmp    {8     0.13  1}
+    xhref    {16    0.13  2}
+    xlcmn    {8     0.3   1}
+    xlcmp    {8     0.13  1}
+    xlref    {8     0.2   1}
+    xdrvp    {4     0.13  1}
+    xdrvn    {0.5   0.3   1}
+    xvcmn    {1     0.3   1}
+    xvcmp    {1     0.13  1}
+    xoutn    {1     0.3   1}
+    xoutp    {1     0.13  1}
+    xref     {0.5   0.13  1}
+    xcmfb    {0.5   0.13  1}
 }
 
 # ------------------------------------------------------------------------------
@@ -94,16 +95,24 @@ proc pin {name layer x y} {
 # leave no Metal2 too close to the gate bar. Even strips (A) are joined by a
 # Metal2 bar under the device, odd strips (B) by a Metal1 bar below that.
 
+# The generator names a cell by a short hash of its parameters, and a second
+# size whose hash collides is drawn into the first cell. Each definition is
+# therefore renamed after its size as soon as it is made.
+proc generate {name device args} {
+    box values -200um -200um -200um -200um
+    magic::gencell sg13g2::$device scratch {*}$args
+    cellname rename [instance list celldef scratch] $name
+    select cell scratch
+    delete
+    return $name
+}
+
 proc device {type w l nf} {
     global definition
-    set key "$type $w $l $nf"
+    set key [string map {. p} "${type}_${w}_${l}_$nf"]
     if {![info exists definition($key)]} {
-        box values -200um -200um -200um -200um
-        magic::gencell sg13g2::sg13_lv_$type scratch w $w l $l nf $nf \
-            botc 0 conn_gates 1 viasrc 0 viadrn 0 guard 0
-        set definition($key) [instance list celldef scratch]
-        select cell scratch
-        delete
+        set definition($key) [generate $key sg13_lv_$type w $w l $l nf $nf \
+            botc 0 conn_gates 1 viasrc 0 viadrn 0 guard 0]
     }
     return $definition($key)
 }
@@ -111,11 +120,7 @@ proc device {type w l nf} {
 proc capacitor {} {
     global definition
     if {![info exists definition(cap)]} {
-        box values -200um -200um -200um -200um
-        magic::gencell sg13g2::cap_cmim scratch w 2.835 l 2.835
-        set definition(cap) [instance list celldef scratch]
-        select cell scratch
-        delete
+        set definition(cap) [generate cmim_unit cap_cmim w 2.835 l 2.835]
     }
     return $definition(cap)
 }
@@ -126,6 +131,21 @@ proc place {cell x y} {
 }
 
 proc strip {x l nf i} { expr {$x + ($i - $nf / 2.0) * ($l + 0.38)} }
+
+# Finger widths follow the schematic. A half of an odd number of gates takes
+# fingers of half the width.
+proc whole {name} {
+    lassign $::switch($name) w l ng
+    list [grid [expr {double($w) / $ng}]] $ng $l
+}
+proc half {name} {
+    lassign $::switch($name) w l ng
+    if {$ng % 2} {
+        list [grid [expr {double($w) / $ng / 2}]] $ng $l
+    } else {
+        list [grid [expr {double($w) / $ng}]] [expr {$ng / 2}] $l
+    }
+}
 
 # The generator puts the diffusion 0.095 um below the cell origin.
 proc transistor {type w l nf x yb} {
@@ -313,11 +333,7 @@ proc link {net x args} {
     vwire metal4 $x $low [expr {max([tcl::mathfunc::max {*}$ys], $low + 0.4)}]
 }
 
-# fingers of at most 4 um
-proc fingers {w} {
-    set nf [expr {int(ceil($w / 4.0 - 1e-6))}]
-    list [grid [expr {double($w) / $nf}]] $nf
-}
+
 
 # ------------------------------------------------------------------------------
 # Start
@@ -523,8 +539,8 @@ set right [expr {[column_x 18] + $plate}]
 # track's driver sits in the upper pmos and nmos rows, the inner one's in the
 # lower rows. Outputs come down in Metal4, gates go down to the pins in Metal3.
 
-lassign $switch(xdrvp) width(p) length(p)
-lassign $switch(xdrvn) width(n) length(n)
+lassign [whole xdrvp] width(p) gates(p) length(p)
+lassign [whole xdrvn] width(n) gates(n) length(n)
 
 array set line {-1.87 -2.2  -1.45 -0.3  1.45 0.3  1.87 2.2}
 set half 1.25
@@ -565,8 +581,8 @@ foreach unit $units {
         }
         vwire metal4 $out $level [expr {$yb([lindex $rows 1]) - 0.33}]
         vwire metal3 $out $bottom [expr {$yb([lindex $rows 0]) + $width(p) + 0.22}]
-        driver pmos $width(p) $length(p) 1 $lane $yb([lindex $rows 0]) $out $out
-        driver nmos $width(n) $length(n) 1 $lane $yb([lindex $rows 1]) $out $out
+        driver pmos $width(p) $length(p) $gates(p) $lane $yb([lindex $rows 0]) $out $out
+        driver nmos $width(n) $length(n) $gates(n) $lane $yb([lindex $rows 1]) $out $out
         pin $code$k metal3 $out $bottom
     }
 }
@@ -582,14 +598,6 @@ rect nwell [expr {$left - 0.3}] [expr {$ntap - 0.45}] [expr {$right + 0.3}] [exp
 # One block on each side of the drivers, the right one the mirror of the left.
 # The short and the rail switches are split in two halves, one in each block.
 
-proc half {name} {
-    lassign $::switch($name) w l
-    concat [fingers [expr {$w / 2.0}]] $l
-}
-proc whole {name} {
-    lassign $::switch($name) w l
-    concat [fingers $w] $l
-}
 
 array set edge {rhigh 50.1  rlow 50.7  vdd 51.3  vss 51.9  vcm 52.5}
 
@@ -639,12 +647,12 @@ foreach side {p n} sign {-1 1} other {n p} {
         lassign [expr {$name in {xsinp xsinn} ? [whole $name] : [half $name]}] w nf l
         lappend block($type) [list $type $w $l $nf $g $a $b]
     }
-    row -15.9 [line_up [expr {$sign * 53.5}] $sign $block(pmos)] n
-    row -27.8 [line_up [expr {$sign * 53.5}] $sign $block(nmos)] p
+    set floor [row floor:-50.0 [line_up [expr {$sign * 53.5}] $sign $block(nmos)] p]
+    row floor:$floor [line_up [expr {$sign * 53.5}] $sign $block(pmos)] n
 
     foreach net $links { link $net $reach($net) }
     foreach net {rhigh rlow} { link $net [expr {$sign * $edge($net)}] }
-    pin v1$side metal4 $reach(v1$side) -25.0
+    pin v1$side metal4 $reach(v1$side) [lindex [lindex $strap(v1$side) end] 0]
 }
 foreach net [concat $outer vcm vdd vss] {
     pin $net metal5 -61.5 $line5($net)
@@ -693,39 +701,40 @@ set floor [row floor:$floor [sides 24.0 [list [switch_unit pmos xrstp rstb v2p s
 # ------------------------------------------------------------------------------
 # ota_fc
 # ------------------------------------------------------------------------------
-# input pair and tail, ABBA BAAB
+# input pair and tail, ABBA BAAB. Devices with an even number of gates put
+# their quieter net on the outer strips, which carry more junction.
 
 set floor [row floor:$floor [sides 0.5 {
-    {nmos 8.44  0.18 4  sump   drainn tail}
-    {nmos 8.44  0.18 4  sumn   drainp tail}
-    {nmos 8.44  0.18 4  sumn   drainp tail}
-    {nmos 8.44  0.18 4  sump   drainn tail}
-    {nmos 8.5   0.5  15 ib     tail   vss}
+    {nmos 8.44  0.18 4  sump   tail   drainn}
+    {nmos 8.44  0.18 4  sumn   tail   drainp}
+    {nmos 8.44  0.18 4  sumn   tail   drainp}
+    {nmos 8.44  0.18 4  sump   tail   drainn}
+    {nmos 21.25 0.5  6  ib     vss    tail}
 }] p]
 
 # current sinks ABBA BAAB, input cascodes, output cascodes
 set floor [row floor:$floor [sides 0.5 {
-    {nmos 6     0.5  2  cmfb   sinkn  vss}
-    {nmos 6     0.5  2  cmfb   sinkp  vss}
-    {nmos 6     0.5  2  cmfb   sinkp  vss}
-    {nmos 6     0.5  2  cmfb   sinkn  vss}
-    {nmos 8     0.13 4  vcasc  foldn  drainn}
+    {nmos 6     0.5  2  cmfb   vss    sinkn}
+    {nmos 6     0.5  2  cmfb   vss    sinkp}
+    {nmos 6     0.5  2  cmfb   vss    sinkp}
+    {nmos 6     0.5  2  cmfb   vss    sinkn}
+    {nmos 8     0.13 4  vcasc  drainn foldn}
     {nmos 7.5   0.5  6  ngaten v2p    sinkn}
 }] p]
 
 # current sources ABBA BAAB, output cascodes
 set floor [row floor:$floor [sides 0.5 {
-    {pmos 11    0.3  5  vbp    foldn  vdd}
-    {pmos 11    0.3  5  vbp    foldp  vdd}
-    {pmos 11    0.3  5  vbp    foldp  vdd}
-    {pmos 11    0.3  5  vbp    foldn  vdd}
+    {pmos 13.75 0.3  4  vbp    vdd    foldn}
+    {pmos 13.75 0.3  4  vbp    vdd    foldp}
+    {pmos 13.75 0.3  4  vbp    vdd    foldp}
+    {pmos 13.75 0.3  4  vbp    vdd    foldn}
     {pmos 10    0.15 4  pgaten v2p    foldn}
 }] n]
 
 # bias and cascode boosters
 set floor [row floor:$floor [concat [line_up -2.81 1 {
     {pmos 3     0.3  1  vbp    vcasc  vdd}
-    {pmos 3     0.3  2  vbp    vbp    vdd}
+    {pmos 6     0.3  1  vbp    vbp    vdd}
     {pmos 3     0.3  1  vbp    vrefg  vdd}
 }] [sides 3.9 {
     {pmos 3     0.3  1  vbp    nbtailn vdd}
@@ -736,16 +745,16 @@ set floor [row floor:$floor [concat [line_up -2.81 1 {
 
 set floor [row floor:$floor [concat [line_up -8.84 1 {
     {nmos 2     0.5  1  vrefg  vref   vss}
-    {nmos 3     0.5  2  ib     ib     vss}
-    {nmos 4     0.5  5  vrefg  vrefg  vref}
-    {nmos 3     0.5  2  ib     vbp    vss}
+    {nmos 6     0.5  1  ib     ib     vss}
+    {nmos 10    0.5  2  vrefg  vrefg  vref}
+    {nmos 6     0.5  1  ib     vbp    vss}
     {nmos 0.4   3    1  vcasc  vcasc  tail}
 }] [sides 9.9 {
-    {nmos 3     1    2  nbmirn ngaten vss}
-    {nmos 3     1    2  nbmirn nbmirn vss}
+    {nmos 6     1    1  nbmirn ngaten vss}
+    {nmos 6     1    1  nbmirn nbmirn vss}
     {nmos 2     0.3  1  foldn  vdd    leveln}
-    {nmos 3     0.5  2  ib     leveln vss}
-    {nmos 3     1    2  ib     pgaten vss}
+    {nmos 6     0.5  1  ib     leveln vss}
+    {nmos 6     1    1  ib     pgaten vss}
 }]] p]
 
 # ------------------------------------------------------------------------------
@@ -769,11 +778,7 @@ set floor [row floor:$floor [sides 1.0 [list \
 proc cmfb_capacitor {x y sign top bottom} {
     global definition
     if {![info exists definition(cmfbcap)]} {
-        box values -200um -200um -200um -200um
-        magic::gencell sg13g2::cap_cmim scratch w 4.03 l 4.03
-        set definition(cmfbcap) [instance list celldef scratch]
-        select cell scratch
-        delete
+        set definition(cmfbcap) [generate cmim_cmfb cap_cmim w 4.03 l 4.03]
     }
     place $definition(cmfbcap) $x $y
     set xt [expr {$x - $sign}]
