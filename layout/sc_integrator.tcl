@@ -470,10 +470,11 @@ foreach side {p n} sign {-1 1} {
 
 # Cf bottom tracks up and away from the summing node
 set v2jog 46.2
+set v2line 28.5
 foreach sign {-1 1} {
     set x [expr {$sign * ([column_x 13] + 1.87)}]
     vwire metal4 $x $exit $v2jog
-    hwire metal4 $v2jog $x [expr {$sign * ([column_x 13] + 3.0)}]
+    hwire metal4 $v2jog $x [expr {$sign * $v2line}]
 }
 
 # ------------------------------------------------------------------------------
@@ -676,7 +677,7 @@ proc switch_unit {type name g a b} {
 
 array unset reach
 foreach {net x} {
-    sump -21.95  v2p -25.5  drainn -5.5  foldn -7.0  sinkn -8.5  ngaten -10.0
+    sump -21.95  v2p -28.5  drainn -5.5  foldn -7.0  sinkn -8.5  ngaten -10.0
     pgaten -11.5  topp -12.5  nbmirn -13.0  leveln -14.5  refreshp -11.0
 } {
     set reach($net) $x
@@ -761,8 +762,8 @@ set floor [row floor:$floor [concat [line_up -8.84 1 {
 # sc_cmfb
 # ------------------------------------------------------------------------------
 # outputs also reach the sensing capacitors
-set reach(v2p) {-25.5 -4.0}
-set reach(v2n) {25.5 4.0}
+set reach(v2p) [list -$v2line -4.0]
+set reach(v2n) [list $v2line 4.0]
 
 set floor [row floor:$floor [concat [list \
     [concat [lrange [switch_unit nmos xref  ph1 shared ib  ] 0 3] -1.0 ph1 shared ib  ] \
@@ -805,8 +806,8 @@ cmfb_capacitor 10.0  $capy -1 refreshn shared
 # ------------------------------------------------------------------------------
 link sump -21.95 $exit
 link sumn 21.95 $exit
-link v2p -25.5 $v2jog
-link v2n 25.5 $v2jog
+link v2p -$v2line $v2jog
+link v2n $v2line $v2jog
 foreach net {drainn foldn sinkn ngaten pgaten topp nbmirn leveln} {
     link $net $reach($net)
     link [dict get $swap $net] $reach([dict get $swap $net])
@@ -818,8 +819,8 @@ foreach {net x} $global {
     link $net $x
     pin $net metal4 $x [lindex [lindex $strap($net) 0] 0]
 }
-pin v2p metal4 -25.5 [expr {$v2jog + 1.0}]
-pin v2n metal4 25.5 [expr {$v2jog + 1.0}]
+pin v2p metal4 -$v2line [expr {$v2jog + 1.0}]
+pin v2n metal4 $v2line [expr {$v2jog + 1.0}]
 
 # ==============================================================================
 # Supply and vcm lines
