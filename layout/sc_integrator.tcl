@@ -536,9 +536,7 @@ set right [expr {[column_x 18] + $plate}]
 # ==============================================================================
 # Shift unit drivers
 # ==============================================================================
-# Four drivers under each Cs and shift column, two in each half. The outer
-# track's driver sits in the upper pmos and nmos rows, the inner one's in the
-# lower rows. Outputs come down in Metal4, gates go down to the pins in Metal3.
+# four drivers under each Cs and shift column, outer tracks on the upper rows
 
 lassign [whole xdrvp] width(p) gates(p) length(p)
 lassign [whole xdrvn] width(n) gates(n) length(n)
@@ -596,8 +594,7 @@ rect nwell [expr {$left - 0.3}] [expr {$ntap - 0.45}] [expr {$right + 0.3}] [exp
 # ==============================================================================
 # Sampling and rail switches
 # ==============================================================================
-# One block on each side of the drivers, the right one the mirror of the left.
-# The short and the rail switches are split in two halves, one in each block.
+# one block on each side, the short and rail switches split between them
 
 
 array set edge {rhigh 50.1  rlow 50.7  vdd 51.3  vss 51.9  vcm 52.5}
@@ -662,8 +659,7 @@ foreach net [concat $outer vcm vdd vss] {
 # ==============================================================================
 # Summing node switches, amplifier and common-mode feedback
 # ==============================================================================
-# Rows rise from the top plate buses, each mirrored about x = 0 with the p
-# side on the left. Nets pass between rows on Metal4 links at fixed x.
+# rows up from the top plate buses, p side on the left, links at fixed x
 
 set swap {sump sumn topp topn v2p v2n drainn drainp foldn foldp sinkn sinkp
           ngaten ngatep pgaten pgatep nbtailn nbtailp nbmirn nbmirp leveln levelp
@@ -702,8 +698,9 @@ set floor [row floor:$floor [sides 24.0 [list [switch_unit pmos xrstp rstb v2p s
 # ------------------------------------------------------------------------------
 # ota_fc
 # ------------------------------------------------------------------------------
-# input pair and tail, ABBA BAAB. Devices with an even number of gates put
-# their quieter net on the outer strips, which carry more junction.
+# input pair and tail, ABBA BAAB. Where a device has an even number of gates,
+# its drain, tail, sink or fold net takes the inner strips, which carry less
+# junction capacitance than the outer ones.
 
 set floor [row floor:$floor [sides 0.5 {
     {nmos 8.44  0.18 4  sump   tail   drainn}
