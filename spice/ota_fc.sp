@@ -72,13 +72,4 @@ xpbfsn    leveln    ib        vss       vss  sg13_lv_nmos w=6u    l=0.5u ng=1
 xpbcsn    pgaten    leveln    vdd       vdd  sg13_lv_pmos w=1.6u  l=0.5u ng=1
 xpbldn    pgaten    ib        vss       vss  sg13_lv_nmos w=6u    l=1u   ng=1
 
-* ------------------------------------------------------------------------------
-* Wiring
-* ------------------------------------------------------------------------------
-* wire estimate
-cw_outp   outp      vss  4f
-cw_outn   outn      vss  4f
-cw_foldp  foldp     vss  2f
-cw_foldn  foldn     vss  2f
-
 .ends ota_fc

@@ -348,17 +348,4 @@ xdn31     topn      bn31      cap_cmim w=2.835u l=2.835u
 xdnp31    bn31      d31       rhigh     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
 xdnn31    bn31      d31       rlow      vss  sg13_lv_nmos w=0.5u  l=0.3u  ng=1
 
-* ------------------------------------------------------------------------------
-* Wiring
-* ------------------------------------------------------------------------------
-* wire estimate
-cw_topp   topp      vss  10f
-cw_topn   topn      vss  10f
-cw_sump   sump      vss  3f
-cw_sumn   sumn      vss  3f
-cw_rhigh  rhigh     vss  20f
-cw_rlow   rlow      vss  20f
-cw_v2p    v2p       vss  5f
-cw_v2n    v2n       vss  5f
-
 .ends sc_integrator

@@ -34,6 +34,9 @@ rclk    clk_src  clk      50
 * Device under test
 * ------------------------------------------------------------------------------
 
+* The path is relative to this file, which ngspice and signoff both follow.
+.include ../spice/geoar_core.sp
+
 xdut    vdd vss inp inn refp refn vcm clk rst_n tm tp tn
 +       dout5 dout4 dout3 dout2 dout1 dout0
 +       therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
