@@ -59,6 +59,13 @@ xcmfb     outp      outn      cmfb      ib        vcm       ph1 ph1b ph2 ph2b vd
 xcfp      outp      0         cap_cmim w=7.7u l=7.7u
 xcfn      outn      0         cap_cmim w=7.7u l=7.7u
 
+* Wiring of the drawn cell at the outputs and fold nodes, the total
+* capacitance of each net in its extracted netlist lumped to ground
+cw_outp   outp      0         60f
+cw_outn   outn      0         60f
+cw_foldp  xota.foldp  0       55f
+cw_foldn  xota.foldn  0       57f
+
 * next stage: test mux in loop mode and the quantizer in reset
 vrefp     refp      0         {vcm+0.24}
 vrefn     refn      0         {vcm-0.24}

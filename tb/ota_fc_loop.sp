@@ -109,15 +109,30 @@ xulp      blp       vdd       rlow      0    sg13_lv_nmos w=8u    l=0.3u  ng=16
 xuhn      bhn       0         rhigh     vdd  sg13_lv_pmos w=64u   l=0.13u ng=16
 xuln      bln       vdd       rlow      0    sg13_lv_nmos w=8u    l=0.3u  ng=16
 
-* wire estimates of the cell
-cw_topp   topp      0         10f
-cw_topn   topn      0         10f
-cw_sump   sump      0         3f
-cw_sumn   sumn      0         3f
-cw_rhigh  rhigh     0         20f
-cw_rlow   rlow      0         20f
-cw_v2p    v2p       0         5f
-cw_v2n    v2n       0         5f
+* Wiring of the drawn cell, the total capacitance of each net in its
+* extracted netlist lumped to ground, inside the amplifier too
+cw_topp   topp      0         62f
+cw_topn   topn      0         62f
+cw_sump   sump      0         40f
+cw_sumn   sumn      0         45f
+cw_rhigh  rhigh     0         163f
+cw_rlow   rlow      0         104f
+cw_v2p    v2p       0         60f
+cw_v2n    v2n       0         60f
+cw_cmfb   cmfb      0         33f
+cw_foldp  xota.foldp  0       55f
+cw_foldn  xota.foldn  0       57f
+cw_drnp   xota.drainp 0       39f
+cw_drnn   xota.drainn 0       39f
+cw_tail   xota.tail   0       93f
+cw_vcasc  xota.vcasc  0       54f
+cw_vbp    xota.vbp    0       78f
+cw_sinkp  xota.sinkp  0       24f
+cw_sinkn  xota.sinkn  0       24f
+cw_ngp    xota.ngatep 0       16f
+cw_ngn    xota.ngaten 0       15f
+cw_pgp    xota.pgatep 0       10f
+cw_pgn    xota.pgaten 0       10f
 
 * next stage: test mux in loop mode and the quantizer, whose comparators are
 * in reset during ph2 and deciding during ph1
