@@ -7,7 +7,6 @@
 
 import os
 import resource
-import sys
 import time
 
 import numpy as np
@@ -21,13 +20,6 @@ AVERAGE = 128
 SAMPLE_PHASE = 0.75            # after clkl at T/2 and the code registers
 
 TEMPLATE = spice.ROOT / "tb" / "modulator_dc.sp"
-
-# Relative tolerances tried in turn. At ff_cold three of four runs at 5e-3
-# stopped with 'timestep too small' at a clock edge, at a different cycle
-# each time, so that corner starts tighter. A run that stops is repeated once
-# with the next tolerance; any other failure ends the bench.
-RELTOLS = {"ff_cold": (1e-3, 5e-4)}
-RELTOLS_DEFAULT = (5e-3, 1e-3)
 LOGIC = spice.ROOT / "build" / "cosim" / "geoar_ctrl_cosim.so"
 
 
@@ -43,20 +35,11 @@ def main():
 
     folder = corner["dir"]
     out = folder / "modulator_dc.data"
+    deck = spice.assemble(TEMPLATE, corner["header"], corner["netlist"],
+                          {"dc_input": dc_input},
+                          {"OUT": out.name})
     started = time.time()
-    reltols = RELTOLS.get(corner["corner"], RELTOLS_DEFAULT)
-    for attempt, reltol in enumerate(reltols):
-        deck = spice.assemble(TEMPLATE, corner["header"], corner["netlist"],
-                              {"dc_input": dc_input},
-                              {"OUT": out.name, "RELTOL": "%g" % reltol})
-        try:
-            spice.run(deck, folder, "modulator_dc_%d" % attempt)
-            break
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(reltols) - 1:
-                raise
-            print("modulator_dc: reltol %g stopped (%s), repeating with %g"
-                  % (reltol, error, reltols[attempt + 1]), file=sys.stderr)
+    spice.run(deck, folder, "modulator_dc")
     wall = time.time() - started
 
     stamps, values = measure.read_wrdata(out, 11)
@@ -78,7 +61,6 @@ def main():
     print("ideal_code_lsb = %.4f" % (dc_input * 16))
     print("code_error_lsb = %.4f" % abs(error))
     print("auto_resets = %d" % resets)
-    print("reltol = %g" % reltol)
     print("wall_s = %.1f" % wall)
     print("cpu_s = %.1f" % resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 

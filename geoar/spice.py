@@ -73,8 +73,6 @@ def run(deck_text, folder, name):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise SimulationError("ngspice exited with %d, see %s" % (result.returncode, log))
     for line in result.stdout.splitlines():
         lowered = line.lower()
         # 'simulation interrupted' is left out: decks that step with 'stop when'
@@ -82,6 +80,8 @@ def run(deck_text, folder, name):
         if lowered.startswith("error") or "timestep too small" in lowered \
                 or "run simulation(s) aborted" in lowered:
             raise SimulationError("%s: %s" % (log, line.strip()))
+    if result.returncode != 0:
+        raise SimulationError("ngspice exited with %d, see %s" % (result.returncode, log))
     return result.stdout
 
 

@@ -10,15 +10,20 @@ modulator_dc   Whole modulator on a held DC input
 * Options
 * ------------------------------------------------------------------------------
 
-* The whole modulator runs with KLU and a loose reltol (5e-3 took 60% of the
-* time of reltol 1e-3 with sparse and gave the same codes over 18 cycles).
-* geoar.modulator_dc sets reltol per corner and repeats a run that stops.
+* The whole modulator runs with reltol 5e-3 and KLU, which takes 60% of the
+* time of reltol 1e-3 with sparse and gave the same codes over 18 cycles.
 * Trapezoidal integration was faster again but stopped once with 'timestep
 * too small' in a comparator. Block accuracy is judged in the block benches.
 * ngspice lowers trtol to 1 once XSPICE devices are present. Raising it
 * with xtrtol ran faster, but stopped with 'timestep too small' in corner
 * and test-mode runs, so the default stays.
-.options method=gear reltol=@RELTOL@ abstol=1e-11 vntol=10u klu
+* rshunt puts 10 GOhm from every node to ground. The summing nodes, the
+* sampling and top plates and the common-mode feedback nodes of the second
+* integrator float between phases, and at -40 C the kit's junctions leak too
+* little to hold them, so runs at ff_cold stopped with 'timestep too small'
+* at random clock edges. The 60 pA that it draws from a summing node moves
+* v2 by about 20 uV a cycle, far below the 60 mV step.
+.options method=gear reltol=5e-3 abstol=1e-11 vntol=10u klu rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * Parameters

@@ -17,7 +17,13 @@ power   Supply power of the whole modulator
 * ngspice lowers trtol to 1 once XSPICE devices are present. Raising it
 * with xtrtol ran faster, but stopped with 'timestep too small' in corner
 * and test-mode runs, so the default stays.
-.options method=gear reltol=5e-3 abstol=1e-11 vntol=10u klu
+* rshunt puts 10 GOhm from every node to ground. The summing nodes, the
+* sampling and top plates and the common-mode feedback nodes of the second
+* integrator float between phases, and at -40 C the kit's junctions leak too
+* little to hold them, so runs at ff_cold stopped with 'timestep too small'
+* at random clock edges. The 60 pA that it draws from a summing node moves
+* v2 by about 20 uV a cycle, far below the 60 mV step.
+.options method=gear reltol=5e-3 abstol=1e-11 vntol=10u klu rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * Parameters

@@ -75,7 +75,9 @@ GEOAR needs the following tools on the path.
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator 5 | the logic in ngspice (through `ngspice vlnggen`) and the lock-up bench |
 | Python 3 with numpy and pytest | measurement, the production tester and the tests |
-| IHP SG13G2 kit under `$PDK_ROOT` | device models |
+| Magic 8.3 | the layout of the second integrator (layout/sc_integrator.tcl) |
+| KLayout with its Python module (`$PYTHON_EXE`) | the picture of that layout |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models, Magic's device generators, DRC and LVS decks |
 
 ## 4 Use
 
@@ -90,8 +92,19 @@ The second runs the tests, and .ci/run calls it after the sign-off:
     make check
 
 `make signoff` runs `signoff run signoff/geoar.toml`, and `.ci/run` builds
-everything from source, signs off every configuration in signoff/ and prints
-signoff/pending.
+everything from source, signs off every configuration in signoff/ side by
+side, prints the time of every bench and signoff/pending.
+
+The following targets are run by hand and their results are recorded in
+doc/notes.rst.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the second integrator into build/layout/sc_integrator.gds |
+| `make layout-plot` | redraws doc/sc_integrator_layout.png from that GDS |
+| `make clip-levels` | measures the integrator swings and the overrange trip at the four corners into tb/clip_levels.txt (about 20 minutes on four threads) |
+| `make lockup` | the held-input sweep of the ideal loop with each corner's levels |
+| `make crossed` | every block bench at the crossed corners of tb/crossed.toml, one table in build/crossed/table.md |
 
 ## 5 Contents
 
@@ -100,10 +113,11 @@ The repository is laid out as follows.
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit per cell |
+| layout/ | the Magic script of the second integrator and its picture script |
 | rtl/ | geoar_ctrl.sv and its d_cosim shell |
 | model/ | the real-number loop around geoar_ctrl |
 | tb/ | ngspice benches and the lock-up bench |
 | geoar/ | Python measurement, bench drivers and the production tester |
 | signoff/ | configuration, the locked limits and the pending list |
-| tests/ | tests of the Python code, with their cases |
+| tests/ | tests of the Python code, with their cases and planted faults (faults/) |
 | doc/ | design review and design notes |
