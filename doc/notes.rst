@@ -198,3 +198,27 @@ of full scale acquired within eight cycles after the release (the reset
 acted three times) with an error of 0.059 LSB and no auto-reset, and tt at
 +15 LSB gave an error of 0.086 LSB with no auto-reset (`signoff sim` of
 modulator_dc). The final circuit is judged by the sign-off run.
+
+12. Floating nodes at -40 C
+===========================
+
+With the overrange reset in place, whole-modulator runs at ff_cold stopped
+with 'timestep too small' exactly at a clock edge, at a different cycle in
+each run (9, 31, 42, 48, 55 and 107 cycles in six runs), with singular-matrix
+warnings at ladder taps, at resistor DAC nodes and at the internal node of an
+rppd in clockgen. Three of four runs at reltol 5e-3 stopped, and so did runs
+at reltol 1e-3 and 2e-3, with the sparse solver, with itl4=100, with clock
+edges of 0.3 ns and with gmin=1e-10. An ff_cold run that stopped at cycle 9
+did so every time, which made a short reproduction.
+
+The cause is a set of nodes with no DC path during part of the cycle: the
+summing nodes, the bottom plates of Cs, the top plates and the nodes of the
+switched-capacitor common-mode feedback of the second integrator. In a chip
+junction leakage holds them, but at -40 C the kit's junctions leak less than
+a femtoampere, so the Jacobian is nearly singular when a clock edge moves
+every other node at once. 10 GOhm from those ten nodes to ground let the
+reproduction run through, and so did `.options rshunt=1e10` (rshunt=1e12 was
+not enough). The whole-modulator decks now carry rshunt=1e10, 0.1 nS from
+every node to ground. The 60 pA that it draws from a summing node at 0.6 V
+moves v2 by about 20 uV a cycle, against a quantizer step of 60 mV, and the
+same on both sides.
