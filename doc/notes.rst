@@ -222,3 +222,57 @@ not enough). The whole-modulator decks now carry rshunt=1e10, 0.1 nS from
 every node to ground. The 60 pA that it draws from a summing node at 0.6 V
 moves v2 by about 20 uV a cycle, against a quantizer step of 60 mV, and the
 same on both sides.
+
+13. Shift match at the corners
+==============================
+
+The shift bench reads v2 at the comparator instant, after a cycle whose
+code moves the shift by one to three positions. The first sign-off run on
+the extracted integrator gave 2.06% at tt, 4.31% at ss_hot, 2.58% at
+ss_cold and 1.35% at ff_cold. Runs of the bench with extra probes at ss_hot
+(schematic) split the error into its parts.
+
+* With an ideal amplifier in place of ota_fc the error was 0.1%, so the
+  capacitor network, the switches and the clocks are right.
+* v2 still moved by 4 mV in phase 1 after the transfer, and the summing
+  node held 0.74 mV at the end of phase 2 against the 0.26 mV that the DC
+  gain explains. The top plates throw that residue away in phase 1, which
+  costs 1.6% of a three-position step. The transfer does not settle.
+* Without the quantizer on v2 the error fell from about 2% to 1%. The ten
+  comparator inputs behind the test mux are the largest load of ota_fc.
+* More DC gain alone (longer booster devices) changed nothing, and 1.5
+  times the current of ota_fc made it worse, because the fold and output
+  devices lose their saturation margin at 1.08 V.
+* The extracted cell adds about 2% of its own. Each Cf unit carries
+  0.56 fF of wiring between its plates against 0.44 fF for a shift unit,
+  and the top plates couple 1.65 fF (p side) and 0.66 fF (n side) to v2,
+  which act as extra feedback capacitance in phase 2.
+
+Three changes came out of it. ph2d now rises 1.8 ns after the falling clock
+edge at ff_cold and 3.3 to 3.5 ns at ss (4.6 to 4.9 ns before), which is
+still 0.3 ns after the latest code from the register. The loop path of the
+test mux is twice as wide (1.3 kOhm at ss_cold against 3.2 kOhm, both at
+vcm). The nmos cascode boosters of ota_fc run at four times their current,
+and the booster reference is raised from 0.15 to about 0.2 V so that the
+current sinks leave the triode region at ss_hot. On the extracted cell the
+shift error is then 1.21% at tt, 0.62% at ff_cold, 2.25% at ss_cold and
+3.28% at ss_hot before the booster change (`signoff sim signoff/geoar.toml
+shift`, one corner each).
+
+The shift bench at ss_cold also showed why that corner is fragile. On the
+schematic the tail node of ota_fc falls to zero once the bias has settled,
+because the input pair needs more gate voltage than the 0.54 V of vcm at
+ss, 1.08 V and -40 C. The pair then runs without a defined tail current and
+the output common mode swings by up to 0.45 V. The extracted cell happened to
+do better. The cure is an input common mode of its own for ota_fc, about
+0.8 V, with pmos top-plate switches, because nmos switches cannot pass it.
+That change is left for the next issue.
+
+The bench itself started from a DC operating point that converged only by
+ngspice's transient fallback, with the common-mode feedback node set by
+.ic. It now ramps its supply and references from zero like the
+whole-modulator decks, with rshunt=1e10 for the floating switched-capacitor
+nodes, and holds the integrator in reset for seven cycles, because the bias
+takes about 200 ns to settle at ss_cold and steps measured before that were
+up to 12% off. It runs at reltol=1e-3, which moved the figure at tt by
+0.02% against 1e-4 and halves its time.

@@ -1,9 +1,9 @@
 # ==============================================================================
 # test_mode.py   Test-mode thresholds against lone-comparator ramps
 # ==============================================================================
-# geoar_core runs in test mode twice, once on the tester's coarse staircase and
-# once on its fine one. Each lone comparator is then ramped on its own ladder
-# taps, and the worst difference is the figure.
+# geoar_core runs in test mode on the tester's coarse, middle and fine
+# staircases. Each lone comparator is then ramped on its own ladder taps, and
+# the worst difference is the figure.
 
 import resource
 import time
@@ -18,6 +18,7 @@ WARMUP_CYCLES = 6
 START_NS = (WARMUP_CYCLES + 0.25) * PERIOD_NS
 SAMPLE_NS = (WARMUP_CYCLES + 1.75) * PERIOD_NS
 MIDDLE_STEP_MV = 2.0
+PARTS = 3
 
 CORE_TEMPLATE = spice.ROOT / "tb" / "test_mode.sp"
 RAMP_TEMPLATE = spice.ROOT / "tb" / "comparator_ramp.sp"
@@ -32,8 +33,17 @@ class Core:
         self.runs = 0
 
     def __call__(self, levels):
+        # Each part of a staircase starts from its own warm-up, so the parts
+        # run side by side and the test mode no longer sets the wall time.
         self.runs += 1
-        name = "test_mode_%d" % self.runs
+        size = -(-len(levels) // PARTS)
+        parts = [levels[start:start + size] for start in range(0, len(levels), size)]
+        names = ["test_mode_%d_%d" % (self.runs, index + 1) for index in range(len(parts))]
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            results = list(pool.map(self.simulate, parts, names))
+        return [code for result in results for code in result]
+
+    def simulate(self, levels, name):
         folder = self.corner["dir"]
         vcm = self.corner["vdd"] / 2
         positive, negative = tester.staircase_pwl(levels, vcm, PERIOD_NS, START_NS)

@@ -735,21 +735,21 @@ set floor [row floor:$floor [concat [line_up -2.81 1 {
     {pmos 6     0.3  1  vbp    vbp    vdd}
     {pmos 3     0.3  1  vbp    vrefg  vdd}
 }] [sides 3.9 {
-    {pmos 3     0.3  1  vbp    nbtailn vdd}
-    {pmos 3     0.5  1  sinkn  ngaten  nbtailn}
-    {pmos 3     0.5  1  vref   nbmirn  nbtailn}
+    {pmos 6     0.3  2  vbp    nbtailn vdd}
+    {pmos 6     0.5  2  sinkn  ngaten  nbtailn}
+    {pmos 6     0.5  2  vref   nbmirn  nbtailn}
     {pmos 1.6   0.5  1  leveln pgaten  vdd}
 }]] n]
 
 set floor [row floor:$floor [concat [line_up -8.84 1 {
-    {nmos 2     0.5  1  vrefg  vref   vss}
+    {nmos 1     0.5  1  vrefg  vref   vss}
     {nmos 6     0.5  1  ib     ib     vss}
     {nmos 10    0.5  2  vrefg  vrefg  vref}
     {nmos 6     0.5  1  ib     vbp    vss}
     {nmos 0.4   3    1  vcasc  vcasc  tail}
 }] [sides 9.9 {
-    {nmos 6     1    1  nbmirn ngaten vss}
-    {nmos 6     1    1  nbmirn nbmirn vss}
+    {nmos 12    1    2  nbmirn ngaten vss}
+    {nmos 12    1    2  nbmirn nbmirn vss}
     {nmos 2     0.3  1  foldn  vdd    leveln}
     {nmos 6     0.5  1  ib     leveln vss}
     {nmos 6     1    1  ib     pgaten vss}

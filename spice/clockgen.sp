@@ -53,7 +53,8 @@ xp2p      ph2       ph2b      vdd       vdd  sg13_lv_pmos w=8u    l=0.13u ng=1
 * delayed phase 2
 * The short path lets ph2d fall just after ph2. The long path starts from the
 * falling clock edge and holds the rise of ph2d until the shift code from the
-* register has settled, at least 2.5 ns after the edge at the fast corner.
+* register has settled, 1.8 ns after the edge at ff_cold and 3.3 to 3.5 ns at
+* ss. Every nanosecond later costs the shift about 0.4% at ss_hot.
 xd2an     late2     ph2b      vss       vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xd2ap     late2     ph2b      vdd       vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 xr2       late2     slow2     vss  rppd w=0.5u l=8u b=0
@@ -61,7 +62,7 @@ xc2       slow2     vss       cap_cmim w=4u l=4u
 
 xd3an     start3    clki      vss       vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 xd3ap     start3    clki      vdd       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xr3       start3    slow3     vss  rppd w=0.5u l=132u b=0
+xr3       start3    slow3     vss  rppd w=0.5u l=80u b=0
 xc3       slow3     vss       cap_cmim w=5u l=5u
 xd3bn     hold3     slow3     vss       vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 xd3bp     hold3     slow3     vdd       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1

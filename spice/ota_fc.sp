@@ -16,10 +16,11 @@ xbiasp    vbp       vbp       vdd       vdd  sg13_lv_pmos w=6u    l=0.3u ng=1
 xcascp    vcasc     vbp       vdd       vdd  sg13_lv_pmos w=3u    l=0.3u ng=1
 xcascn    vcasc     vcasc     tail      vss  sg13_lv_nmos w=0.4u  l=3u   ng=1
 
-* booster reference, about 0.15 V above vss
+* booster reference, about 0.2 V above vss, which keeps the sinks out of
+* the triode region at ss_hot
 xrefp     vrefg     vbp       vdd       vdd  sg13_lv_pmos w=3u    l=0.3u ng=1
 xreft     vrefg     vrefg     vref      vss  sg13_lv_nmos w=20u   l=0.5u ng=2
-xrefb     vref      vrefg     vss       vss  sg13_lv_nmos w=2u    l=0.5u ng=1
+xrefb     vref      vrefg     vss       vss  sg13_lv_nmos w=1u    l=0.5u ng=1
 
 * ------------------------------------------------------------------------------
 * Input pair and fold
@@ -45,17 +46,19 @@ xsinkn    sinkn     cmfb      vss       vss  sg13_lv_nmos w=48u   l=0.5u ng=8
 * ------------------------------------------------------------------------------
 * nmos cascode boosters
 * ------------------------------------------------------------------------------
-xnbtp     nbtailp   vbp       vdd       vdd  sg13_lv_pmos w=3u    l=0.3u ng=1
-xnbinp    ngatep    sinkp     nbtailp   vdd  sg13_lv_pmos w=3u    l=0.5u ng=1
-xnbrefp   nbmirp    vref      nbtailp   vdd  sg13_lv_pmos w=3u    l=0.5u ng=1
-xnbldp    ngatep    nbmirp    vss       vss  sg13_lv_nmos w=6u    l=1u   ng=1
-xnbdip    nbmirp    nbmirp    vss       vss  sg13_lv_nmos w=6u    l=1u   ng=1
+* At 3.6 uA a booster drove the large cascode gate to only about 20 MHz, and
+* its slow settling tail cost the shift 0.3% at ss_hot, so it runs at 14 uA.
+xnbtp     nbtailp   vbp       vdd       vdd  sg13_lv_pmos w=12u   l=0.3u ng=2
+xnbinp    ngatep    sinkp     nbtailp   vdd  sg13_lv_pmos w=12u   l=0.5u ng=2
+xnbrefp   nbmirp    vref      nbtailp   vdd  sg13_lv_pmos w=12u   l=0.5u ng=2
+xnbldp    ngatep    nbmirp    vss       vss  sg13_lv_nmos w=24u   l=1u   ng=2
+xnbdip    nbmirp    nbmirp    vss       vss  sg13_lv_nmos w=24u   l=1u   ng=2
 
-xnbtn     nbtailn   vbp       vdd       vdd  sg13_lv_pmos w=3u    l=0.3u ng=1
-xnbinn    ngaten    sinkn     nbtailn   vdd  sg13_lv_pmos w=3u    l=0.5u ng=1
-xnbrefn   nbmirn    vref      nbtailn   vdd  sg13_lv_pmos w=3u    l=0.5u ng=1
-xnbldn    ngaten    nbmirn    vss       vss  sg13_lv_nmos w=6u    l=1u   ng=1
-xnbdin    nbmirn    nbmirn    vss       vss  sg13_lv_nmos w=6u    l=1u   ng=1
+xnbtn     nbtailn   vbp       vdd       vdd  sg13_lv_pmos w=12u   l=0.3u ng=2
+xnbinn    ngaten    sinkn     nbtailn   vdd  sg13_lv_pmos w=12u   l=0.5u ng=2
+xnbrefn   nbmirn    vref      nbtailn   vdd  sg13_lv_pmos w=12u   l=0.5u ng=2
+xnbldn    ngaten    nbmirn    vss       vss  sg13_lv_nmos w=24u   l=1u   ng=2
+xnbdin    nbmirn    nbmirn    vss       vss  sg13_lv_nmos w=24u   l=1u   ng=2
 
 * ------------------------------------------------------------------------------
 * pmos cascode boosters

@@ -3,7 +3,7 @@ overrange   Threshold and timing of the second-integrator overrange reset
 * ==============================================================================
 * overrange.sp   Overrange reset of sc_integrator on a v2 staircase
 * ==============================================================================
-* v1 is held at a small difference, so v2 climbs by about 0.37 D a cycle until
+* v1 is held at a small difference, so v2 climbs by about 0.75 D a cycle until
 * the overrange reset returns it to zero, first upwards and then, after a
 * second release from the loop reset, downwards.
 * At every comparator instant v2 is read with the reset that followed, and the
@@ -19,11 +19,11 @@ overrange   Threshold and timing of the second-integrator overrange reset
 * ------------------------------------------------------------------------------
 .param period   = 31.25n
 .param tramp    = 50n
-.param release  = {12.25 * period}
-.param cycles   = 42
+.param release  = {8.25 * period}
+.param cycles   = 24
 .param tflip    = {release + cycles * period}
 .param tstop    = {release + 2 * cycles * period + 2.5 * period}
-.param vstep    = 6m
+.param vstep    = 12m
 .param rsrc     = 50
 .param rv1      = 200
 .param rlogic   = 200

@@ -7,12 +7,28 @@ shift   Window shift of the second integrator against the digital shift
 * ------------------------------------------------------------------------------
 * Options
 * ------------------------------------------------------------------------------
-.options method=gear reltol=1e-4
+* rshunt holds the switched-capacitor nodes, which float between phases, so
+* the operating point at time zero converges without the transient fallback.
+.options method=gear reltol=1e-3 rshunt=1e10
+
+* ------------------------------------------------------------------------------
+* Cells
+* ------------------------------------------------------------------------------
+* The drawn block's own configuration supplies sc_integrator alone.
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/clockgen.sp
+.include $ROOT/spice/test_mux.sp
+.include $ROOT/spice/comparator_core.sp
+.include $ROOT/spice/comparator.sp
+.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/quantizer.sp
 
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
 .param tclk   = 31.25n
+.param tramp  = 50n
+.param first  = 10
 .param vcm    = {vdd/2}
 .param vref   = 0.24
 .param rsrc   = 50
@@ -22,10 +38,11 @@ shift   Window shift of the second integrator against the digital shift
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
-vdd       vdd       0         {vdd}
-vvcm      vcms      0         {vcm}
-vrefp     refps     0         {vcm+vref}
-vrefn     refns     0         {vcm-vref}
+* Supply and references rise from zero, and the clock starts at 2 T.
+vdd       vdd       0         pwl(0 0 {tramp} {vdd})
+vvcm      vcms      0         pwl(0 0 {tramp} {vcm})
+vrefp     refps     0         pwl(0 0 {tramp} {vcm+vref})
+vrefn     refns     0         pwl(0 0 {tramp} {vcm-vref})
 rvcm      vcms      vcm       {rsrc}
 rrefp     refps     refp      {rsrc}
 rrefn     refns     refn      {rsrc}
@@ -34,16 +51,17 @@ rrefn     refns     refn      {rsrc}
 xbias     vdd       0         ibmil     ib        bias
 xmil      ibmil     ibmil     0         0    sg13_lv_nmos w=4u l=2u ng=1
 
-vclk      clks      0         pulse(0 {vdd} 0 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk      clks      0         pulse(0 {vdd} {2*tclk} 0.1n 0.1n {tclk/2-0.1n} {tclk})
 rclk      clks      clk       {rsrc}
 
 * v1 at zero differential through the first integrator's output impedance
 rv1p      vcm       v1p       {rv1}
 rv1n      vcm       v1n       {rv1}
 
-* integrator reset over the first three cycles
-vrst      rsts      0         pwl(0 {vdd} {3*tclk+5n} {vdd} {3*tclk+5.1n} 0)
-vrstb     rstbs     0         pwl(0 0 {3*tclk+5n} 0 {3*tclk+5.1n} {vdd})
+* Integrator reset until cycle 7. The bias takes about 200 ns to settle at
+* ss_cold, and the steps measured before that were up to 12% off.
+vrst      rsts      0         pwl(0 0 {tramp} {vdd} {7*tclk+5n} {vdd} {7*tclk+5.1n} 0)
+vrstb     rstbs     0         pwl(0 0 {7*tclk+5n} 0 {7*tclk+5.1n} {vdd})
 rrst      rsts      rst       {rlogic}
 rrstb     rstbs     rstb      {rlogic}
 
@@ -53,8 +71,8 @@ rrstb     rstbs     rstb      {rlogic}
 * The code has 16 + p ones. For p from -3 to +3 only bits 13 to 18 move, so the
 * others are tied. The register takes the next code on clkl and drives the
 * array 1.5 ns later with 0.1 ns edges, which is the latest the logic allows.
-* Steps of +1, -1, +2, -2, +3 and -3 positions follow eight cycles at mid code,
-* each pair with a cycle at mid code after it.
+* From cycle first, after three cycles at mid code, steps of +1, -1, +2, -2,
+* +3 and -3 positions follow, each pair with a cycle at mid code after it.
 rd0       vdd       d0        {rlogic}
 rdb0      0         db0       {rlogic}
 rd1       vdd       d1        {rlogic}
@@ -108,12 +126,12 @@ rdb30     vdd       db30      {rlogic}
 rd31      0         d31       {rlogic}
 rdb31     vdd       db31      {rlogic}
 
-vnext13   next13    0         pwl(0 {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd} 505.00n {0*vdd} 505.10n {1*vdd})
-vnext14   next14    0         pwl(0 {1*vdd} 380.00n {1*vdd} 380.10n {0*vdd} 411.25n {0*vdd} 411.35n {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd} 505.00n {0*vdd} 505.10n {1*vdd})
-vnext15   next15    0         pwl(0 {1*vdd} 286.25n {1*vdd} 286.35n {0*vdd} 317.50n {0*vdd} 317.60n {1*vdd} 380.00n {1*vdd} 380.10n {0*vdd} 411.25n {0*vdd} 411.35n {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd} 505.00n {0*vdd} 505.10n {1*vdd})
-vnext16   next16    0         pwl(0 {0*vdd} 255.00n {0*vdd} 255.10n {1*vdd} 286.25n {1*vdd} 286.35n {0*vdd} 348.75n {0*vdd} 348.85n {1*vdd} 380.00n {1*vdd} 380.10n {0*vdd} 442.50n {0*vdd} 442.60n {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd})
-vnext17   next17    0         pwl(0 {0*vdd} 348.75n {0*vdd} 348.85n {1*vdd} 380.00n {1*vdd} 380.10n {0*vdd} 442.50n {0*vdd} 442.60n {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd})
-vnext18   next18    0         pwl(0 {0*vdd} 442.50n {0*vdd} 442.60n {1*vdd} 473.75n {1*vdd} 473.85n {0*vdd})
+vnext13   next13    0         pwl(0 {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0 {(first+8)*tclk+5n} 0 {(first+8)*tclk+5.1n} {vdd})
+vnext14   next14    0         pwl(0 {vdd} {(first+4)*tclk+5n} {vdd} {(first+4)*tclk+5.1n} 0 {(first+5)*tclk+5n} 0 {(first+5)*tclk+5.1n} {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0 {(first+8)*tclk+5n} 0 {(first+8)*tclk+5.1n} {vdd})
+vnext15   next15    0         pwl(0 {vdd} {(first+1)*tclk+5n} {vdd} {(first+1)*tclk+5.1n} 0 {(first+2)*tclk+5n} 0 {(first+2)*tclk+5.1n} {vdd} {(first+4)*tclk+5n} {vdd} {(first+4)*tclk+5.1n} 0 {(first+5)*tclk+5n} 0 {(first+5)*tclk+5.1n} {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0 {(first+8)*tclk+5n} 0 {(first+8)*tclk+5.1n} {vdd})
+vnext16   next16    0         pwl(0 0 {first*tclk+5n} 0 {first*tclk+5.1n} {vdd} {(first+1)*tclk+5n} {vdd} {(first+1)*tclk+5.1n} 0 {(first+3)*tclk+5n} 0 {(first+3)*tclk+5.1n} {vdd} {(first+4)*tclk+5n} {vdd} {(first+4)*tclk+5.1n} 0 {(first+6)*tclk+5n} 0 {(first+6)*tclk+5.1n} {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0)
+vnext17   next17    0         pwl(0 0 {(first+3)*tclk+5n} 0 {(first+3)*tclk+5.1n} {vdd} {(first+4)*tclk+5n} {vdd} {(first+4)*tclk+5.1n} 0 {(first+6)*tclk+5n} 0 {(first+6)*tclk+5.1n} {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0)
+vnext18   next18    0         pwl(0 0 {(first+6)*tclk+5n} 0 {(first+6)*tclk+5.1n} {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0)
 
 aclk      [clkl]              [dclk]              bridge_in
 anext13   [next13]            [dnext13]           bridge_in
@@ -173,60 +191,56 @@ rtn       vcm       tn        {rsrc}
 xmux      tm tp tn v2p v2n qp qn vdd 0 test_mux
 xquant    qp qn clkc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 refp refn vdd 0 quantizer
 
-* The common-mode feedback node starts near its working point, which saves
-* the cycles that the switched-capacitor loop would need to find it.
-.ic v(xint.cmfb)=0.3
-
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
+* Comparator instant n falls at (n + 1) T, so with first = 10 the mid code
+* before the steps is read at instant 9 and the steps at 10 to 17.
 .control
 save v(vdd) v(v2p) v(v2n) v(clkc) v(xquant.t0) v(xquant.t9)
-tran 0.5n 565.50n
+tran 0.5n 566.5n
 let v2 = v(v2p) - v(v2n)
-let half = 0.5*v(vdd)[0]
+let half = 0.5*v(vdd)[length(v(vdd))-1]
 
 * v2 at each comparator instant
-meas tran v2_8 find v2 when v(clkc)=half rise=9
-meas tran v2_9 find v2 when v(clkc)=half rise=10
-meas tran v2_10 find v2 when v(clkc)=half rise=11
-meas tran v2_11 find v2 when v(clkc)=half rise=12
-meas tran v2_12 find v2 when v(clkc)=half rise=13
-meas tran v2_13 find v2 when v(clkc)=half rise=14
-meas tran v2_14 find v2 when v(clkc)=half rise=15
-meas tran v2_15 find v2 when v(clkc)=half rise=16
-meas tran v2_16 find v2 when v(clkc)=half rise=17
-meas tran v2_17 find v2 when v(clkc)=half rise=18
-meas tran v2_18 find v2 when v(clkc)=half rise=19
+meas tran v2_mid0 find v2 when v(clkc)=half rise=9
+meas tran v2_up1  find v2 when v(clkc)=half rise=10
+meas tran v2_dn1  find v2 when v(clkc)=half rise=11
+meas tran v2_mid1 find v2 when v(clkc)=half rise=12
+meas tran v2_up2  find v2 when v(clkc)=half rise=13
+meas tran v2_dn2  find v2 when v(clkc)=half rise=14
+meas tran v2_mid2 find v2 when v(clkc)=half rise=15
+meas tran v2_up3  find v2 when v(clkc)=half rise=16
+meas tran v2_dn3  find v2 when v(clkc)=half rise=17
 
 * quantizer step D from the ladder taps
-meas tran tap9 avg v(xquant.t9) from=531.25n to=562.50n
-meas tran tap0 avg v(xquant.t0) from=531.25n to=562.50n
+meas tran tap9 avg v(xquant.t9) from=531.25n to=562.5n
+meas tran tap0 avg v(xquant.t0) from=531.25n to=562.5n
 let step = 2*(tap9 - tap0)/9
 
 * v2 falls by 2 D for each position of p
 let worst = 0
-let ratio = -(v2_9 - v2_8)/(2*step*(1))
+let ratio = -(v2_up1 - v2_mid0)/(2*step*(1))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
-let ratio = -(v2_10 - v2_9)/(2*step*(-1))
+let ratio = -(v2_dn1 - v2_up1)/(2*step*(-1))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
-let ratio = -(v2_12 - v2_11)/(2*step*(2))
+let ratio = -(v2_up2 - v2_mid1)/(2*step*(2))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
-let ratio = -(v2_13 - v2_12)/(2*step*(-2))
+let ratio = -(v2_dn2 - v2_up2)/(2*step*(-2))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
-let ratio = -(v2_15 - v2_14)/(2*step*(3))
+let ratio = -(v2_up3 - v2_mid2)/(2*step*(3))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
-let ratio = -(v2_16 - v2_15)/(2*step*(-3))
+let ratio = -(v2_dn3 - v2_up3)/(2*step*(-3))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
