@@ -68,8 +68,12 @@ missed) or minor (a margin or a budget is wrong).
      - beta x GBW of at least 72 MHz at ss and 105 C, bottom plates switched
        on ph2d after the code is valid, Cd halved to 12.5 fF.
      - ota_fc_loop at every corner, shift at ss_hot and ss_cold.
-     - Open. The shift bench gives 2.37% at ss_hot and 4.67% at ss_cold
-       (schematic), so shift_match stands in signoff/pending.
+     - Open at ss_hot. With ph2d 1.3 ns earlier, a test mux twice as wide
+       and faster cascode boosters, the shift bench on the extracted block
+       gives 1.00% at tt, 2.55% at ss_hot, 1.64% at ss_cold and 0.62% at
+       ff_cold (`signoff sim` of shift, design note 13). ota_fc_loop gives a
+       loop bandwidth of 66 to 82 MHz at the four corners, 79 MHz at ss_hot,
+       with 82 to 93 deg of margin. shift_match stands in signoff/pending.
    * - DR5
      - Cs connected to v1 in ph1 pulls the first integrator and leaks 1.0 to
        2.7% a cycle, which moves the mean code beyond the model agreement.
@@ -96,7 +100,9 @@ missed) or minor (a margin or a budget is wrong).
      - ota_fc_loop prints hold_pm_deg next to the transfer-phase margins.
        The bench rebuilds the network of sc_integrator around ota_fc, so it
        must follow changes of that cell by hand.
-     - Printed at every corner. Not a locked row.
+     - Met at every corner, 72 to 83 deg in the hold phase (ota_fc_loop on
+       the schematic with the wiring of the drawn cell, `signoff sim` at
+       each corner). Not a locked row.
    * - DR8
      - At 105 C the thermal noise alone leaves 74.7 dB at -6 dBFS, and flicker
        noise was not budgeted.

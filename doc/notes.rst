@@ -255,9 +255,12 @@ test mux is twice as wide (1.3 kOhm at ss_cold against 3.2 kOhm, both at
 vcm). The nmos cascode boosters of ota_fc run at four times their current,
 and the booster reference is raised from 0.15 to about 0.2 V so that the
 current sinks leave the triode region at ss_hot. On the extracted cell the
-shift error is then 1.21% at tt, 0.62% at ff_cold, 2.25% at ss_cold and
-3.28% at ss_hot before the booster change (`signoff sim signoff/geoar.toml
-shift`, one corner each).
+first two changes gave 1.21% at tt, 0.62% at ff_cold, 2.25% at ss_cold and
+3.28% at ss_hot, and all three give 1.00%, 0.62%, 1.64% and 2.55%
+(`signoff sim signoff/geoar.toml shift --samples 0`, one corner each). ss_hot
+still misses. What is left there is the settling into the quantizer load and
+about 1% from the coupling of the layout to v2, which needs the Cf wiring
+and the top-plate straps redrawn.
 
 The shift bench at ss_cold also showed why that corner is fragile. On the
 schematic the tail node of ota_fc falls to zero once the bias has settled,
@@ -276,3 +279,22 @@ nodes, and holds the integrator in reset for seven cycles, because the bias
 takes about 200 ns to settle at ss_cold and steps measured before that were
 up to 12% off. It runs at reltol=1e-3, which moved the figure at tt by
 0.02% against 1e-4 and halves its time.
+
+14. Time of the sign-off run
+============================
+
+The last CI run took 91 minutes for the models configuration, for about 565
+minutes of CPU. test_mode (43 minutes, three simulations in a row) and the
+long modulator_dc runs set the wall time, and the shift mismatch row and the
+drawn integrator's configuration add about 90 minutes of CPU. Three changes
+spread or cut the work without touching a row or a corner.
+
+* test_mode splits each of its coarse, middle and fine staircases into three
+  parts, each with its own warm-up, and runs them side by side. The
+  comparators hold no state from cycle to cycle in test mode, so the parts
+  give the same codes.
+* The overrange staircase climbs 0.75 D a cycle over 24 cycles each way
+  instead of 0.37 D over 42, and the release comes after 8.25 cycles, which
+  is 59 cycles instead of 99. The trip is still read to within 0.75 D, far
+  inside the window of 8 to 15 D.
+* The shift bench runs at reltol=1e-3 (design note 13).
