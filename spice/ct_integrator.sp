@@ -16,18 +16,22 @@ xcip    dacn    v1n     cap_cmim        w=63.72u l=63.72u        $ 6.1 pF, RC = 
 xcin    dacp    v1p     cap_cmim        w=63.72u l=63.72u
 
 * reset across C_int
-xsnp    dacn    rst     v1n     vss     sg13_lv_nmos w=8u  l=0.13u   $ reset tau near 30 ns at ss, -40 C
-xspp    dacn    rstb    v1n     vdd     sg13_lv_pmos w=16u l=0.13u
-xsnn    dacp    rst     v1p     vss     sg13_lv_nmos w=8u  l=0.13u
-xspn    dacp    rstb    v1p     vdd     sg13_lv_pmos w=16u l=0.13u
+* The amplifier holds the two summing nodes together, so the whole input
+* current (25 uA a side at full scale) flows through these switches into its
+* outputs, and their resistance sets v1 in reset. Near vcm an nmos of minimum
+* length has little overdrive at ss and -40 C and a pmos hardly conducts, so
+* each switch is one nmos of 0.3 um, whose threshold is lower.
+xsnp    dacn    rst     v1n     vss     sg13_lv_nmos w=60u l=0.3u  ng=6   $ v1 under 6 mV in reset at ss, -40 C
+xsnn    dacp    rst     v1p     vss     sg13_lv_nmos w=60u l=0.3u  ng=6
 
 * In reset the summing nodes are also held at vcm. With the switches across
 * C_int alone the amplifier input follows its own output, and a low output
-* common mode then starves the input pair for good. These switches are three
-* times stronger than the reset so that they win against the output stage.
-xsnq    dacn    rst     vcm     vss     sg13_lv_nmos w=24u l=0.13u
+* common mode then starves the input pair for good. The nmos here match the
+* reset switches, so that the summing nodes stay at least as near vcm as the
+* outputs.
+xsnq    dacn    rst     vcm     vss     sg13_lv_nmos w=60u l=0.3u  ng=6
 xspq    dacn    rstb    vcm     vdd     sg13_lv_pmos w=48u l=0.13u
-xsnr    dacp    rst     vcm     vss     sg13_lv_nmos w=24u l=0.13u
+xsnr    dacp    rst     vcm     vss     sg13_lv_nmos w=60u l=0.3u  ng=6
 xspr    dacp    rstb    vcm     vdd     sg13_lv_pmos w=48u l=0.13u
 
 * amplifier

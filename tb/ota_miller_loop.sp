@@ -61,7 +61,9 @@ cw_o1p  o1p     vss     10f
 * ------------------------------------------------------------------------------
 * Options
 * ------------------------------------------------------------------------------
-.options method=gear
+* KLU, because with the reset switches of 0.3 um the sparse solver picked an
+* ordering at ss_cold that made each factorization 40 times slower.
+.options method=gear klu
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -156,13 +158,11 @@ xripo   inpo    dacno   vss     rppd    w=1u l=38.65u b=0
 xrino   inno    dacpo   vss     rppd    w=1u l=38.65u b=0
 xcipo   dacno   v1no    cap_cmim w=63.72u l=63.72u
 xcino   dacpo   v1po    cap_cmim w=63.72u l=63.72u
-xsnpo   dacno   rst     v1no    vss     sg13_lv_nmos w=8u  l=0.13u
-xsppo   dacno   rstb    v1no    vdd     sg13_lv_pmos w=16u l=0.13u
-xsnno   dacpo   rst     v1po    vss     sg13_lv_nmos w=8u  l=0.13u
-xspno   dacpo   rstb    v1po    vdd     sg13_lv_pmos w=16u l=0.13u
-xsnqo   dacno   rst     vcmo    vss     sg13_lv_nmos w=24u l=0.13u
+xsnpo   dacno   rst     v1no    vss     sg13_lv_nmos w=60u l=0.3u  ng=6
+xsnno   dacpo   rst     v1po    vss     sg13_lv_nmos w=60u l=0.3u  ng=6
+xsnqo   dacno   rst     vcmo    vss     sg13_lv_nmos w=60u l=0.3u  ng=6
 xspqo   dacno   rstb    vcmo    vdd     sg13_lv_pmos w=48u l=0.13u
-xsnro   dacpo   rst     vcmo    vss     sg13_lv_nmos w=24u l=0.13u
+xsnro   dacpo   rst     vcmo    vss     sg13_lv_nmos w=60u l=0.3u  ng=6
 xspro   dacpo   rstb    vcmo    vdd     sg13_lv_pmos w=48u l=0.13u
 xotao   dacno   dacpo   v1po    v1no    vcmo    ibmo    vdd     vss     dpo     dno
 +       ota_miller_open
