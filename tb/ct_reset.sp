@@ -53,7 +53,7 @@ rlo       0         lo        {rlogic}
 * Device under test
 * ------------------------------------------------------------------------------
 * v1 drives only the sampling switches of the second integrator, which draw
-* no current while the clock is stopped, so it is left unloaded.
+* no DC current, so it is left unloaded here.
 xbias     vdd 0 ib_mil ib_fc bias
 xdfc      ib_fc ib_fc 0 0 sg13_lv_nmos w=4u l=2u
 
