@@ -222,3 +222,58 @@ not enough). The whole-modulator decks now carry rshunt=1e10, 0.1 nS from
 every node to ground. The 60 pA that it draws from a summing node at 0.6 V
 moves v2 by about 20 uV a cycle, against a quantizer step of 60 mV, and the
 same on both sides.
+
+13. Input current through the reset switches
+============================================
+
+In reset the amplifier holds the two summing nodes of ct_integrator together,
+so the switches to vcm carry no differential current and the whole input
+current flows through the switches across C_int into the outputs. v1 in reset
+is therefore the input current times twice the resistance of one reset
+switch. These were transmission gates of minimum length (8 um nmos, 16 um
+pmos) working at vcm, where at ss and -40 C the nmos has little overdrive and
+the pmos hardly conducts. A new bench, ct_reset, holds rst high at -0.7, 0.8
+and 1 of full scale and prints the worst v1 in reset. At ss_cold it found
+131 to 159 mV, about ten LSB of v1, so every restart there began from that
+offset.
+
+A DC run of single switches at vcm (not committed) showed that at ss_cold the
+resistance of an nmos falls eightfold from a length of 0.13 um to 0.3 um,
+because the threshold at minimum length is higher, while a pmos at vcm is 3 to
+36 times weaker than that nmos at every corner. Each reset switch is now one
+nmos of 60/0.3 um. The switches to vcm got the same nmos beside their 48 um
+pmos, so that they still hold the summing nodes at least as near vcm as the
+outputs.
+
+The table gives the worst v1 in reset in mV differential (schematic,
+`signoff sim signoff/geoar.toml ct_reset`), before and after the change.
+
+=========  ===================  ===================
+Corner     Before (-0.7/0.8/1)  After (-0.7/0.8/1)
+=========  ===================  ===================
+tt         15.5 / 17.7 / 22.2   1.5 / 1.7 / 2.1
+ss_hot     33.9 / 38.7 / 48.1   2.9 / 3.3 / 4.1
+ss_cold    131 / 141 / 159      4.1 / 4.7 / 5.8
+ff_cold    8.0 / 9.2 / 11.5     0.8 / 0.9 / 1.1
+=========  ===================  ===================
+
+The larger switches add junction and overlap capacitance to the summing nodes.
+ota_miller_loop (schematic) gave a differential phase margin of 76.3, 79.5,
+81.2 and 72.5 degrees at tt, ss_hot, ss_cold and ff_cold against 76.5, 79.7,
+81.5 and 72.8 before. The common-mode margin moved by less than 0.1 degree,
+the leak by less than 0.01% and the step per cycle by less than 0.05 mV. With
+the new sizes the sparse solver of ngspice chose an ordering at ss_cold that
+made each factorization of ota_miller_loop about 40 times slower (10 minutes a
+run against 2), so that bench now uses KLU, which gave the same figures at
+ss_hot and ss_cold.
+
+The two sides are equal, so the channel charge released at the end of reset
+lands in common mode. In transients of the ct_reset deck with rst released
+(not committed), v1 at zero input did not move differentially, and at full
+scale and ss_cold it moved in the first 10 ns after the release by 47.1 mV
+against 47.4 mV before the change. The common mode of v1 stepped by 2 mV at
+ss_cold and 5 mV at ff_cold. With both outputs pulled to ground in reset for
+0.5 us and let go, the reset state came back at every corner, at ss_hot
+within 0.7 us against 0.3 us before. From the supply ramp at full scale, v1
+at the release time of the whole-modulator decks was 12 mV at ss_cold against
+139 mV before.
