@@ -251,3 +251,14 @@ specification and the plan.
      - None in this issue. The lock-up bench sweeps in 0.5 LSB steps.
      - ``make lockup``
      - Open for the logic bench.
+
+4. Crossed corners
+==================
+
+Every block bench was run once at four crossings of the ranges that the
+locked corners leave out: ff at 1.08 V and 105 C with bcs passives, ss with
+bcs passives at -40 C, and ff with wcs passives at 1.32 V at both temperature
+ends (``make crossed``, design note 16). Every row is met there except
+shift_match at three of the crossings (2.05 to 2.69%), which misses for the
+same reasons as at ss_hot and stands in signoff/pending. The lock-up bench
+with the smallest swings found there (56.6 LSB and 17.7 D) finds no lock-up.

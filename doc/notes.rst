@@ -358,3 +358,40 @@ at the release time of the whole-modulator decks was 12 mV at ss_cold against
 The gates of the new reset switches load rst with an estimated 0.7 to 1 pF,
 which the driver of rst in the logic must be sized for. In the benches rst
 comes from an ideal bridge.
+
+16. Crossed corners
+===================
+
+The locked corners pair slow transistors with slow passives and fast with
+fast. `make crossed` runs every block bench once at four crossings that the
+ranges of the specification allow: ff at 1.08 V and 105 C with bcs passives
+(ff_hot_low), ss with bcs passives at -40 C and 1.08 V (ss_bcs_cold), and ff
+with wcs passives at 1.32 V and both temperature ends (ff_wcs_cold,
+ff_wcs_hot). The second integrator is the extracted cell, the other blocks
+are schematics. The table gives the figures of the rows and the other
+figures that bound them, from the run of this tree.
+
+============================  ===========  ===========  ===========  ===========
+Figure                        ff_hot_low   ss_bcs_cold  ff_wcs_cold  ff_wcs_hot
+============================  ===========  ===========  ===========  ===========
+ota_fc gain (dB)              60.3         69.4         70.4         62.9
+ota_fc_loop pm, cm pm (deg)   91.8, 93.9   97.7, 84.2   76.6, 93.7   88.0, 95.9
+ota_fc hold-phase pm (deg)    84.6         82.9         63.6         77.4
+ota_miller pm, cm pm (deg)    73.4, 59.3   75.5, 62.6   79.6, 71.0   80.2, 72.0
+reset v1, worst (mV)          2.5          6.9          0.9          1.3
+bias start-up (us)            0.16         0.18         0.13         0.15
+decision time (ns)            0.73         0.73         0.35         0.55
+DAC delay (T)                 0.155        0.157        0.180        0.191
+v1 and v2 swing (LSB, D)      56.6, 17.7   57.1, 18.1   99.2, 22.1   100.7, 21.8
+shift error (%)               2.69         2.05         1.42         2.10
+============================  ===========  ===========  ===========  ===========
+
+Every row is met except shift_match at ff_hot_low, ss_bcs_cold and
+ff_wcs_hot, which miss by the same mechanisms as ss_hot at the locked corners
+(design note 13) and stand in signoff/pending under crossed_shift_match. The
+lowest v1 swing, 56.6 LSB at ff_hot_low, is below the 69 LSB of the locked
+corners, so the lock-up bench was run with 56.6 LSB and 17.7 D and trips of
+9 and 11.5 D, and with the ff_wcs_cold swings (99.2 LSB, 22.1 D, trip
+10.8 D). It found no lock-up and no trap. The first crossed run, before the
+corner work, stopped the shift bench at ss_bcs_cold in its operating point;
+the bench now starts from a supply ramp.

@@ -151,7 +151,8 @@ def table(runs, stretch_rows):
                          for name, status in run.verdicts.items()) or "-"
 
     lines = ["# Crossed corners", "",
-             "Each block bench was run once on the schematic with `signoff sim %s BENCH "
+             "Each block bench was run once, with the second integrator extracted as in "
+             "signoff/geoar.toml and the other cells from their schematics, by `signoff sim %s BENCH "
              "--corner CORNER --samples 0 -j 1`. The figures and row verdicts are as signoff "
              "printed them, and the time is the wall time of the run." % CONFIG, "",
              "| bench | corner | figures | rows | time (s) | result |",

@@ -18,6 +18,8 @@ WARMUP_CYCLES = 6
 START_NS = (WARMUP_CYCLES + 0.25) * PERIOD_NS
 SAMPLE_NS = (WARMUP_CYCLES + 1.75) * PERIOD_NS
 MIDDLE_STEP_MV = 2.0
+# the supply ramp of tb/geoar_core_bench.inc (tramp)
+RAMP_NS = 50.0
 PARTS = 3
 
 CORE_TEMPLATE = spice.ROOT / "tb" / "test_mode.sp"
@@ -46,7 +48,8 @@ class Core:
     def simulate(self, levels, name):
         folder = self.corner["dir"]
         vcm = self.corner["vdd"] / 2
-        positive, negative = tester.staircase_pwl(levels, vcm, PERIOD_NS, START_NS)
+        positive, negative = tester.staircase_pwl(levels, vcm, PERIOD_NS, START_NS,
+                                                  ramp_ns=RAMP_NS)
         cycles = len(levels)
         tstop = (SAMPLE_NS + cycles * PERIOD_NS) * 1e-9
         deck = spice.assemble(CORE_TEMPLATE, self.corner["header"], self.corner["netlist"],

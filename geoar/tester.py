@@ -276,24 +276,31 @@ def write_capture(path, levels, codes, comments=()):
 # Transistor benches
 # ------------------------------------------------------------------------------
 
-def staircase_pwl(levels_mv, vcm, period_ns=31.25, start_ns=0.0, edge_ns=0.1):
+def staircase_pwl(levels_mv, vcm, period_ns=31.25, start_ns=0.0, edge_ns=0.1, ramp_ns=0.0):
     """PWL points (time in s, volts) of tp and tn for a staircase.
 
     Level i is applied from start_ns + i * period_ns, reached edge_ns later, and
     held for the rest of that cycle. Before start_ns the pins sit at level 0.
+    With ramp_ns, they rise from 0 V to level 0 over the first ramp_ns, as the
+    supply does in the decks.
     """
     levels = [float(level) for level in levels_mv]
     if not levels:
         raise ValueError("staircase is empty")
     if not 0 < edge_ns < period_ns:
         raise ValueError(f"edge of {edge_ns} ns does not fit in a period of {period_ns} ns")
+    if ramp_ns < 0 or (ramp_ns > 0 and ramp_ns >= start_ns):
+        raise ValueError(f"ramp of {ramp_ns} ns must end before the first level at {start_ns} ns")
     positive, negative = [], []
     for i, level in enumerate(levels):
         volts = level * 1e-3
         begin = (start_ns + i * period_ns) * 1e-9
         if i == 0:
-            positive.append((0.0, vcm + volts / 2))
-            negative.append((0.0, vcm - volts / 2))
+            if ramp_ns > 0:
+                positive.append((0.0, 0.0))
+                negative.append((0.0, 0.0))
+            positive.append((ramp_ns * 1e-9, vcm + volts / 2))
+            negative.append((ramp_ns * 1e-9, vcm - volts / 2))
             if begin <= 0:
                 continue
         positive += [(begin, positive[-1][1]), (begin + edge_ns * 1e-9, vcm + volts / 2)]

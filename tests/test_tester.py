@@ -209,6 +209,29 @@ def test_pwl_puts_half_the_level_on_each_pin():
     assert "\n+ " in tester.pwl_text(tp, per_line=2)
 
 
+
+def test_pwl_ramps_the_pins_with_the_supply():
+    vcm = 0.6
+    tp, tn = tester.staircase_pwl([30.0, -10.0], vcm, period_ns=31.25, start_ns=100.0,
+                                  edge_ns=0.1, ramp_ns=50.0)
+    assert tp[0] == (0.0, 0.0) and tn[0] == (0.0, 0.0)
+    times = [point[0] for point in tp]
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+    def value(points, when_ns):
+        return np.interp(when_ns * 1e-9, [p[0] for p in points], [p[1] for p in points])
+
+    assert value(tp, 25.0) == pytest.approx((vcm + 0.015) / 2)
+    assert value(tp, 60.0) - value(tn, 60.0) == pytest.approx(0.030)
+    assert value(tp, 145.0) - value(tn, 145.0) == pytest.approx(-0.010)
+
+
+def test_pwl_refuses_a_ramp_past_the_first_level():
+    with pytest.raises(ValueError):
+        tester.staircase_pwl([0.0], 0.6, start_ns=40.0, ramp_ns=50.0)
+    with pytest.raises(ValueError):
+        tester.staircase_pwl([0.0], 0.6, start_ns=40.0, ramp_ns=-1.0)
+
 def write_wrdata(path, codes, single_scale, vdd=1.2, period_ns=31.25, low=0.0):
     rows = []
     for n, code in enumerate(codes):
