@@ -25,6 +25,7 @@ The diagram below shows the signal path of one channel.
                                                            |  range register, Table 4.1 shift,  |
    clk --> clockgen --> ph1, ph2, ph1d, ph2d, clkc, clkl   |  auto-reset, test mode             |--> dout[5:0]
    bias --> ib_mil, ib_fc                                  +------------------------------------+--> therm[9:0]
+   q --> overrange (two comparator cores) --rst2--> reset of sc_integrator, enabled by en_hi, en_lo
 ```
 
 ## 2 Results
