@@ -281,6 +281,15 @@ takes about 200 ns to settle at ss_cold and steps measured before that were
 up to 12% off. It runs at reltol=1e-3, which moved the figure at tt by
 0.02% against 1e-4 and halves its time.
 
+The first mismatch run of the bench (10 samples at tt) gave errors up to
+19.5%, because the offset of ota_fc and of the switch charge moves v2 by the
+same amount in every cycle, up to 22 mV, and the integrator of the bench is
+open. The bench now measures that drift in the mid-code cycle after each pair
+of steps and takes it out of both steps. The samples then give 0.96 to 2.08%
+and a mean plus three sigma of 2.85%, and the nominal figure moved to 1.37%
+at tt and 2.63% at ss_hot (`signoff sim signoff/geoar.toml shift --samples
+10`). The mismatch row shift_match_mismatch stands in signoff/pending.
+
 14. Time of the sign-off run
 ============================
 

@@ -195,10 +195,11 @@ xquant    qp qn clkc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 refp refn vdd 0 qua
 * Control
 * ------------------------------------------------------------------------------
 * Comparator instant n falls at (n + 1) T, so with first = 10 the mid code
-* before the steps is read at instant 9 and the steps at 10 to 17.
+* before the steps is read at instant 9, the steps at 10 to 17 and the mid
+* code after the last pair at 18.
 .control
 save v(vdd) v(v2p) v(v2n) v(clkc) v(xquant.t0) v(xquant.t9)
-tran 0.5n 566.5n
+tran 0.5n 597.75n
 let v2 = v(v2p) - v(v2n)
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 
@@ -212,40 +213,56 @@ meas tran v2_dn2  find v2 when v(clkc)=half rise=14
 meas tran v2_mid2 find v2 when v(clkc)=half rise=15
 meas tran v2_up3  find v2 when v(clkc)=half rise=16
 meas tran v2_dn3  find v2 when v(clkc)=half rise=17
+meas tran v2_mid3 find v2 when v(clkc)=half rise=18
 
 * quantizer step D from the ladder taps
-meas tran tap9 avg v(xquant.t9) from=531.25n to=562.5n
-meas tran tap0 avg v(xquant.t0) from=531.25n to=562.5n
+meas tran tap9 avg v(xquant.t9) from=562.5n to=593.75n
+meas tran tap0 avg v(xquant.t0) from=562.5n to=593.75n
 let step = 2*(tap9 - tap0)/9
 
-* v2 falls by 2 D for each position of p
+* An offset of the amplifier or of the switch charge adds the same step to
+* v2 in every cycle, which the open integrator of this bench never removes.
+* The mid-code cycle after each pair measures that drift, and it is taken
+* out of both steps of the pair. v2 falls by 2 D for each position of p.
+let drift1 = v2_mid1 - v2_dn1
+let drift2 = v2_mid2 - v2_dn2
+let drift3 = v2_mid3 - v2_dn3
 let worst = 0
-let ratio = -(v2_up1 - v2_mid0)/(2*step*(1))
+let ratio = -(v2_up1 - v2_mid0 - drift1)/(2*step*(1))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
-let ratio = -(v2_dn1 - v2_up1)/(2*step*(-1))
+let ratio = -(v2_dn1 - v2_up1 - drift1)/(2*step*(-1))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
-let ratio = -(v2_up2 - v2_mid1)/(2*step*(2))
+let ratio = -(v2_up2 - v2_mid1 - drift2)/(2*step*(2))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
-let ratio = -(v2_dn2 - v2_up2)/(2*step*(-2))
+let ratio = -(v2_dn2 - v2_up2 - drift2)/(2*step*(-2))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
-let ratio = -(v2_up3 - v2_mid2)/(2*step*(3))
+let ratio = -(v2_up3 - v2_mid2 - drift3)/(2*step*(3))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
-let ratio = -(v2_dn3 - v2_up3)/(2*step*(-3))
+let ratio = -(v2_dn3 - v2_up3 - drift3)/(2*step*(-3))
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
 let error_pct = 100*worst
 echo "error_pct = $&error_pct"
+let drift = abs(drift1)
+if abs(drift2) > drift
+  let drift = abs(drift2)
+end
+if abs(drift3) > drift
+  let drift = abs(drift3)
+end
+let drift_mv = 1000*drift
+echo "drift_mv = $&drift_mv"
 .endc
 
 .end
