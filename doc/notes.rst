@@ -309,6 +309,12 @@ spread or cut the work without touching a row or a corner.
   inside the window of 8 to 15 D.
 * The shift bench runs at reltol=1e-3 (design note 13).
 
+The .ci/run of this tree then took 95 minutes in all, 94 of them for the
+models configuration (600 CPU-minutes), with test_mode at 20 minutes wall
+against 43. The 13 whole-modulator runs (407 CPU-minutes, up to 39 minutes
+each) now set the wall time, and signoff started the last of them after
+about an hour, so the margin to 100 minutes is small.
+
 15. Input current through the reset switches
 ============================================
 
@@ -404,3 +410,19 @@ corners, so the lock-up bench was run with 56.6 LSB and 17.7 D and trips of
 10.8 D). It found no lock-up and no trap. The first crossed run, before the
 corner work, stopped the shift bench at ss_bcs_cold in its operating point;
 the bench now starts from a supply ramp.
+
+17. Stops at ff_cold after the corner changes
+=============================================
+
+In the .ci/run of this tree all three modulator_dc runs at ff_cold stopped
+with 'timestep too small', at 1.84 us (cycle 59), at 3.34 us (cycle 107) and
+at one more rising clock edge, with vmax warnings of the ladder's rppd units
+while Newton wandered. The runs at tt, ss_hot and ss_cold converted with
+errors of 0.0016 to 0.059 LSB and no auto-reset. The symptom is the one of
+design note 12, which rshunt=1e10 had cured before the clock phases, the
+test mux, the cascode boosters and the reset switches of ct_integrator were
+changed in this issue. A start-up check of two whole-modulator runs at
+ff_cold and ss_cold (-0.7 of full scale) ran for nine minutes, past the
+release and about 50 cycles, without a stop, so the run has to go further
+to show it. Which change brought it back is not known yet, and the ff_cold
+rows stand in signoff/pending.

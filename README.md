@@ -30,41 +30,50 @@ The diagram below shows the signal path of one channel.
 
 ## 2 Results
 
-The table below gives every locked row at the typical corner (tt, 1.2 V,
-27 C) and, where they were run, at the other corners. All figures come from
-the schematic, that is transistors with estimated wire loads. No block is
-drawn yet and the model is not built yet. Rows not met at every corner stand
-in signoff/pending, which CI prints.
+The table below gives every locked row at the four locked corners, from the
+run of `.ci/run` on a clean clone of this tree. A figure marked E comes from a
+simulation with the second integrator extracted from its layout and every
+other cell from its schematic, and S from schematics alone. Rows not met
+stand in signoff/pending, which CI prints.
 
-| row | limit | figure at tt | other corners | bench |
-|---|---|---|---|---|
-| dc_code_tt, mean code error at -0.7, 0.1, 0.8 FS | 0.5 LSB | 0.052, 0.006, 0.066 LSB | ss_hot 0.052, 0.006, 0.058 | modulator_dc |
-| dc_resets_tt, auto-resets in those runs | 0 | 0, 0, 0 | ss_hot 0, 0, 0 | modulator_dc |
-| power at 1.2 V and 27 C | 3.5 mW | 2.34 mW | | power |
-| shift_match | 2 % | 1.01 % | ss_hot 2.45, ss_cold 4.67, ff_cold 0.54 (missed, pending) | shift |
-| sc_ota_gain | 55 dB | 67.3 dB | 62.7 to 71.3 dB | ota_fc |
-| threshold_sigma, 30 samples | 6 mV | 4.40 mV mean RMS | | quantizer_offset |
-| test_mode_thresholds | 2 mV | 1.0 mV | | test_mode |
-| ota_miller_pm, ota_miller_cm_pm | 60, 45 deg | 76.5, 67.5 deg | 72.8 to 81.5, 58.2 to 68.6 deg | ota_miller_loop |
-| ota_fc_pm, ota_fc_cm_pm | 60, 45 deg | 97.5, 88.6 deg | 85.0 to 101.2, 86.7 to 91.4 deg | ota_fc_loop |
-| bias_startup | 10 us | 0.16 us | 0.12 to 0.20 us | bias_startup |
-| decision_time (stretch, ss_hot) | 2 ns | | ss_hot 0.94 ns | comparator_speed |
-| sndr, model_agreement, logic rows | | not built yet | | pending |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| dc_code, mean code error at -0.7, 0.1, 0.8 FS (LSB) | 0.5 | 0.059, 0.006, 0.058 E | 0.044, 0.002, 0.050 E | 0.028, 0.006, 0.050 E | stopped, pending | modulator_dc |
+| dc_resets, auto-resets in those runs | 0 | 0, 0, 0 E | 0, 0, 0 E | 0, 0, 0 E | stopped, pending | modulator_dc |
+| dc_code_full_scale, +15 LSB (LSB) | 0.5 | 0.086, no auto-reset E | | | | modulator_dc |
+| power at 1.2 V and 27 C (mW) | 3.5 | 2.47 E | | | | power |
+| shift_match (%) | 2 | 1.37 E | 2.63 E, pending | 2.49 E, pending | 1.14 E | shift |
+| shift_match_mismatch, mean + 3 sigma of 10 samples (%) | 2 | 2.85 E, pending | | | | shift |
+| sc_ota_gain (dB) | 55 | 67.9 S | 63.6 S | 71.4 S | 69.6 S | ota_fc |
+| ota_fc_pm, ota_fc_cm_pm (deg) | 60, 45 | 92.4, 91.4 S | 92.0, 89.3 S | 93.3, 83.5 S | 82.4, 93.3 S | ota_fc_loop |
+| ota_miller_pm, ota_miller_cm_pm (deg) | 60, 45 | 76.3, 67.6 S | 79.5, 58.2 S | 81.2, 68.7 S | 72.5, 64.2 S | ota_miller_loop |
+| threshold_sigma, 30 samples (mV) | 6 | 4.40 mean RMS S | | | | quantizer_offset |
+| test_mode_thresholds (mV) | 2 | 0.5 E | | | | test_mode |
+| bias_startup (us) | 10 | 0.16 S | 0.20 S | 0.19 S | 0.12 S | bias_startup |
+| decision_time, stretch (ns) | 2 | | 0.94 S | | | comparator_speed |
+| overrange_fire, overrange_hold (D) | 8 min, 15 max | 10.3, 10.0 E | 9.3, 9.1 E | 11.7, 11.3 E | 10.9, 10.6 E | overrange |
+| overrange_margin (ns) | 0 | 1.50 E | 1.85 E | 2.10 E | 1.23 E | overrange |
+| reset_offset, v1 in reset at -0.7, 0.8, 1 FS (mV) | 16 | 1.5, 1.7, 2.1 S | 2.9, 3.3, 4.1 S | 4.1, 4.7, 5.8 S | 0.8, 0.9, 1.1 S | ct_reset |
+| sndr, model_agreement, logic rows | | not built yet | | | | pending |
 
-The block runs give these further figures at tt, none of them a row: hold-phase
-margin of the second integrator 85 deg (design target 45, 68.6 deg at ss_cold),
-first-integrator leak from the Cs kick 0.20% a cycle (plan below 0.4%), and an
-effective resistor DAC delay of 5.35 ns or 0.171 T (rdac_step, run by
-`signoff sim signoff/geoar.toml rdac_step --corner tt`). The lock-up bench
-(`make lockup`) finds no lock-up in 368 restarts of the ideal loop.
+The drawn second integrator has its own sign-off (signoff/sc_integrator.toml):
+DRC clean in the kit's KLayout deck, LVS matched, 30497 um2, and the shift
+bench on its extracted netlist with the figures of the shift_match row above.
+The block runs give these further figures, none of them a row: hold-phase
+margin of the second integrator 72 to 83 deg (design target 45),
+first-integrator leak from the Cs kick 0.16 to 0.22% a cycle (plan below
+0.4%), and an effective resistor DAC delay of 0.171 T at tt (an earlier
+`signoff sim signoff/geoar.toml rdac_step --corner tt` run, schematic). The
+lock-up bench (`make lockup`) finds no lock-up and no trap in 368 restarts at
+each corner's measured swings and overrange trip. The crossed corners are in
+design note 16. The whole-modulator runs at ff_cold stopped in this run
+(design note 17).
 
-Figures of the table come from the first run of `.ci/run` on a clean clone
-(sign-off of the four locked corners). The tt figures of test_mode, power
-and modulator_dc come from `signoff sim signoff/geoar.toml BENCH --corner tt`
-runs of the same circuits, because test_mode stopped in that sign-off run
-with a simulator setting that has since been dropped (design note 7).
-Junction areas of every MOSFET are computed by the kit's own subcircuit from
-w and ng.
+The whole `.ci/run` of this tree took 95 minutes on eight cores for 600
+CPU-minutes. The models configuration took 94 minutes, with 13
+whole-modulator runs of up to 39 minutes each (407 CPU-minutes in all) and
+test_mode at 20 minutes, and the drawn integrator's configuration 7 minutes
+beside it.
 
 ## 3 Tools
 
