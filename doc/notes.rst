@@ -424,5 +424,10 @@ test mux, the cascode boosters and the reset switches of ct_integrator were
 changed in this issue. A start-up check of two whole-modulator runs at
 ff_cold and ss_cold (-0.7 of full scale) ran for nine minutes, past the
 release and about 50 cycles, without a stop, so the run has to go further
-to show it. Which change brought it back is not known yet, and the ff_cold
+to show it. The 0.8 FS run is a deterministic reproduction: its deck from
+that sign-off run, rerun alone with ngspice, stopped again at 1.3125 us
+(cycle 42) after about nine minutes, and with rshunt=1e9 instead of 1e10 it
+stopped at 1.4375 us (cycle 46), so more shunt conductance alone is not the
+cure, although the 0.1 FS run with rshunt=1e9 went past its own stop at
+1.84 us and was still running at 2.1 us when it was ended. Which change brought the stops back is not known yet, and the ff_cold
 rows stand in signoff/pending.
