@@ -54,7 +54,8 @@ xp2p      ph2       ph2b      vdd       vdd  sg13_lv_pmos w=8u    l=0.13u ng=1
 * The short path lets ph2d fall just after ph2. The long path starts from the
 * falling clock edge and holds the rise of ph2d until the shift code from the
 * register has settled, 1.8 ns after the edge at ff_cold and 3.3 to 3.5 ns at
-* ss. Every nanosecond later costs the shift about 0.4% at ss_hot.
+* ss. About 2 ns earlier took about 1% off the shift error at ss_hot
+* (schematic shift bench).
 xd2an     late2     ph2b      vss       vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xd2ap     late2     ph2b      vdd       vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 xr2       late2     slow2     vss  rppd w=0.5u l=8u b=0

@@ -16,8 +16,8 @@ xbiasp    vbp       vbp       vdd       vdd  sg13_lv_pmos w=6u    l=0.3u ng=1
 xcascp    vcasc     vbp       vdd       vdd  sg13_lv_pmos w=3u    l=0.3u ng=1
 xcascn    vcasc     vcasc     tail      vss  sg13_lv_nmos w=0.4u  l=3u   ng=1
 
-* booster reference, about 0.2 V above vss, which keeps the sinks out of
-* the triode region at ss_hot
+* booster reference. xrefb is half as wide as first drawn, which raises the
+* reference so that the sinks leave the triode region at ss_hot.
 xrefp     vrefg     vbp       vdd       vdd  sg13_lv_pmos w=3u    l=0.3u ng=1
 xreft     vrefg     vrefg     vref      vss  sg13_lv_nmos w=20u   l=0.5u ng=2
 xrefb     vref      vrefg     vss       vss  sg13_lv_nmos w=1u    l=0.5u ng=1
@@ -46,8 +46,10 @@ xsinkn    sinkn     cmfb      vss       vss  sg13_lv_nmos w=48u   l=0.5u ng=8
 * ------------------------------------------------------------------------------
 * nmos cascode boosters
 * ------------------------------------------------------------------------------
-* At 3.6 uA a booster drove the large cascode gate to only about 20 MHz, and
-* its slow settling tail cost the shift 0.3% at ss_hot, so it runs at 14 uA.
+* At 3.6 uA a booster drives the large cascode gate to an estimated 20 MHz,
+* below the transfer loop, so it runs at four times that current. With the
+* raised reference this took the extracted shift error at ss_hot from 3.28%
+* to 2.55%.
 xnbtp     nbtailp   vbp       vdd       vdd  sg13_lv_pmos w=12u   l=0.3u ng=2
 xnbinp    ngatep    sinkp     nbtailp   vdd  sg13_lv_pmos w=12u   l=0.5u ng=2
 xnbrefp   nbmirp    vref      nbtailp   vdd  sg13_lv_pmos w=12u   l=0.5u ng=2
