@@ -254,10 +254,10 @@ edge at ff_cold and 3.3 to 3.5 ns at ss (4.6 to 4.9 ns before), which is
 still 0.3 ns after the latest code from the register. The loop path of the
 test mux is twice as wide (1.3 kOhm at ss_cold against 3.2 kOhm, both at
 vcm). The nmos cascode boosters of ota_fc run at four times their current,
-and the booster reference is raised (xrefb half as wide) so that the
-current sinks, at 0.14 V against a saturation voltage of 0.17 V at ss_hot
-before, leave the triode region. The new reference voltage was not printed. On the extracted cell the
-first two changes gave 1.21% at tt, 0.62% at ff_cold, 2.25% at ss_cold and
+and the booster reference is raised (xrefb half as wide) to give the
+current sinks more headroom, which sat at 0.14 V against a saturation
+voltage of 0.17 V at ss_hot. Neither the new reference nor the new sink
+voltage was printed. On the extracted cell the first two changes gave 1.21% at tt, 0.62% at ff_cold, 2.25% at ss_cold and
 3.28% at ss_hot, and all three give 1.00%, 0.62%, 1.64% and 2.55%
 (`signoff sim signoff/geoar.toml shift --samples 0`, one corner each). ss_hot
 still misses. What is left there is the settling into the quantizer load and

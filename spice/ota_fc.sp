@@ -17,7 +17,7 @@ xcascp    vcasc     vbp       vdd       vdd  sg13_lv_pmos w=3u    l=0.3u ng=1
 xcascn    vcasc     vcasc     tail      vss  sg13_lv_nmos w=0.4u  l=3u   ng=1
 
 * booster reference. xrefb is half as wide as first drawn, which raises the
-* reference so that the sinks leave the triode region at ss_hot.
+* reference and gives the sinks more headroom at ss_hot.
 xrefp     vrefg     vbp       vdd       vdd  sg13_lv_pmos w=3u    l=0.3u ng=1
 xreft     vrefg     vrefg     vref      vss  sg13_lv_nmos w=20u   l=0.5u ng=2
 xrefb     vref      vrefg     vss       vss  sg13_lv_nmos w=1u    l=0.5u ng=1
