@@ -432,3 +432,68 @@ stopped at 1.4375 us (cycle 46), so more shunt conductance alone is not the
 cure, although the 0.1 FS run with rshunt=1e9 went past its own stop at
 1.84 us and was still running at 2.1 us when it was ended. Which change brought the stops back is not known yet, and the ff_cold
 rows stand in signoff/pending.
+
+A later look at the same deck, rerun with ngspice up to 1.33 us with every
+node saved from 1.27 us, showed no node outside the rails and no ramp before
+the stop. The last accepted point is the clock breakpoint at 1.3125 us
+itself; Newton then fails at every step after it down to 2e-20 s, and the
+message names no node ('cause unrecorded'), which ngspice prints when a
+device reports non-convergence in every iteration. The vmax warnings of the
+ladder come only in that last burst. The digital nodes of d_cosim carry no
+event near that time (eprvcd). The sparse solver stops at the same point.
+Small changes of the step sequence move the stop: abstol 1e-12 with vntol
+1 uV stopped at cycle 10, trapezoidal integration at cycle 33, and a maximum
+step of 1 ns instead of 2 ns went past cycle 42. The cause is still not
+found; the rows stay in signoff/pending.
+
+18. Shift match: top-plate bus, pmos cascodes and ss_cold
+=========================================================
+
+Copies of the extracted shift deck at ss_hot (`signoff sim
+signoff/sc_integrator.toml shift --corner ss_hot`, 2.63%) split the error
+further. With a clock period four times as long the error was 1.61%, so
+most of it is static; with the quantizer switched off v2 by the test mux
+2.45%; with the parasitic capacitance from topp to v2p and from topn to v2n
+taken out of the netlist 1.78%; with every parasitic capacitance taken out
+1.43%; the schematic gives 1.38%.
+
+Two changes came out of it.
+
+* The v2p strap of the summing-node switch row ran 0.45 um beside the topp
+  bus for 10 um (1.65 fF, and 0.66 fF from topn to v2n elsewhere). A vss
+  line on Metal3 now runs between the buses and the row, which leaves
+  0.64 fF on each side. Extracted error: 0.94% at tt, 2.26% at ss_hot,
+  3.21% at ss_cold and 0.65% at ff_cold.
+* ota_fc had 63.6 dB of gain at ss_hot, 60.6 dB with 0.3 V of differential
+  output, which with a feedback factor of about 0.1 is 0.7 to 1% of gain
+  error. The fold sources sit at the edge of saturation (0.18 V across them
+  against 0.19 V needed), so the pmos cascodes set the output resistance.
+  At 80u/0.3u instead of 40u/0.15u the gain at ss_hot is 68.8 dB and 64.6 dB
+  at 0.3 V (ota_fc bench with the output servoed to an offset). Extracted
+  error with both changes: 0.85% at tt, 1.87% at ss_hot, 4.42% at ss_cold and
+  1.59% at ff_cold (`signoff sim signoff/sc_integrator.toml shift`, one run
+  at each corner).
+
+Tried on the ota_fc bench and dropped: the pmos boosters at four and at two
+times their current (48 and 59 dB at ss_hot with 0.3 V of output, because
+their load leaves the cascode gate no room to fall; the shift bench gave
+2.69% at ss_hot on the schematic), 120u/0.3u cascodes (0.9 dB more at
+ss_hot for 50% more gate area), longer pmos booster devices (65.7 dB at tt
+against 67.9 dB) and longer nmos booster devices (0.3 dB more).
+
+ss_cold still misses, and its figure moves from run to run of a changed
+circuit (2.49%, 3.21%, 4.42%). The waveform of v2 there shows why: the last
+step of a pair settles through the whole of phase 2 with a time constant of
+about 3 ns and is still moving at the comparator instant, and v2 then moves
+5 to 10 mV in the following mid-code cycle, which the bench takes for drift.
+In the operating point of the ota_fc bench at ss_cold the input pair works
+in triode at vcm = 0.54 V (tail node 0.06 V, 0.095 V across the pair), and
+the fold sources give 214 uA
+against 181 uA through each input device, so the output branches carry
+33 uA and the fold poles are slow. 18% more fold current gave 4.23% and 16%
+less tail current 7.82% (both on copies of the extracted netlist). The cure
+is an input common mode of about 0.75 V for ota_fc; the input cascode,
+whose gate already sits at 0.98 V at ss_hot, cannot follow it, so the
+amplifier's input stage has to change. That is left for the next issue,
+and shift_match at ss_cold stays in signoff/pending.
+
