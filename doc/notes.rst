@@ -443,8 +443,15 @@ ladder come only in that last burst. The digital nodes of d_cosim carry no
 event near that time (eprvcd). The sparse solver stops at the same point.
 Small changes of the step sequence move the stop: abstol 1e-12 with vntol
 1 uV stopped at cycle 10, trapezoidal integration at cycle 33, and a maximum
-step of 1 ns instead of 2 ns went past cycle 42. The cause is still not
-found; the rows stay in signoff/pending.
+step of 1 ns instead of 2 ns went past cycle 42. With the circuit of design
+note 18 every ff_cold run still stops (-0.7, 0.1 and +15 LSB at 1.72, 1.375
+and 1.84 us). Each cell changed since the stops were last cured was put back
+in turn into a copy of the 0.8 FS deck with the 80u/0.3u cascodes (which
+stopped at 1.4375 us): the old ct_integrator stopped at 1.375 us, the old
+clockgen at 0.41 us, the old schematic of sc_integrator at 30 ns, and the
+old test mux ran past 1.6 us, but the same test mux stopped the +15 LSB run
+earlier (1.78 us against 2.28 us) and let the 0.1 FS run past its stop. No single change is the cause; the rows
+stay in signoff/pending.
 
 18. Shift match: top-plate bus, pmos cascodes and ss_cold
 =========================================================
@@ -468,32 +475,47 @@ Two changes came out of it.
   output, which with a feedback factor of about 0.1 is 0.7 to 1% of gain
   error. The fold sources sit at the edge of saturation (0.18 V across them
   against 0.19 V needed), so the pmos cascodes set the output resistance.
-  At 80u/0.3u instead of 40u/0.15u the gain at ss_hot is 68.8 dB and 64.6 dB
-  at 0.3 V (ota_fc bench with the output servoed to an offset). Extracted
-  error with both changes: 0.85% at tt, 1.87% at ss_hot, 4.42% at ss_cold and
-  1.59% at ff_cold (`signoff sim signoff/sc_integrator.toml shift`, one run
-  at each corner).
+  At 0.3 um instead of 0.15 um (same width) the gain at ss_hot is 66.6 dB
+  (ota_fc bench). Extracted error with both changes: 0.91% at tt, 1.53% at
+  ss_hot, 4.07% at ss_cold and 1.21% at ff_cold (`signoff sim
+  signoff/sc_integrator.toml shift`, one run at each corner).
 
-Tried on the ota_fc bench and dropped: the pmos boosters at four and at two
-times their current (48 and 59 dB at ss_hot with 0.3 V of output, because
-their load leaves the cascode gate no room to fall; the shift bench gave
-2.69% at ss_hot on the schematic), 120u/0.3u cascodes (0.9 dB more at
-ss_hot for 50% more gate area), longer pmos booster devices (65.7 dB at tt
-against 67.9 dB) and longer nmos booster devices (0.3 dB more).
+The cascodes were first drawn at 80u/0.3u, with 68.8 dB at ss_hot (64.6 dB
+at 0.3 V of output). The shift error was then 0.85% at tt, 1.87% at ss_hot,
+4.42% at ss_cold and 1.59% at ff_cold, and the overrange bench at tt showed
+v2 swinging to the far side after each overrange reset and setting off the
+next one (fire at 8.6 D, hold up to 11.2 D, against 10.2 and 10.2 D with the
+old cascodes), which `make clip-levels` refused. 40u/0.3u gave 10.4 and
+10.3 D.
+
+With 40u/0.3u the clip_levels bench stopped in the supply ramp at ss_hot
+with 'timestep too small' at vdd. It now carries rshunt=1e10 like the
+whole-modulator decks. The overrange bench then gave 10.98 D for the
+smallest level that fired and 11.02 D for the largest left alone at
+ff_cold. Each figure takes the worse of both polarities, so they overlap
+where the positive and negative trips differ. make clip-levels now refuses
+an overlap only where it reaches the 0.75 D step of the staircase, which
+still catches the ringing above (2.6 D).
+
+Tried on the ota_fc bench with the 80u/0.3u cascodes and dropped: the pmos
+boosters at four and at two times their current (48 and 59 dB at ss_hot
+with 0.3 V of output; the shift bench gave 2.69% at ss_hot on the
+schematic), 120u/0.3u cascodes (0.9 dB more at ss_hot), longer pmos booster
+devices (65.7 dB at tt against 67.9 dB) and longer nmos booster devices
+(0.3 dB more).
 
 ss_cold still misses, and its figure moves from run to run of a changed
-circuit (2.49%, 3.21%, 4.42%). The waveform of v2 there shows why: the last
-step of a pair settles through the whole of phase 2 with a time constant of
-about 3 ns and is still moving at the comparator instant, and v2 then moves
-5 to 10 mV in the following mid-code cycle, which the bench takes for drift.
-In the operating point of the ota_fc bench at ss_cold the input pair works
-in triode at vcm = 0.54 V (tail node 0.06 V, 0.095 V across the pair), and
-the fold sources give 214 uA
-against 181 uA through each input device, so the output branches carry
-33 uA and the fold poles are slow. 18% more fold current gave 4.23% and 16%
-less tail current 7.82% (both on copies of the extracted netlist). The cure
-is an input common mode of about 0.75 V for ota_fc; the input cascode,
-whose gate already sits at 0.98 V at ss_hot, cannot follow it, so the
-amplifier's input stage has to change. That is left for the next issue,
-and shift_match at ss_cold stays in signoff/pending.
+circuit (2.49%, 3.21%, 4.42%, 4.07%). The waveform of v2 there shows why:
+the last step of a pair settles through the whole of phase 2 with a time
+constant of about 3 ns and is still moving at the comparator instant, and v2
+then moves 5 to 10 mV in the following mid-code cycle, which the bench takes
+for drift. In the operating point of the ota_fc bench at ss_cold the input
+pair works in triode at vcm = 0.54 V (tail node 0.06 V, 0.095 V across the
+pair), and the fold sources give 214 uA against 181 uA through each input
+device, so the output branches carry only 33 uA. 18%
+more fold current gave 4.23% and 16% less tail current 7.82% (both on copies
+of the extracted netlist). The cure is an input common mode of about 0.75 V
+for ota_fc; the input cascode, whose gate already sits at 0.98 V at ss_hot,
+cannot follow it, so the amplifier's input stage has to change. That is left
+for the next issue, and shift_match at ss_cold stays in signoff/pending.
 

@@ -734,7 +734,7 @@ set floor [row floor:$floor [sides 0.5 {
     {pmos 13.75 0.3  4  vbp    vdd    foldp}
     {pmos 13.75 0.3  4  vbp    vdd    foldp}
     {pmos 13.75 0.3  4  vbp    vdd    foldn}
-    {pmos 10    0.3  8  pgaten v2p    foldn}
+    {pmos 10    0.3  4  pgaten v2p    foldn}
 }] n]
 
 # bias and cascode boosters
