@@ -450,7 +450,10 @@ in turn into a copy of the 0.8 FS deck with the 80u/0.3u cascodes (which
 stopped at 1.4375 us): the old ct_integrator stopped at 1.375 us, the old
 clockgen at 0.41 us, the old schematic of sc_integrator at 30 ns, and the
 old test mux ran past 1.6 us, but the same test mux stopped the +15 LSB run
-earlier (1.78 us against 2.28 us) and let the 0.1 FS run past its stop. No single change is the cause; the rows
+earlier (1.78 us against 2.28 us) and let the 0.1 FS run past its stop.
+In the .ci/run of the tree with the changes of design note 18 the run at
+-0.7 FS at tt stopped as well, at 3.845 us, 1.7 ns after a rising edge and
+with the same message, the first stop at tt. No single change is the cause; the rows
 stay in signoff/pending.
 
 18. Shift match: top-plate bus, pmos cascodes and ss_cold
