@@ -467,12 +467,11 @@ most of it is static; with the quantizer switched off v2 by the test mux
 taken out of the netlist 1.78%; with every parasitic capacitance taken out
 1.43%; the schematic gives 1.38%.
 
-Two changes came out of it.
+Two changes were tried.
 
 * The v2p strap of the summing-node switch row ran 0.45 um beside the topp
   bus for 10 um (1.65 fF, and 0.66 fF from topn to v2n elsewhere). A vss
-  line on Metal3 now runs between the buses and the row, which leaves
-  0.64 fF on each side. Extracted error: 0.94% at tt, 2.26% at ss_hot,
+  line on Metal3 between the buses and the row left 0.64 fF on each side. Extracted error: 0.94% at tt, 2.26% at ss_hot,
   3.21% at ss_cold and 0.65% at ff_cold.
 * ota_fc had 63.6 dB of gain at ss_hot, 60.6 dB with 0.3 V of differential
   output, which with a feedback factor of about 0.1 is 0.7 to 1% of gain
@@ -492,13 +491,13 @@ old cascodes), which `make clip-levels` refused. 40u/0.3u gave 10.4 and
 10.3 D.
 
 With 40u/0.3u the clip_levels bench stopped in the supply ramp at ss_hot
-with 'timestep too small' at vdd. It now carries rshunt=1e10 like the
+with 'timestep too small' at vdd, and ran with rshunt=1e10 like the
 whole-modulator decks. The overrange bench then gave 10.98 D for the
 smallest level that fired and 11.02 D for the largest left alone at
 ff_cold. Each figure takes the worse of both polarities, so they overlap
-where the positive and negative trips differ. make clip-levels now refuses
-an overlap only where it reaches the 0.75 D step of the staircase, which
-still catches the ringing above (2.6 D).
+where the positive and negative trips differ; make clip-levels was changed
+to refuse an overlap only where it reaches the 0.75 D step of the
+staircase, which still catches the ringing above (2.6 D).
 
 Tried on the ota_fc bench with the 80u/0.3u cascodes and dropped: the pmos
 boosters at four and at two times their current (48 and 59 dB at ss_hot
@@ -521,4 +520,18 @@ of the extracted netlist). The cure is an input common mode of about 0.75 V
 for ota_fc; the input cascode, whose gate already sits at 0.98 V at ss_hot,
 cannot follow it, so the amplifier's input stage has to change. That is left
 for the next issue, and shift_match at ss_cold stays in signoff/pending.
+
+The .ci/run of the tree with both changes (the shield and the 40u/0.3u
+cascodes) gave the same shift figures, 2.50% for the mismatch row (0.49 to
+1.99% in ten samples), and the six whole-modulator runs at ss_hot and
+ss_cold and two of three at tt met their rows (0.0016 to 0.073 LSB, no
+auto-reset). But the run at -0.7 FS at tt stopped at 3.845 us and one part
+of the test_mode staircase at 63 ns, both with 'timestep too small' and no
+node named, the failure of design note 17, which had not been seen at tt
+before. Rows that the tree before these changes met at tt would then have
+stood open, so both changes were taken back out of the tree. They are kept
+on the branch h_shift2 with their figures, and the input common mode of
+ota_fc (a first cut, schematic only, design note 19 there) on the branch
+h_otacm, for the next issue once the stops of design note 17 are
+understood.
 
