@@ -437,8 +437,8 @@ A later look at the same deck, rerun with ngspice up to 1.33 us with every
 node saved from 1.27 us, showed no node outside the rails and no ramp before
 the stop. The last accepted point is the clock breakpoint at 1.3125 us
 itself; Newton then fails at every step after it down to 2e-20 s, and the
-message names no node ('cause unrecorded'), which ngspice prints when a
-device reports non-convergence in every iteration. The vmax warnings of the
+message names no node ('cause unrecorded'), so no node was recorded as
+failing the convergence test. The vmax warnings of the
 ladder come only in that last burst. The digital nodes of d_cosim carry no
 event near that time (eprvcd). The sparse solver stops at the same point.
 Small changes of the step sequence move the stop: abstol 1e-12 with vntol
@@ -453,8 +453,8 @@ old test mux ran past 1.6 us, but the same test mux stopped the +15 LSB run
 earlier (1.78 us against 2.28 us) and let the 0.1 FS run past its stop.
 In the .ci/run of the tree with the changes of design note 18 the run at
 -0.7 FS at tt stopped as well, at 3.845 us, 1.7 ns after a rising edge and
-with the same message, the first stop at tt. No single change is the cause; the rows
-stay in signoff/pending.
+with the same message, the first stop at tt. Putting back no single cell
+removed the stops, and the rows stay in signoff/pending.
 
 18. Shift match: top-plate bus, pmos cascodes and ss_cold
 =========================================================
@@ -471,8 +471,9 @@ Two changes were tried.
 
 * The v2p strap of the summing-node switch row ran 0.45 um beside the topp
   bus for 10 um (1.65 fF, and 0.66 fF from topn to v2n elsewhere). A vss
-  line on Metal3 between the buses and the row left 0.64 fF on each side. Extracted error: 0.94% at tt, 2.26% at ss_hot,
-  3.21% at ss_cold and 0.65% at ff_cold.
+  line on Metal3 between the buses and the row left 0.64 fF on each side.
+  Extracted error: 0.94% at tt, 2.26% at ss_hot, 3.21% at ss_cold and
+  0.65% at ff_cold.
 * ota_fc had 63.6 dB of gain at ss_hot, 60.6 dB with 0.3 V of differential
   output, which with a feedback factor of about 0.1 is 0.7 to 1% of gain
   error. The fold sources sit at the edge of saturation (0.18 V across them
