@@ -68,12 +68,16 @@ missed) or minor (a margin or a budget is wrong).
      - beta x GBW of at least 72 MHz at ss and 105 C, bottom plates switched
        on ph2d after the code is valid, Cd halved to 12.5 fF.
      - ota_fc_loop at every corner, shift at ss_hot and ss_cold.
-     - Open at ss_hot. With ph2d 1.3 ns earlier, a test mux twice as wide
-       and faster cascode boosters, the shift bench on the extracted block
-       gives 1.00% at tt, 2.55% at ss_hot, 1.64% at ss_cold and 0.62% at
-       ff_cold (`signoff sim` of shift, design note 13). ota_fc_loop gives a
-       loop bandwidth of 66 to 82 MHz at the four corners, 79 MHz at ss_hot,
-       with 82 to 93 deg of margin. shift_match stands in signoff/pending.
+     - Open at ss_cold. With ph2d 1.3 ns earlier, a test mux twice as wide,
+       faster cascode boosters, a vss line between the top-plate buses and
+       v2 and pmos cascodes of ota_fc at 0.3 um, the shift bench on the
+       extracted block gives 0.91% at tt, 1.53% at ss_hot, 4.07% at ss_cold
+       and 1.21% at ff_cold (`signoff sim` of shift, design notes 13 and
+       18). ota_fc_loop gives a loop bandwidth of 62 to 77 MHz at the four
+       corners, 72 MHz at ss_hot, with 73 to 86 deg of margin. At ss_cold
+       the input pair of ota_fc works in triode at vcm, and the last step
+       still settles at the comparator instant. shift_match stands in
+       signoff/pending.
    * - DR5
      - Cs connected to v1 in ph1 pulls the first integrator and leaks 1.0 to
        2.7% a cycle, which moves the mean code beyond the model agreement.

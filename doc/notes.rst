@@ -530,9 +530,80 @@ auto-reset). But the run at -0.7 FS at tt stopped at 3.845 us and one part
 of the test_mode staircase at 63 ns, both with 'timestep too small' and no
 node named, the failure of design note 17, which had not been seen at tt
 before. Rows that the tree before these changes met at tt would then have
-stood open, so both changes were taken back out of the tree. They are kept
-on the branch h_shift2 with their figures, and the input common mode of
-ota_fc (a first cut, schematic only, design note 19 there) on the branch
-h_otacm, for the next issue once the stops of design note 17 are
-understood.
+stood open, so both changes were taken back out of the tree and kept on a
+branch, with the input common mode of ota_fc (a first cut, schematic only)
+on another, until the stops of design note 17 were understood. Design note
+20 found their cause, and both changes are back in the tree.
 
+20. Cause of the stops: a NaN that every retry inherits
+========================================================
+
+The stops of design note 17 were traced on the 0.8 FS ff_cold deck of a
+sign-off run (circuit of 7c4f97d), rerun alone with ngspice, which stopped at
+1.4375 us each time.
+
+* With `set ngdebug` every attempt after the stop reported 'non-convergence,
+  node inp is nan', inp being the first node that ngspice checks. A NaN in
+  the solution fails the convergence test without naming a node, hence
+  'cause unrecorded'.
+* With floating-point traps armed in the ngspice process (a preloaded
+  library, under gdb), the first overflow came in the kit's compiled PSP103
+  model, in a comparator input device, while ngspice was solving the point at
+  1.4377 us. The solution it was evaluating had about 1000 nodes far outside
+  the rails, up to 1e20 V, the supply node among them, so Newton had
+  diverged. A first NaN came from a log of a negative number in the same
+  model.
+* The kit's PSP103 and r3_cmc Verilog-A sources hold no $limit, so the
+  compiled models get no voltage limiting from ngspice, unlike its built-in
+  devices. ngspice starts each retry of a rejected point from the last
+  iterate, and the compiled models evaluate at it, so once it holds a NaN
+  every retry fails, down to the smallest step. One diverged point ends the
+  run.
+* The last accepted point was the start of a rising clock edge, and the
+  point that diverged lay 0.2 ns later, beyond the end of the 0.1 ns edge:
+  the step had jumped over the whole edge while clockgen switched. At every
+  edge before it the run had a point inside the edge, and so had every run
+  that ended in these stops (a script over the saved time points, not
+  committed): each stopped at the first edge that it stepped over. All 24
+  stopped ff_cold runs whose time points were still on this machine, from
+  the sign-off runs and trials of design note 17, end at the start of a
+  rising edge. ngspice's
+  pulse source sets the breakpoint at the end of an edge only when the run
+  lands on its start as a breakpoint; why the run landed there without it,
+  once in 40 to 100 cycles, was not found.
+* With the clock edges at 0.5 ns two of the four ff_cold decks below
+  stopped earlier, at 0.42 and 1.30 us, each after accepted points 0.05 and
+  0.15 ns into a falling edge, so the step that diverged lay inside an edge
+  that had its breakpoints. A
+  step of a tenth of a nanosecond or more while clockgen switches is what
+  diverges, whether or not a breakpoint is missed.
+
+The bench (tb/geoar_core_bench.inc, used by modulator_dc, test_mode and
+power) now holds a second pulse source, vstep, that drives only a 1 kOhm
+resistor. Its corners fall 50 and 60 ps into every clock edge, so every edge
+has breakpoints of its own and ngspice restarts from a step of about 1 ps
+inside it while clockgen switches. The four ff_cold decks of the sign-off
+run of 7c4f97d that had stopped (at 1.4375, 1.906, 2.281 and 3.344 us) ran
+to the end with it, with no edge stepped over and 11% more time points, and
+gave code errors of 0.075, 0.006, 0.073 and 0.094 LSB at -0.7, 0.1, 0.8 and
++15/16 FS with no auto-reset (ngspice on the saved decks with the new bench,
+not a sign-off run). With this tree (the circuit of design note 18 and
+vstep) `signoff sim signoff/geoar.toml modulator_dc` ran the four runs at tt
+and the four at ff_cold to the end, with code errors of 0.014 to 0.094 LSB
+and no auto-reset.
+
+vstep makes such a divergence less likely but does not give the compiled
+models the limiting that they lack. In the same tree one part of the test
+mode staircase at tt still stopped, at 63.18 ns, 0.68 ns after the first
+rising edge, where ph2 falls while the integrators start up. The steps there
+were about 40 ps, and the solution that overflowed had the top-plate buses
+of sc_integrator at 1e21 and 1e25 V, so Newton can diverge at small steps
+too. On the deck of that part other pivot tolerances and a larger gmin
+stopped at the same point, while the sparse solver, rshunt=1e9 or 1e8,
+reltol=1e-3 and trapezoidal integration each ran through; on a copy cut
+short at 160 ns the sparse solver stopped there as well. Copies run to
+200 ns with maximum steps of 1.7 to 2.3 ns instead of 2 ns gave no stop in
+16, and with rshunt=1e9 one stop in 16, so each of these only moves the
+point where a divergence falls. The test mode deck now also holds vphase,
+with corners 0.55 ns after every clock edge, about where ph1 or ph2 falls;
+with it the part that had stopped ran to its end.

@@ -15,6 +15,11 @@ from geoar.spice import ROOT
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SWINGS = ("v1_clip_pos_lsb", "v1_clip_neg_lsb", "v2_clip_pos_d", "v2_clip_neg_d")
 TRIP = ("over_fire_d", "over_hold_d")
+
+# The overrange staircase climbs about 0.75 D a cycle, and fire and hold each
+# take the worse of both polarities, so the two may overlap by less than a step
+# where the positive and negative trips differ.
+STEP_D = 0.75
 RECORD = ROOT / "tb" / "clip_levels.txt"
 
 
@@ -38,7 +43,7 @@ def levels(swings, trip):
     """v1 swing, v2 swing and overrange trip for the loop, the worse way each."""
     v1 = min(swings["v1_clip_pos_lsb"], swings["v1_clip_neg_lsb"])
     v2 = max(swings["v2_clip_pos_d"], swings["v2_clip_neg_d"])
-    if trip["over_hold_d"] >= trip["over_fire_d"]:
+    if trip["over_hold_d"] - trip["over_fire_d"] >= STEP_D:
         raise ValueError("overrange left %.2f D alone but acted at %.2f D"
                          % (trip["over_hold_d"], trip["over_fire_d"]))
     return v1, v2, 0.5 * (trip["over_fire_d"] + trip["over_hold_d"])

@@ -686,8 +686,16 @@ set global {ph1 -30.6  ph1b -31.2  ph2 -31.8  ph2b -32.4  rst -33.0  rstb -33.6 
 foreach {net x} $global { set reach($net) $x }
 foreach net {vdd vss vcm} { set reach($net) [list -$edge($net) $edge($net)] }
 
-# summing node switches and resets, over the Cf column
-set floor [expr {$topbus + 0.15}]
+# summing node switches and resets, over the Cf column. A vss line on Metal3
+# runs between the top plate buses and the lowest strap of the row. Without
+# it the v2p strap ran 0.45 um beside the topp bus for 10 um, and the
+# extracted 1.65 fF from topp to v2p (0.66 fF on the n side) acted as extra
+# feedback capacitance. The line took both to 0.64 fF and the extracted
+# shift error at ss_hot from 2.63% to 2.26% (design note 18).
+set shield [expr {$topbus + 0.75}]
+hwire metal3 $shield -52.2 52.2
+lappend strap(vss) [list $shield -52.2 52.2]
+set floor $shield
 set floor [row floor:$floor [sides 8.0 [list \
     [switch_unit nmos xtcm  ph1  topp vcm ] \
     [switch_unit nmos xtsm  ph2  sump topp] \
@@ -726,7 +734,7 @@ set floor [row floor:$floor [sides 0.5 {
     {pmos 13.75 0.3  4  vbp    vdd    foldp}
     {pmos 13.75 0.3  4  vbp    vdd    foldp}
     {pmos 13.75 0.3  4  vbp    vdd    foldn}
-    {pmos 10    0.15 4  pgaten v2p    foldn}
+    {pmos 10    0.3  4  pgaten v2p    foldn}
 }] n]
 
 # bias and cascode boosters

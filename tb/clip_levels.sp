@@ -11,7 +11,10 @@ clip_levels   Swings of both integrators on an overdriven open loop
 * ------------------------------------------------------------------------------
 * Options
 * ------------------------------------------------------------------------------
-.options method=gear reltol=1e-3 abstol=1e-11 vntol=10u
+* rshunt holds the switched-capacitor nodes that float between phases, as in
+* the whole-modulator decks. Without it the run at ss_hot stopped in the
+* supply ramp with 'timestep too small' at vdd.
+.options method=gear reltol=1e-3 abstol=1e-11 vntol=10u rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * Parameters

@@ -30,6 +30,13 @@ rrefn   refn_src refn     5
 vclk    clk_src  0        pulse(0 {vdd} {2 * period} 0.1n 0.1n {period / 2 - 0.1n} {period})
 rclk    clk_src  clk      50
 
+* vstep drives nothing. Its corners fall 50 and 60 ps into every clock edge,
+* so ngspice restarts from a small step there while clockgen switches. Longer
+* steps across an edge made Newton diverge in the kit's compiled models, which
+* have no voltage limiting, and the run stopped on the NaN (design note 20).
+vstep   step     0        pulse(0 1 {2 * period + 50p} 10p 10p {period / 2 - 10p} {period / 2})
+rstep   step     0        1k
+
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------

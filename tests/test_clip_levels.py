@@ -56,3 +56,9 @@ def test_missing_figure_fails():
 def test_garbled_swing_fails():
     with pytest.raises(ValueError):
         swings(LINE.replace("v1_clip_neg_lsb=84.376", "v1_clip_neg_lsb=-84.376"))
+
+
+def test_trips_of_both_polarities_may_overlap_by_less_than_a_step():
+    trip = {"over_fire_d": 10.98, "over_hold_d": 11.02}
+    assert clip_levels.levels(swings(), trip)[2] == pytest.approx(11.0)
+
