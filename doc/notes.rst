@@ -607,3 +607,8 @@ short at 160 ns the sparse solver stopped there as well. Copies run to
 point where a divergence falls. The test mode deck now also holds vphase,
 with corners 0.55 ns after every clock edge, about where ph1 or ph2 falls;
 with it the part that had stopped ran to its end.
+
+The .ci/run of this tree (clean clone, 85 minutes) then ran all 13
+whole-modulator runs, the nine test mode parts and the power run to their
+ends, and dc_code and dc_resets were met at every corner (0.006 to 0.089
+LSB, no auto-reset).

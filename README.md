@@ -38,41 +38,40 @@ stand in signoff/pending, which CI prints.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| dc_code, mean code error at -0.7, 0.1, 0.8 FS (LSB) | 0.5 | 0.059, 0.006, 0.058 E | 0.044, 0.002, 0.050 E | 0.028, 0.006, 0.050 E | stopped, pending | modulator_dc |
-| dc_resets, auto-resets in those runs | 0 | 0, 0, 0 E | 0, 0, 0 E | 0, 0, 0 E | stopped, pending | modulator_dc |
+| dc_code, mean code error at -0.7, 0.1, 0.8 FS (LSB) | 0.5 | 0.059, 0.014, 0.073 E | 0.052, 0.006, 0.058 E | 0.036, 0.006, 0.050 E | 0.067, 0.014, 0.089 E | modulator_dc |
+| dc_resets, auto-resets in those runs | 0 | 0, 0, 0 E | 0, 0, 0 E | 0, 0, 0 E | 0, 0, 0 E | modulator_dc |
 | dc_code_full_scale, +15 LSB (LSB) | 0.5 | 0.086, no auto-reset E | | | | modulator_dc |
 | power at 1.2 V and 27 C (mW) | 3.5 | 2.47 E | | | | power |
-| shift_match (%) | 2 | 1.37 E | 2.63 E, pending | 2.49 E, pending | 1.14 E | shift |
-| shift_match_mismatch, mean + 3 sigma of 10 samples (%) | 2 | 2.85 E, pending | | | | shift |
-| sc_ota_gain (dB) | 55 | 67.9 S | 63.6 S | 71.4 S | 69.6 S | ota_fc |
-| ota_fc_pm, ota_fc_cm_pm (deg) | 60, 45 | 92.4, 91.4 S | 92.0, 89.3 S | 93.3, 83.5 S | 82.4, 93.3 S | ota_fc_loop |
+| shift_match (%) | 2 | 0.91 E | 1.53 E | 4.07 E, pending | 1.21 E | shift |
+| shift_match_mismatch, mean + 3 sigma of 10 samples (%) | 2 | 2.50 E, pending | | | | shift |
+| sc_ota_gain (dB) | 55 | 72.5 S | 66.6 S | 77.3 S | 75.8 S | ota_fc |
+| ota_fc_pm, ota_fc_cm_pm (deg) | 60, 45 | 84.6, 93.4 S | 84.2, 90.9 S | 85.7, 82.8 S | 72.8, 95.0 S | ota_fc_loop |
 | ota_miller_pm, ota_miller_cm_pm (deg) | 60, 45 | 76.3, 67.6 S | 79.5, 58.2 S | 81.2, 68.7 S | 72.5, 64.2 S | ota_miller_loop |
 | threshold_sigma, 30 samples (mV) | 6 | 4.40 mean RMS S | | | | quantizer_offset |
 | test_mode_thresholds (mV) | 2 | 0.5 E | | | | test_mode |
 | bias_startup (us) | 10 | 0.16 S | 0.20 S | 0.19 S | 0.12 S | bias_startup |
 | decision_time, stretch (ns) | 2 | | 0.94 S | | | comparator_speed |
-| overrange_fire, overrange_hold (D) | 8 min, 15 max | 10.3, 10.0 E | 9.3, 9.1 E | 11.7, 11.3 E | 10.9, 10.6 E | overrange |
-| overrange_margin (ns) | 0 | 1.50 E | 1.85 E | 2.10 E | 1.23 E | overrange |
+| overrange_fire, overrange_hold (D) | 8 min, 15 max | 10.4, 10.3 E | 9.3, 8.8 E | 11.6, 10.9 E | 11.0, 11.0 E | overrange |
+| overrange_margin (ns) | 0 | 1.50 E | 1.83 E | 2.10 E | 1.23 E | overrange |
 | reset_offset, v1 in reset at -0.7, 0.8, 1 FS (mV) | 16 | 1.5, 1.7, 2.1 S | 2.9, 3.3, 4.1 S | 4.1, 4.7, 5.8 S | 0.8, 0.9, 1.1 S | ct_reset |
 | sndr, model_agreement, logic rows | | not built yet | | | | pending |
 
 The drawn second integrator has its own sign-off (signoff/sc_integrator.toml):
-DRC clean in the kit's KLayout deck, LVS matched, 30497 um2, and the shift
+DRC clean in the kit's KLayout deck, LVS matched, 30574 um2, and the shift
 bench on its extracted netlist with the figures of the shift_match row above.
 The block runs give these further figures, none of them a row: hold-phase
-margin of the second integrator 72 to 83 deg (design target 45),
+margin of the second integrator 63 to 76 deg (design target 45),
 first-integrator leak from the Cs kick 0.16 to 0.22% a cycle (plan below
 0.4%), and an effective resistor DAC delay of 0.171 T at tt (an earlier
 `signoff sim signoff/geoar.toml rdac_step --corner tt` run, schematic). The
 lock-up bench (`make lockup`) finds no lock-up and no trap in 368 restarts at
 each corner's measured swings and overrange trip. The crossed corners are in
-design note 16. The whole-modulator runs at ff_cold stopped in this run
-(design note 17).
+design note 16. No whole-modulator run stopped (design note 20).
 
-The whole `.ci/run` of this tree took 95 minutes on eight cores for 600
-CPU-minutes. The models configuration took 94 minutes, with 13
-whole-modulator runs of up to 39 minutes each (407 CPU-minutes in all) and
-test_mode at 20 minutes, and the drawn integrator's configuration 7 minutes
+The whole `.ci/run` of this tree took 85 minutes on eight cores for 535
+CPU-minutes. The models configuration took 84 minutes, with 13
+whole-modulator runs of up to 36 minutes each (439 CPU-minutes in all) and
+test_mode at 17 minutes, and the drawn integrator's configuration 6 minutes
 beside it.
 
 ## 3 Tools
