@@ -13,7 +13,7 @@ LOCKUP   := $(BUILD)/lockup/lockup_tb
 RTL      := rtl/geoar_ctrl.sv
 VFLAGS   := -Wall -Wno-DECLFILENAME --timescale 1ns/1ps
 
-.PHONY: all setup cosim lockup clip-levels layout layout-plot test check dc signoff clean
+.PHONY: all setup cosim lockup logic-bench logic-reset clip-levels layout layout-plot test check dc signoff clean
 
 all: cosim lockup layout
 
@@ -64,6 +64,14 @@ lockup: $(LOCKUP) $(CLIP_LEVELS)
 	@for corner in $$(grep -v '^#' $(CLIP_LEVELS) | cut -d' ' -f1); do \
 	    grep -q '^lockups = 0$$' $(BUILD)/lockup/$$corner.txt && grep -q '^traps = 0$$' $(BUILD)/lockup/$$corner.txt \
 	        || { echo "lock-ups or traps at $$corner"; exit 1; }; done
+
+# Self-checking bench and Icarus reset test, built in build/logic_bench and
+# build/logic_reset; each prints its figure as signoff reads it.
+logic-bench:
+	$(PYTHON) -m geoar.logic_bench
+
+logic-reset:
+	$(PYTHON) -m geoar.logic_reset
 
 # Integrator swings and overrange trip on transistors at the four corners
 clip-levels: setup
