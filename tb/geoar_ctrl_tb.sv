@@ -19,7 +19,7 @@ module geoar_ctrl_tb;
     localparam int  SEED         = 32'h2f6e_91c3;
     localparam int  SHOWN        = 20;     // mismatches printed in full
 
-    // Table 4.1 as printed, saturation override included; row 11 first
+    // Table 4.1 with its saturation override, row 11 first
     localparam int SHIFT [12][11] = '{
         '{-3, -2, -1, -1,  0,  0,  0,  0,  0,  0,  0},    // 11
         '{-3, -2, -1, -1,  0,  0,  0,  1,  1,  1,  1},    // 10
