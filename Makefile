@@ -13,7 +13,7 @@ LOCKUP   := $(BUILD)/lockup/lockup_tb
 RTL      := rtl/geoar_ctrl.sv
 VFLAGS   := -Wall -Wno-DECLFILENAME --timescale 1ns/1ps
 
-.PHONY: all setup cosim lockup clip-levels layout layout-plot test check dc signoff clean
+.PHONY: all setup cosim lockup clip-levels layout layout-plot test check dc sndr-sweep signoff clean
 
 all: cosim lockup layout
 
@@ -117,6 +117,15 @@ check: test
 
 dc: setup cosim
 	$(SIGNOFF) sim signoff/geoar.toml modulator_dc --corner tt --at dc_input=$(DC_INPUT)
+
+# SNDR of the model against level, from the parameters that model_sndr left
+# at CORNER (signoff sim signoff/geoar.toml model_sndr --corner CORNER) or
+# from PARAMS=FILE
+CORNER ?= tt
+PARAMS ?=
+
+sndr-sweep: setup
+	$(PYTHON) -m geoar.sndr_sweep --corner $(CORNER) $(PARAMS)
 
 signoff: setup cosim
 	$(SIGNOFF) run signoff/geoar.toml
