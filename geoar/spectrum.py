@@ -29,6 +29,10 @@ def window(samples):
     return sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(COEFFICIENTS))
 
 
+def band_bins(samples, fs, band):
+    return int(np.floor(band / fs * samples))
+
+
 def checked(codes, samples, fs, band):
     try:
         codes = np.asarray(codes, dtype=float)
@@ -43,10 +47,6 @@ def checked(codes, samples, fs, band):
     if np.any(np.abs(codes) > FULL_SCALE):
         raise SpectrumError("capture holds a code outside -16..+16")
     return codes
-
-
-def band_bins(samples, fs, band):
-    return int(np.floor(band / fs * samples))
 
 
 def sndr(codes, samples, tone_bin, fs=FS, band=BAND):
