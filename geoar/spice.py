@@ -77,7 +77,8 @@ def run(deck_text, folder, name):
         lowered = line.lower()
         # 'simulation interrupted' is left out: decks that step with 'stop when'
         # and 'resume' print it on every step
-        if lowered.startswith("error") or "timestep too small" in lowered \
+        figure = re.match(r"^\s*\w+\s*=", line)
+        if (lowered.startswith("error") and not figure) or "timestep too small" in lowered \
                 or "run simulation(s) aborted" in lowered:
             raise SimulationError("%s: %s" % (log, line.strip()))
     if result.returncode != 0:

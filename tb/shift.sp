@@ -228,32 +228,43 @@ let drift1 = v2_mid1 - v2_dn1
 let drift2 = v2_mid2 - v2_dn2
 let drift3 = v2_mid3 - v2_dn3
 let worst = 0
+let total = 0
 let ratio = -(v2_up1 - v2_mid0 - drift1)/(2*step*(1))
+let total = total + ratio
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
 let ratio = -(v2_dn1 - v2_up1 - drift1)/(2*step*(-1))
+let total = total + ratio
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
 let ratio = -(v2_up2 - v2_mid1 - drift2)/(2*step*(2))
+let total = total + ratio
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
 let ratio = -(v2_dn2 - v2_up2 - drift2)/(2*step*(-2))
+let total = total + ratio
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
 let ratio = -(v2_up3 - v2_mid2 - drift3)/(2*step*(3))
+let total = total + ratio
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
 let ratio = -(v2_dn3 - v2_up3 - drift3)/(2*step*(-3))
+let total = total + ratio
 if abs(ratio - 1) > worst
   let worst = abs(ratio - 1)
 end
 let error_pct = 100*worst
 echo "error_pct = $&error_pct"
+
+* mean ratio of the six steps, for the model
+let ratio_mean = total/6
+echo "ratio_mean = $&ratio_mean"
 let drift = abs(drift1)
 if abs(drift2) > drift
   let drift = abs(drift2)
