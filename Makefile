@@ -13,7 +13,7 @@ LOCKUP   := $(BUILD)/lockup/lockup_tb
 RTL      := rtl/geoar_ctrl.sv
 VFLAGS   := -Wall -Wno-DECLFILENAME --timescale 1ns/1ps
 
-.PHONY: all setup cosim lockup clip-levels layout layout-plot test check dc signoff clean
+.PHONY: all setup cosim lockup clip-levels flow layout layout-plot test check dc signoff clean
 
 all: cosim lockup layout
 
@@ -68,6 +68,15 @@ lockup: $(LOCKUP) $(CLIP_LEVELS)
 # Integrator swings and overrange trip on transistors at the four corners
 clip-levels: setup
 	$(PYTHON) -m geoar.clip_levels
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow
+# ------------------------------------------------------------------------------
+# The stock flow from synthesis to the KLayout DRC, in build/flow on two cores;
+# prints slack at the slow and fast corners and the violations left.
+
+flow:
+	$(PYTHON) -m geoar.logic_flow
 
 # ------------------------------------------------------------------------------
 # Crossed corners
