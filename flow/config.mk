@@ -45,9 +45,8 @@ export CTS_BUF_DISTANCE = 100
 # ------------------------------------------------------------------------------
 # Routing and fill
 # ------------------------------------------------------------------------------
-# The platform's tracks are off the cells' grid, which slows detailed routing
-# down. Decap cells placed after routing break the routed Metal1, so only
-# plain fill is used.
+# The platform's own tracks miss the cells' grid of 0.48 um by 0.42 um, so
+# they are made on that grid here. Decap cells are kept out of the fill.
 
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

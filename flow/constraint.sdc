@@ -32,7 +32,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 # ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
-# An output delay of T less 1.5 ns holds every output to that 1.5 ns.
+# An output delay of T less 1.5 ns holds every output to that 1.5 ns. The
+# 10 fF load stands for the DAC and switch drivers.
 
 set code_valid_ns 1.5
 set outputs       [all_outputs]
