@@ -44,6 +44,7 @@ def flow_home():
 
 
 def run_flow(work=WORK):
+    home = flow_home()
     for tool in ("openroad", "yosys", "klayout"):
         if shutil.which(tool) is None:
             raise FlowError("%s not found" % tool)
@@ -53,7 +54,7 @@ def run_flow(work=WORK):
     work.mkdir(parents=True)
     log = work / "flow.log"
 
-    command = ["make", "-C", str(flow_home()), "DESIGN_CONFIG=%s" % CONFIG,
+    command = ["make", "-C", str(home), "DESIGN_CONFIG=%s" % CONFIG,
                "WORK_HOME=%s" % work, "NUM_CORES=%d" % CORES, "finish"]
     with log.open("w") as stream:
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
