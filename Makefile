@@ -13,7 +13,7 @@ LOCKUP   := $(BUILD)/lockup/lockup_tb
 RTL      := rtl/geoar_ctrl.sv
 VFLAGS   := -Wall -Wno-DECLFILENAME --timescale 1ns/1ps
 
-.PHONY: all setup cosim lockup logic-bench logic-reset clip-levels layout layout-plot test check dc sndr-sweep signoff clean
+.PHONY: all setup cosim lockup logic-bench logic-reset clip-levels flow layout layout-plot test check dc sndr-sweep signoff clean
 
 all: cosim lockup layout
 
@@ -76,6 +76,15 @@ logic-reset:
 # Integrator swings and overrange trip on transistors at the four corners
 clip-levels: setup
 	$(PYTHON) -m geoar.clip_levels
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow
+# ------------------------------------------------------------------------------
+# The stock flow from synthesis to the KLayout DRC, in build/flow on two cores;
+# prints slack at the slow and fast corners and the violations left.
+
+flow:
+	$(PYTHON) -m geoar.logic_flow
 
 # ------------------------------------------------------------------------------
 # Crossed corners
