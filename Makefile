@@ -133,7 +133,7 @@ test: setup lockup
 check: test
 
 dc: setup cosim
-	$(SIGNOFF) sim signoff/geoar.toml modulator_dc --corner tt --at dc_input=$(DC_INPUT)
+	$(PYTHON) -m geoar.dc_progress tt $(DC_INPUT)
 
 # SNDR of the model against level, from the parameters that model_sndr left
 # at CORNER (signoff sim signoff/geoar.toml model_sndr --corner CORNER) or

@@ -73,4 +73,4 @@ def main():
 
 if __name__ == "__main__":
     spice.bench_main("model_sndr", main,
-                     (model.ModelError, spectrum.SpectrumError, NotImplementedError))
+                     (model.ModelError, spectrum.SpectrumError, params.ParameterError))

@@ -3,7 +3,8 @@
 # ==============================================================================
 # The input is present before rst_n is released and is never ramped. After the
 # release 32 cycles settle and the next 128 are averaged; auto-resets are
-# counted over the whole run after the release.
+# counted over the whole run after the release. The model then runs on the
+# same input and cycles with the parameters of block runs at the same corner.
 
 import os
 import resource
@@ -11,7 +12,7 @@ import time
 
 import numpy as np
 
-from geoar import measure, spice
+from geoar import measure, model, model_sndr, params, spice
 
 PERIOD = 31.25e-9
 RELEASE_CYCLES = 12.25
@@ -62,8 +63,19 @@ def main():
     print("code_error_lsb = %.4f" % abs(error))
     print("auto_resets = %d" % resets)
     print("wall_s = %.1f" % wall)
+
+    started = time.time()
+    values, sources = params.corner_parameters(corner)
+    model_sndr.print_values(values, sources)
+    model_mean, model_resets = model.dc_mean_code(folder, values, dc_input * 16)
+    print("# model, same input and cycles, seed 1")
+    print("model_mean_code_lsb = %.4f" % model_mean)
+    print("model_auto_resets = %d" % model_resets)
+    print("model_error_lsb = %.4f" % abs(model_mean - mean))
+    print("model_wall_s = %.1f" % (time.time() - started))
     print("cpu_s = %.1f" % resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 
 if __name__ == "__main__":
-    spice.bench_main("modulator_dc", main, (measure.MeasurementError,))
+    spice.bench_main("modulator_dc", main,
+                     (measure.MeasurementError, model.ModelError, params.ParameterError))

@@ -61,11 +61,12 @@ def deck_text(name, corner, cells):
         if found and found.group(1) in cells:
             continue
         kept.append(line)
-    body = "\n".join(kept) + "\n"
-    end = body.rstrip().rfind(".end")
-    if end < 0 or body.rstrip()[end:] != ".end":
-        raise ParameterError("%s has no final .end" % template)
-    body = body[:end] + ".param vdd=%g\n.end\n" % corner["vdd"]
+    body = "\n".join(kept).rstrip()
+    if body.endswith("\n.end"):
+        body = body[:-len(".end")].rstrip()
+    if not body.endswith(".endc"):
+        raise ParameterError("%s does not end with its control section" % template)
+    body += "\n.param vdd=%g\n.end\n" % corner["vdd"]
     scratch = corner["dir"] / "params"
     scratch.mkdir(parents=True, exist_ok=True)
     stripped = scratch / (name + ".template")

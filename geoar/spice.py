@@ -63,17 +63,25 @@ def assemble(template, header, netlist, params, substitutions):
 
 
 def run(deck_text, folder, name):
-    """Runs one deck in folder; returns the log, raising on any failure."""
+    """Runs one deck in folder; returns the log, raising on any failure.
+
+    The log is written while ngspice runs. With GEOAR_PROGRESS set, ngspice
+    runs without -b, which makes it print the time reached ('Reference
+    value') as it goes, for make dc to show.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck = folder / (name + ".sp")
     log = folder / (name + ".log")
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    for line in result.stdout.splitlines():
+    command = ["ngspice", deck.name] if os.environ.get("GEOAR_PROGRESS") \
+        else ["ngspice", "-b", deck.name]
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace").replace("\r", "\n")
+    for line in output.splitlines():
         lowered = line.lower()
         # 'simulation interrupted' is left out: decks that step with 'stop when'
         # and 'resume' print it on every step
@@ -83,7 +91,7 @@ def run(deck_text, folder, name):
             raise SimulationError("%s: %s" % (log, line.strip()))
     if result.returncode != 0:
         raise SimulationError("ngspice exited with %d, see %s" % (result.returncode, log))
-    return result.stdout
+    return output
 
 
 def bench_main(name, main, errors=()):

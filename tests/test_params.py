@@ -1,0 +1,67 @@
+# ==============================================================================
+# test_params.py   Figures and decks of the model's block runs
+# ==============================================================================
+
+import pytest
+
+from geoar import params
+
+
+def corner(tmp_path, vdd=1.08):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* bias\n.subckt bias vdd vss ib_mil ib_fc\n.ends\n"
+                       "* sc_integrator, extracted by Magic\n.subckt sc_integrator v1p\n.ends\n")
+    return {"header": tmp_path / "header.spice", "netlist": netlist, "dir": tmp_path,
+            "vdd": vdd, "corner": "ss_cold"}
+
+
+def test_figures_read_echo_lines():
+    log = "Note: gmin\ngain_db = 72.5\nerr3_mv = -1.25\nleak_pct = \nratio_mean = 0.9971\n"
+    found = params.figures(log)
+    assert found == {"gain_db": 72.5, "err3_mv": -1.25, "ratio_mean": 0.9971}
+
+
+def test_netlist_views(tmp_path):
+    cells, extracted = params.netlist_cells(corner(tmp_path)["netlist"])
+    assert cells == {"bias", "sc_integrator"}
+    assert extracted == {"sc_integrator"}
+
+
+def test_deck_drops_supplied_cells_and_sets_supply(tmp_path, monkeypatch):
+    monkeypatch.setattr(params, "TB", tmp_path)
+    (tmp_path / "probe.sp").write_text(
+        "probe   title\n.include $ROOT/spice/bias.sp\n.include $ROOT/spice/ladder.sp\n"
+        ".param vdd = 1.2\n.control\nop\n.endc\n")
+    where = corner(tmp_path)
+    deck = params.deck_text("probe", where, {"bias"})
+    lines = deck.splitlines()
+    assert lines[0] == "probe   title"
+    assert not any(line.endswith("spice/bias.sp") for line in lines)
+    assert any(line.endswith("spice/ladder.sp") for line in lines)
+    assert lines[-2:] == [".param vdd=1.08", ".end"]
+
+
+def test_deck_without_control_section_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(params, "TB", tmp_path)
+    (tmp_path / "probe.sp").write_text("probe   title\nr1 a 0 1k\n.end\n")
+    with pytest.raises(params.ParameterError, match="control"):
+        params.deck_text("probe", corner(tmp_path), set())
+
+
+def test_missing_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(params.spice, "run", lambda *args: "gain_db = 70\n")
+    monkeypatch.setattr(params, "deck_text", lambda *args: "deck")
+    with pytest.raises(params.ParameterError, match="leak_pct"):
+        params.run_deck("ota_miller_loop", corner(tmp_path), set(), ["leak_pct"])
+
+
+def test_nan_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(params.spice, "run", lambda *args: "gain_db = nan\n")
+    monkeypatch.setattr(params, "deck_text", lambda *args: "deck")
+    with pytest.raises(params.ParameterError, match="gain_db"):
+        params.run_deck("ota_fc", corner(tmp_path), set(), ["gain_db"])
+
+
+def test_netlist_without_cells_fails(tmp_path):
+    with pytest.raises(params.ParameterError, match="lacks"):
+        params.corner_parameters(corner(tmp_path))
