@@ -612,3 +612,52 @@ The .ci/run of this tree (clean clone, 85 minutes) then ran all 13
 whole-modulator runs, the nine test mode parts and the power run to their
 ends, and dc_code and dc_resets were met at every corner (0.006 to 0.089
 LSB, no auto-reset).
+
+21. Parameters of the model from block runs
+===========================================
+
+The model (model/geoar_model.sv) takes its parameters from block runs at the
+same corner through geoar/params.py, which model_sndr and every modulator_dc
+run call in their own folders. The decks are the block benches where one
+existed (ota_fc, ota_miller_loop for the leak, rdac_step for the DAC delay,
+shift for the mean ratio of its six steps, quantizer_offset without
+mismatch), and three new ones: tb/ota_miller.sp (open-loop DC gain),
+tb/model_swing.sp (static swings) and tb/model_noise.sp (.noise).
+
+* The swings came first from tb/clip_levels.sp, a 36-cycle transient of the
+  open loop that took 236 s of one core at tt, about as long as all the
+  other decks together. An integrator has no DC feedback, so an operating
+  point with a held input beyond full scale drives its amplifier to the
+  limit of its output stage. tb/model_swing.sp finds the swings that way in
+  47 s: 78.9 LSB and 19.6 D at tt against 78.1 and 19.9 in the transient
+  (schematic, `signoff sim` of both at tt).
+* tb/model_noise.sp at first measured the spectral density with `meas`,
+  which ngspice does not allow on a noise plot, and its integrated totals
+  were lost on the next analysis. The totals are now read from each noise
+  plot before the next run. A 10 kOhm rppd in the same deck gives 12.9 nV
+  per root hertz at 27 C, which is 4kTR, so the kit's resistors make noise
+  there.
+* spice.run took every log line that began with "error" for an ngspice
+  error, and the shift deck prints error_pct. A line of the form name =
+  value is now a figure.
+
+The block runs take 3 minutes 52 seconds of one core at tt (ota_fc 3 s,
+ota_miller 3 s, ota_miller_loop 36 s, rdac_step 7 s, shift 130 s,
+quantizer_offset 35 s, model_swing 47 s, model_noise 8 s).
+
+22. A planted fault that the model catches
+==========================================
+
+The first fault tried for the model was a cascode of ota_fc at minimum
+length. The cascodes are gain-boosted, so the pmos cascodes at 0.13 um
+lowered the gain only from 72.5 to 66.0 dB at tt, and even the pmos cascode
+gates on the wrong bias net (51.6 dB) or on vss (34.9 dB at ss_hot) left the
+model above 68 dB at -6 dBFS: with the ss_hot parameters the model gives
+75.3 dB at 72 dB of gain, 72.7 dB at 40 dB and 70.3 dB at 35 dB, and only
+below 30 dB does the loop lose its margin. An ota_miller input pair at a
+tenth of its length raised the input noise from 29.8 to 31.9 uV, because
+the thermal noise of the resistors dominates. The planted fault is therefore
+a tail device of ota_fc typed at a tenth of its width (25.5u for 255u), a
+dropped digit. The gain falls to 29.5 dB at tt and 15.4 dB at ss_hot, and
+model_sndr gave 38.5 dB at ss_hot on a patched copy (`signoff sim`, not a
+sign-off run).

@@ -84,15 +84,20 @@ GEOAR needs the following tools on the path.
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator 5 | the logic in ngspice (through `ngspice vlnggen`) and the lock-up bench |
 | Python 3 with numpy and pytest | measurement, the production tester and the tests |
+| Icarus Verilog 13 | the reset test of the logic |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the logic from RTL to a routed layout |
 | Magic 8.3 | the layout of the second integrator (layout/sc_integrator.tcl) |
-| KLayout with its Python module (`$PYTHON_EXE`) | the picture of that layout |
+| KLayout with its Python module (`$PYTHON_EXE`) | the picture of that layout and the DRC of the routed logic |
+| ImageMagick (`magick`) | the plots, where matplotlib is not installed |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, Magic's device generators, DRC and LVS decks |
 
 ## 4 Use
 
 Both commands do their own set-up on a fresh machine. The first runs the whole
-modulator at typical on a DC input of 0.1 of full scale and prints the mean
-code (about 25 minutes on one thread):
+modulator at typical on a DC input of 0.1 of full scale, prints the cycle that
+the simulation has reached every few cycles, and ends with the mean code, the
+model's mean code on the same input and the time (about 30 minutes on one
+thread):
 
     make dc DC_INPUT=0.1
 
@@ -113,6 +118,10 @@ doc/notes.rst.
 | `make layout-plot` | redraws doc/sc_integrator_layout.png from that GDS |
 | `make clip-levels` | measures the integrator swings and the overrange trip at the four corners into tb/clip_levels.txt (about 20 minutes on four threads) |
 | `make lockup` | the held-input sweep of the ideal loop with each corner's levels |
+| `make logic-bench`, `make logic-reset` | the self-checking bench of the logic and its reset test in Icarus |
+| `make flow` | the stock OpenROAD flow on the logic in build/flow (about 4 minutes on two cores), with slack and violations |
+| `make sndr-sweep CORNER=ss_hot` | the model from -80 to 0 dBFS with the parameters that `signoff sim signoff/geoar.toml model_sndr --corner ss_hot` left, into doc/results/sndr_sweep_ss_hot.csv, doc/sndr_vs_level.png and doc/spectrum.png |
+| `python3 -m geoar.results record build/signoff/geoar`, then `plot` | the DC transfer and threshold tables of a sign-off run into doc/results, and their plots |
 | `make crossed` | every block bench at the crossed corners of tb/crossed.toml, one table in build/crossed/table.md |
 
 ## 5 Contents
@@ -124,9 +133,10 @@ The repository is laid out as follows.
 | spice/ | one hand-written subcircuit per cell |
 | layout/ | the Magic script of the second integrator and its picture script |
 | rtl/ | geoar_ctrl.sv and its d_cosim shell |
-| model/ | the real-number loop around geoar_ctrl |
-| tb/ | ngspice benches and the lock-up bench |
+| model/ | the real-number model around geoar_ctrl |
+| tb/ | ngspice benches, the lock-up bench, the logic bench and its reset test |
+| flow/ | the OpenROAD flow settings and constraints of the logic |
 | geoar/ | Python measurement, bench drivers and the production tester |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | tests of the Python code, with their cases and planted faults (faults/) |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review, design notes, plots and recorded results |
