@@ -88,8 +88,8 @@ The locked corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 105 C), ss_cold
 for the real-number model with parameters from block runs at the same
 corner, S for schematics, and E for a simulation in which the second
 integrator is extracted from its layout and every other block is schematic.
-Unless a row says otherwise, the figures below come from the `.ci/run` of
-the tree named in the README (@CI@).
+The figures in the table below come from the `.ci/run` of 9fc41c1 on a
+clean clone. An empty cell is a corner at which the row is not run.
 
 .. list-table::
    :header-rows: 1
@@ -101,13 +101,127 @@ the tree named in the README (@CI@).
      - ss_hot
      - ss_cold
      - ff_cold
-@TABLE@
+   * - mean code error at -0.7, 0.1, 0.8 FS (LSB)
+     - 0.5
+     - 0.059, 0.014, 0.073 E
+     - 0.052, 0.006, 0.058 E
+     - 0.036, 0.006, 0.050 E
+     - 0.067, 0.014, 0.089 E
+   * - auto-resets in those runs
+     - 0
+     - 0, 0, 0 E
+     - 0, 0, 0 E
+     - 0, 0, 0 E
+     - 0, 0, 0 E
+   * - mean code error at +15 LSB (LSB), auto-resets
+     - 0.5, 0
+     - 0.086, 0 E
+     -
+     -
+     -
+   * - model against transistors at -0.7, 0.1, 0.8 FS (LSB)
+     - 0.25
+     - 0.023, 0.008, 0.023 M/E
+     - 0.047, 0.000, 0.055 M/E
+     - 0.031, 0.008, 0.031 M/E
+     - 0.008, 0.008, 0.008 M/E
+   * - SNDR, 100 kHz at -6 dBFS, 500 kHz band (dB)
+     - 68
+     - 76.9 M
+     - 75.2 M
+     - 77.7 M
+     - 78.8 M
+   * - shift match (%)
+     - 2
+     - 0.91 E
+     - 1.53 E
+     - 4.07 E, missed
+     - 1.21 E
+   * - shift match with mismatch, mean + 3 sigma of 10 seeds (%)
+     - 2
+     - 2.50 E, missed
+     -
+     -
+     -
+   * - ota_fc DC gain (dB)
+     - 55
+     - 72.5 S
+     - 66.6 S
+     - 77.3 S
+     - 75.8 S
+   * - ota_fc phase margin, common mode (deg)
+     - 60, 45
+     - 84.6, 93.4 S
+     - 84.2, 90.9 S
+     - 85.7, 82.8 S
+     - 72.8, 95.0 S
+   * - ota_miller phase margin, common mode (deg)
+     - 60, 45
+     - 76.3, 67.6 S
+     - 79.5, 58.2 S
+     - 81.2, 68.7 S
+     - 72.5, 64.2 S
+   * - threshold error sigma, 30 seeds (mV)
+     - 6
+     - 4.40 S
+     -
+     -
+     -
+   * - test-mode thresholds against fine ramps (mV)
+     - 2
+     - 0.5 E
+     -
+     -
+     -
+   * - power at 1.2 V and 27 C (mW)
+     - 3.5
+     - 2.47 E
+     -
+     -
+     -
+   * - bias start-up (us)
+     - 10
+     - 0.16 S
+     - 0.20 S
+     - 0.19 S
+     - 0.12 S
+   * - v1 held in reset, worst of three inputs (mV)
+     - 16
+     - 2.1 S
+     - 4.1 S
+     - 5.8 S
+     - 1.1 S
+   * - overrange reset fires, holds (D)
+     - 8 min, 15 max
+     - 10.4, 10.3 E
+     - 9.3, 8.8 E
+     - 11.6, 10.9 E
+     - 11.0, 11.0 E
+   * - overrange reset ends before ph2d (ns)
+     - 0
+     - 1.50 E
+     - 1.83 E
+     - 2.10 E
+     - 1.23 E
+   * - comparator decision at 10 mV, stretch (ns)
+     - 2
+     -
+     - 0.94 S
+     -
+     -
+   * - SNDR, stretch (dB)
+     - 80
+     - 76.9 M, missed
+     - 75.2 M, missed
+     - 77.7 M, missed
+     - 78.8 M, missed
 
 The SNDR of the model against input level at the worst corner (ss_hot) is
 shown below. The peak is 80.4 dB at -0.5 dBFS, and at 0 dBFS, beyond the
 stable range of 15 LSB, the loop overloads and resets (model, `make
-sndr-sweep CORNER=ss_hot` on the parameters of a `signoff sim signoff/geoar.toml
-model_sndr` run of this tree, recorded in doc/results/sndr_sweep_ss_hot.csv).
+sndr-sweep CORNER=ss_hot` on the parameters that model_sndr measured at
+ss_hot in the `.ci/run` of 9fc41c1, recorded in
+doc/results/sndr_sweep_ss_hot.csv).
 
 .. image:: sndr_vs_level.png
 
@@ -125,7 +239,7 @@ ideal code (doc/results/dc_transfer.csv).
 .. image:: dc_transfer.png
 
 The model takes these parameters from block runs at each corner
-(geoar/params.py). The noise figures are estimates from .noise, because the
+(geoar/params.py, model_sndr in the same `.ci/run`). The noise figures are estimates from .noise, because the
 devices are silent in a transient. The decision noise of the clocked
 comparators is not in them, because .noise cannot see a latch.
 
@@ -197,14 +311,14 @@ therm[9:0], and test_mux connects tp and tn to the quantizer input in place
 of v2. The tester (geoar/tester.py) steps tp and tn differentially about vcm,
 first in coarse steps and then in 0.5 mV steps around each transition, and
 recovers the ten thresholds. In the test_mode bench each recovered
-threshold lies within @TM@ mV of a fine differential ramp of the lone
+threshold lies within 0.5 mV of a fine differential ramp of the lone
 comparator at tt (E), against 2 mV. The tester's own tests include a
 comparator with a known offset and a garbled capture, which must fail.
 
 The threshold errors of the quantizer before trim over 30 fixed-seed
 mismatch samples at tt are shown below (schematic with wire loads,
 doc/results/threshold_errors.csv). Their RMS over the ten thresholds,
-averaged over the samples, is @SIGMA@ mV against 6 mV.
+averaged over the samples, is 4.40 mV against 6 mV.
 
 .. image:: threshold_errors.png
 
@@ -216,7 +330,7 @@ array) is drawn by layout/sc_integrator.tcl with the kit's device
 generators. Cs, Cf and the 32 shift units of both sides form one
 common-centroid array of unit cap_cmim with a ring of dummies, the ota_fc
 input pair is common-centroid, its current sources are interdigitated and
-the two halves are mirrored. The cell measures @AREA@ um2, has no DRC
+the two halves are mirrored. The cell measures 30574 um2, has no DRC
 violation in the kit's KLayout deck and matches its schematic in LVS. Its
 extracted netlist (capacitance only) replaces the schematic in every bench
 that holds the block.
@@ -231,10 +345,10 @@ that compares every output on every cycle with a reference written from the
 thermometer code and the register equations, over every entry of Table 4.1
 at every register position, every auto-reset path with its blanking and
 restart, test mode, single bubbles, seeded random codes and the model loop
-with held inputs and tones: @LOGIC@. The reset test in Icarus finds no
+with held inputs and tones: no mismatch in 14605 cycles of nine sequences. The reset test in Icarus finds no
 unknown output after the release. Through the stock OpenROAD flow at 31.25
 ns with a 5% derate, the routed logic (716 cells) has a worst setup slack of
-@SETUP@ ns at the slow corner and a worst hold slack of @HOLD@ ns at the fast
+0.139 ns at the slow corner and a worst hold slack of 0.168 ns at the fast
 corner, with no routing, antenna or DRC violation. The KLayout deck's
 density and fill-coverage rules are left to the chip's fill and are not
 counted.
@@ -253,6 +367,100 @@ The margins of every binding row at its worst corner are given below.
      - Worst figure
      - Corner
      - Margin
-@MARGINS@
+   * - dc_code, mean code error (LSB)
+     - 0.5
+     - 0.089 E
+     - ff_cold
+     - 0.41
+   * - dc_resets, auto-resets
+     - 0
+     - 0 E
+     - all
+     - met
+   * - model_agreement (LSB)
+     - 0.25
+     - 0.055 M/E
+     - ss_hot
+     - 0.20
+   * - shift_match (%)
+     - 2
+     - 4.07 E
+     - ss_cold
+     - missed by 2.07
+   * - sc_ota_gain (dB)
+     - 55
+     - 66.6 S
+     - ss_hot
+     - 11.6
+   * - threshold_sigma (mV)
+     - 6
+     - 4.40 S
+     - tt
+     - 1.60
+   * - test_mode_thresholds (mV)
+     - 2
+     - 0.5 E
+     - tt
+     - 1.5
+   * - sndr (dB)
+     - 68
+     - 75.2 M
+     - ss_hot
+     - 7.2
+   * - power (mW)
+     - 3.5
+     - 2.47 E
+     - tt
+     - 1.03
+   * - ota_miller_pm, ota_miller_cm_pm (deg)
+     - 60, 45
+     - 72.5, 58.2 S
+     - ff_cold, ss_hot
+     - 12.5, 13.2
+   * - ota_fc_pm, ota_fc_cm_pm (deg)
+     - 60, 45
+     - 72.8, 82.8 S
+     - ff_cold, ss_cold
+     - 12.8, 37.8
+   * - bias_startup (us)
+     - 10
+     - 0.20 S
+     - ss_hot
+     - 9.8
+   * - logic_setup, logic_hold (ns)
+     - 0
+     - 0.139, 0.168
+     - slow, fast
+     - 0.139, 0.168
+   * - logic_bench, logic_reset, logic_route
+     - 0
+     - 0, 0, 0
+     -
+     - met
+   * - shift_match_mismatch (%)
+     - 2
+     - 2.50 E
+     - tt
+     - missed by 0.50
+   * - dc_code_full_scale (LSB)
+     - 0.5
+     - 0.086 E
+     - tt
+     - 0.41
+   * - overrange_fire, overrange_hold (D)
+     - 8 min, 15 max
+     - 9.33, 11.02 E
+     - ss_hot, ff_cold
+     - 1.33, 3.98
+   * - overrange_margin (ns)
+     - 0
+     - 1.23 E
+     - ff_cold
+     - 1.23
+   * - reset_offset (mV)
+     - 16
+     - 5.84 S
+     - ss_cold
+     - 10.2
 
 Rows not met stand in signoff/pending with their reason.

@@ -85,8 +85,10 @@ missed) or minor (a margin or a budget is wrong).
      - Cs halved, an ota_miller output stage sized for the kick. The leak is
        measured and given to the model.
      - ota_miller_loop prints leak_pct from a ct_integrator transient with Cs
-       clocked. modulator_dc against the model at -0.7 and 0.8 FS.
-     - Leak measured. The model comparison is pending.
+       clocked. modulator_dc against the model at -0.7, 0.1 and 0.8 FS.
+     - Closed. The leak is 0.16 to 0.22% a cycle and the model, which takes
+       it from the block run, agrees with the transistors within 0.055 LSB
+       at every corner (model_agreement, .ci/run of 9fc41c1).
    * - DR6
      - Fine ramps of the whole quantizer cost about 540 CPU-minutes for 30
        samples.
@@ -113,18 +115,22 @@ missed) or minor (a margin or a budget is wrong).
      - minor
      - Target of about 74 dB at ss and 105 C, ota_miller input and load
        devices of about 100 um2.
-     - .noise of ct_integrator at ss_hot integrated over the band, model_sndr
-       at ss_hot.
-     - Pending. No noise bench is built yet.
+     - tb/model_noise.sp (.noise of ct_integrator with the resistor DAC,
+       integrated from 1.5 to 500 kHz) feeds the model's seeded input noise,
+       and model_sndr runs at every corner.
+     - Closed. 29.8 uV in the band at ss_hot (an estimate from .noise), and
+       the model gives 75.2 dB at -6 dBFS there, the worst corner
+       (.ci/run of 9fc41c1).
    * - DR9
      - A 307 kOhm rppd unit has a distributed delay of about 2.9 ns that a
        lumped resistor hides, so the DAC acts 0.16 to 0.23 T late.
      - minor
      - Each unit is written as eight series segments. The delay is measured
        and given to the model.
-     - tb/rdac_step.sp prints dac_delay_ns and delay_t. The model with the
-       measured delay is pending.
-     - Delay measured. The model is pending.
+     - tb/rdac_step.sp prints dac_delay_ns and delay_t, which the model
+       takes at each corner.
+     - Closed. 0.14 to 0.21 T, and the model meets sndr and model_agreement
+       with it at every corner.
 
 2. Second reading of the plan
 =============================
@@ -246,15 +252,19 @@ specification and the plan.
        cycles before the release. A system must likewise hold rst_n for at
        least two clock cycles.
      - modulator_dc (v1 at zero through the reset in every run).
-     - Closed for the benches. Written in the datasheet once it exists.
+     - Closed. The pin table of doc/datasheet.rst asks for rst_n low for at
+       least two clock cycles after the supply is up.
    * - OV7
      - The lock-up bench and the logic bench must not rely on exact-integer,
        noiseless inputs, where the loop can find knife-edge orbits (v2
        cycling 5, -8, -6, 7 D at exactly -5.0 LSB with a trip of 8.5 D).
      - minor
-     - None in this issue. The lock-up bench sweeps in 0.5 LSB steps.
-     - ``make lockup``
-     - Open for the logic bench.
+     - The lock-up bench sweeps in 0.5 LSB steps. The logic bench drives the
+       model loop with held inputs drawn at random from -15.5 to 15.5 LSB
+       and with tones, and the model carries seeded noise from .noise.
+     - ``make lockup``, logic_bench
+     - Closed for both benches. The logic bench compares the logic with its
+       reference on those inputs; lock-ups are counted by ``make lockup``.
 
 4. Crossed corners
 ==================

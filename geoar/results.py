@@ -76,7 +76,8 @@ def threshold_rows(run):
 def record(run, name):
     run = pathlib.Path(run)
     RESULTS.mkdir(parents=True, exist_ok=True)
-    head = "# written by geoar/results.py from %s (%s)\n" % (run, name)
+    where = "/".join(run.resolve().parts[-3:])
+    head = "# written by geoar/results.py from %s of the %s\n" % (where, name)
 
     lines = [head + "# mean 33-level code over 128 cycles, transistors with sc_integrator "
              "extracted; model on the same input and cycles",
@@ -140,7 +141,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="recorded figures and datasheet plots")
     parser.add_argument("action", choices=("record", "plot"))
     parser.add_argument("run", nargs="?", help="run folder of signoff (build/signoff/geoar)")
-    parser.add_argument("--name", default="a signoff run", help="the run, for the tables' header")
+XX
     arguments = parser.parse_args(argv)
     if arguments.action == "record":
         if not arguments.run:

@@ -102,7 +102,8 @@ def sweep(binary, values, folder, seed):
 
 def write_csv(path, rows, source, corner, summary):
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["# SNDR of the model against input level, corner %s, parameters from %s" % (corner, source),
+    lines = ["# written by geoar/sndr_sweep.py (make sndr-sweep)",
+             "# SNDR of the model against input level, corner %s, parameters from %s" % (corner, source),
              "# %d samples, 100 kHz tone, 500 kHz band" % SAMPLES,
              "level_dbfs,signal_dbfs,sndr_db,auto_resets,status"]
     for level, signal, sndr, resets, status in rows:

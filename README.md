@@ -31,10 +31,14 @@ The diagram below shows the signal path of one channel.
 ## 2 Results
 
 The table below gives every locked row at the four locked corners, from the
-run of `.ci/run` on a clean clone of this tree. A figure marked E comes from a
-simulation with the second integrator extracted from its layout and every
-other cell from its schematic, and S from schematics alone. Rows not met
-stand in signoff/pending, which CI prints.
+run of `.ci/run` on a clean clone of 9fc41c1 (the code of this tree; later
+commits change documents only). A figure marked E comes from a simulation
+with the second integrator extracted from its layout and every other cell
+from its schematic, S from schematics alone, and M from the real-number model
+with parameters from block runs at the same corner. The logic figures come
+from RTL simulation and from the routed, extracted logic. Rows not met stand
+in signoff/pending, which CI prints. The datasheet, doc/datasheet.rst, gives
+the same figures with the margins and plots.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -54,7 +58,11 @@ stand in signoff/pending, which CI prints.
 | overrange_fire, overrange_hold (D) | 8 min, 15 max | 10.4, 10.3 E | 9.3, 8.8 E | 11.6, 10.9 E | 11.0, 11.0 E | overrange |
 | overrange_margin (ns) | 0 | 1.50 E | 1.83 E | 2.10 E | 1.23 E | overrange |
 | reset_offset, v1 in reset at -0.7, 0.8, 1 FS (mV) | 16 | 1.5, 1.7, 2.1 S | 2.9, 3.3, 4.1 S | 4.1, 4.7, 5.8 S | 0.8, 0.9, 1.1 S | ct_reset |
-| sndr, model_agreement, logic rows | | not built yet | | | | pending |
+| model_agreement, model against transistors at -0.7, 0.1, 0.8 FS (LSB) | 0.25 | 0.023, 0.008, 0.023 M/E | 0.047, 0.000, 0.055 M/E | 0.031, 0.008, 0.031 M/E | 0.008, 0.008, 0.008 M/E | modulator_dc |
+| sndr, 100 kHz at -6 dBFS (dB) | 68 | 76.9 M | 75.2 M | 77.7 M | 78.8 M | model_sndr |
+| sndr_stretch (dB) | 80 | 76.9 M | 75.2 M | 77.7 M | 78.8 M | model_sndr |
+| logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | | | logic_bench, logic_reset, logic_flow |
+| logic_setup, logic_hold at the slow and fast corners (ns) | 0 | 0.139, 0.168 | | | | logic_flow |
 
 The drawn second integrator has its own sign-off (signoff/sc_integrator.toml):
 DRC clean in the kit's KLayout deck, LVS matched, 30574 um2, and the shift
@@ -62,17 +70,19 @@ bench on its extracted netlist with the figures of the shift_match row above.
 The block runs give these further figures, none of them a row: hold-phase
 margin of the second integrator 63 to 76 deg (design target 45),
 first-integrator leak from the Cs kick 0.16 to 0.22% a cycle (plan below
-0.4%), and an effective resistor DAC delay of 0.171 T at tt (an earlier
-`signoff sim signoff/geoar.toml rdac_step --corner tt` run, schematic). The
-lock-up bench (`make lockup`) finds no lock-up and no trap in 368 restarts at
-each corner's measured swings and overrange trip. The crossed corners are in
-design note 16. No whole-modulator run stopped (design note 20).
+0.4%), and an effective resistor DAC delay of 0.14 to 0.21 T (schematic, the
+model's block runs in the same `.ci/run`). The model's peak SNDR at ss_hot is
+80.4 dB at -0.5 dBFS (`make sndr-sweep`). The lock-up bench (`make lockup`)
+finds no lock-up and no trap in 368 restarts at each corner's measured swings
+and overrange trip. The crossed corners are in design note 16. No
+whole-modulator run stopped (design note 20).
 
-The whole `.ci/run` of this tree took 85 minutes on eight cores for 535
-CPU-minutes. The models configuration took 84 minutes, with 13
-whole-modulator runs of up to 36 minutes each (439 CPU-minutes in all) and
-test_mode at 17 minutes, and the drawn integrator's configuration 6 minutes
-beside it.
+The whole `.ci/run` of 9fc41c1 took 78 minutes on eight cores for about 500
+CPU-minutes. The models configuration took 77 minutes, with 13
+whole-modulator runs of up to 30 minutes each including the model's block
+runs (353 CPU-minutes in all), model_sndr at 6 minutes a corner, test_mode at
+12 minutes and the logic flow at 3 minutes, and the drawn integrator's
+configuration 5 minutes beside it.
 
 ## 3 Tools
 
