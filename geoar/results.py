@@ -141,7 +141,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="recorded figures and datasheet plots")
     parser.add_argument("action", choices=("record", "plot"))
     parser.add_argument("run", nargs="?", help="run folder of signoff (build/signoff/geoar)")
-XX
+    parser.add_argument("--name", default="a signoff run", help="the run, for the tables' header")
     arguments = parser.parse_args(argv)
     if arguments.action == "record":
         if not arguments.run:
