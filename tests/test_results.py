@@ -62,3 +62,8 @@ def test_garbled_table_fails(tmp_path):
     table.write_text("# head\na,b\n1,2\n3\n")
     with pytest.raises(results.ResultError, match="cells"):
         results.read_table(table)
+
+
+def test_record_needs_run_folder():
+    with pytest.raises(SystemExit):
+        results.main(["record"])
