@@ -661,3 +661,43 @@ a tail device of ota_fc typed at a tenth of its width (25.5u for 255u), a
 dropped digit. The gain falls to 29.5 dB at tt and 15.4 dB at ss_hot, and
 model_sndr gave 38.5 dB at ss_hot on a patched copy (`signoff sim`, not a
 sign-off run).
+
+23. Crossed corners of the finished tree
+========================================
+
+`make crossed` was run again on this tree (the circuit of design note 18 and
+the model's block runs), now also with the overrange bench and model_sndr,
+48 runs in all. The second integrator is the extracted cell. The table gives
+the figures that changed since design note 16 and the new benches.
+
+============================  ===========  ===========  ===========  ===========
+Figure                        ff_hot_low   ss_bcs_cold  ff_wcs_cold  ff_wcs_hot
+============================  ===========  ===========  ===========  ===========
+ota_fc gain (dB)              61.9         74.3         77.4         67.5
+shift error (%)               1.64         2.65         1.96         1.03
+overrange fire, hold (D)      8.37, 7.83   10.94, 10.76 11.11, 10.42 8.53, 8.37
+overrange margin (ns)         1.24         1.47         1.76         1.76
+model SNDR at -6 dBFS (dB)    76.2         78.4         78.1         75.7
+v1 and v2 swing (LSB, D)      56.6, 17.6   57.1, 18.1   103.3, 22.1  104.2, 21.8
+============================  ===========  ===========  ===========  ===========
+
+Three runs failed at first, and each was mended:
+
+* The overrange bench stopped with 'timestep too small' at ff_wcs_cold and
+  ff_wcs_hot, at 657.5 and 157.6 ns, each about 1.3 ns after a rising clock
+  edge, where the delayed phases switch. The bench now holds two pulse
+  sources that drive only their own resistors and put breakpoints 50 ps and
+  1.25 ns after every clock edge, as the whole-modulator benches do (design
+  note 20). Both runs then ended, and the locked corners moved by 0.02 D at
+  most (`signoff sim` of overrange at the six corners).
+* model_swing, one of the model's block runs, hung in true gmin stepping at
+  ss_bcs_cold after dynamic gmin stepping failed at the resistor nodes of
+  its balanced DAC. With rshunt=1e12 it converged in 17 s, and the swings at
+  the locked corners are unchanged to 0.01.
+
+At ff_hot_low the overrange reset acts from 8.37 D and leaves 7.83 D alone,
+so its trip lies near 8.1 D, close to the 8 D of the row. The lock-up bench
+with the ff_hot_low swings (56.6 LSB, 17.6 D) and trips of 8.1 and 7.8 D
+found no lock-up and no trap in 368 cases each (the lock-up binary of this
+tree with those plusargs). The shift match misses at ss_bcs_cold (2.65%) and
+stays in signoff/pending; at the other three crossings it is met.

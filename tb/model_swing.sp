@@ -12,7 +12,11 @@ model_swing   Static swings of both integrators for the model
 * ------------------------------------------------------------------------------
 * Options
 * ------------------------------------------------------------------------------
-.options reltol=1e-4
+* rshunt gives every node 1 pA per volt to ground. Without it the operating
+* point at ss, -40 C and bcs passives failed gmin stepping at the resistor
+* nodes of the balanced DAC, and with it the swings at the locked corners are
+* unchanged.
+.options reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Parameters

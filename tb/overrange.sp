@@ -47,6 +47,15 @@ rrefn     refns     refn      5
 vclk      clks      0         pulse(0 {vdd} {2*period} 0.1n 0.1n {period/2-0.1n} {period})
 rclk      clks      clk       {rsrc}
 
+* vstep and vphase drive nothing. Their corners put breakpoints 50 ps into
+* every clock edge and 1.25 ns after every edge, where the delayed phases
+* switch, so ngspice takes small steps there. With long steps across those
+* points the run stopped at ff with wcs passives (design note 20).
+vstep     step      0         pulse(0 1 {2*period+50p} 10p 10p {period/2-10p} {period/2})
+rstep     step      0         1k
+vphase    phase     0         pulse(0 1 {2*period+1.25n} 10p 10p {period/2-10p} {period/2})
+rphase    phase     0         1k
+
 xbias     vdd       0         ibmil     ib        bias
 xmil      ibmil     ibmil     0         0    sg13_lv_nmos w=4u l=2u ng=1
 
