@@ -269,10 +269,13 @@ specification and the plan.
 4. Crossed corners
 ==================
 
-Every block bench was run once at four crossings of the ranges that the
-locked corners leave out: ff at 1.08 V and 105 C with bcs passives, ss with
-bcs passives at -40 C, and ff with wcs passives at 1.32 V at both temperature
-ends (``make crossed``, design note 16). Every row is met there except
-shift_match at three of the crossings (2.05 to 2.69%), which misses for the
-same reasons as at ss_hot and stands in signoff/pending. The lock-up bench
-with the smallest swings found there (56.6 LSB and 17.7 D) finds no lock-up.
+Every block bench, the overrange bench and model_sndr were run once at four
+crossings of the ranges that the locked corners leave out: ff at 1.08 V and
+105 C with bcs passives, ss with bcs passives at -40 C, and ff with wcs
+passives at 1.32 V at both temperature ends (``make crossed``, design notes
+16 and 23). In the run of this tree every row is met there except
+shift_match at ss_bcs_cold (2.65%), which misses for the same reason as at
+ss_cold and stands in signoff/pending. The overrange bench and one of the
+model's block runs stopped at first and were mended (design note 23). The
+lock-up bench with the smallest swings and trip found there (56.6 LSB,
+17.6 D, 8.1 D) finds no lock-up.

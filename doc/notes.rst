@@ -670,16 +670,16 @@ the model's block runs), now also with the overrange bench and model_sndr,
 48 runs in all. The second integrator is the extracted cell. The table gives
 the figures that changed since design note 16 and the new benches.
 
-============================  ===========  ===========  ===========  ===========
-Figure                        ff_hot_low   ss_bcs_cold  ff_wcs_cold  ff_wcs_hot
-============================  ===========  ===========  ===========  ===========
-ota_fc gain (dB)              61.9         74.3         77.4         67.5
-shift error (%)               1.64         2.65         1.96         1.03
-overrange fire, hold (D)      8.37, 7.83   10.94, 10.76 11.11, 10.42 8.53, 8.37
-overrange margin (ns)         1.24         1.47         1.76         1.76
-model SNDR at -6 dBFS (dB)    76.2         78.4         78.1         75.7
-v1 and v2 swing (LSB, D)      56.6, 17.6   57.1, 18.1   103.3, 22.1  104.2, 21.8
-============================  ===========  ===========  ===========  ===========
+============================  ============  ============  ============  ============
+Figure                        ff_hot_low    ss_bcs_cold   ff_wcs_cold   ff_wcs_hot
+============================  ============  ============  ============  ============
+ota_fc gain (dB)              61.9          74.3          77.4          67.5
+shift error (%)               1.64          2.65          1.96          1.03
+overrange fire, hold (D)      8.37, 7.83    10.94, 10.76  11.11, 10.42  8.53, 8.37
+overrange margin (ns)         1.24          1.47          1.76          1.76
+model SNDR at -6 dBFS (dB)    76.2          78.4          78.1          75.7
+v1 and v2 swing (LSB, D)      56.6, 17.6    57.1, 18.1    103.3, 22.1   104.2, 21.8
+============================  ============  ============  ============  ============
 
 Three runs failed at first, and each was mended:
 

@@ -74,7 +74,7 @@ first-integrator leak from the Cs kick 0.16 to 0.22% a cycle (plan below
 model's block runs in the same `.ci/run`). The model's peak SNDR at ss_hot is
 80.4 dB at -0.5 dBFS (`make sndr-sweep`). The lock-up bench (`make lockup`)
 finds no lock-up and no trap in 368 restarts at each corner's measured swings
-and overrange trip. The crossed corners are in design note 16. No
+and overrange trip. The crossed corners are in design notes 16 and 23. No
 whole-modulator run stopped (design note 20).
 
 The whole `.ci/run` of 9fc41c1 took 78 minutes on eight cores for about 500
