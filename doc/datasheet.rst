@@ -88,7 +88,7 @@ The locked corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 105 C), ss_cold
 for the real-number model with parameters from block runs at the same
 corner, S for schematics, and E for a simulation in which the second
 integrator is extracted from its layout and every other block is schematic.
-The figures in the table below come from the `.ci/run` of 9fc41c1 on a
+The figures in the table below come from the `.ci/run` of fc948db on a
 clean clone. An empty cell is a corner at which the row is not run.
 
 .. list-table::
@@ -200,9 +200,9 @@ clean clone. An empty cell is a corner at which the row is not run.
    * - overrange reset ends before ph2d (ns)
      - 0
      - 1.50 E
-     - 1.83 E
+     - 1.84 E
      - 2.10 E
-     - 1.23 E
+     - 1.24 E
    * - comparator decision at 10 mV, stretch (ns)
      - 2
      -
@@ -220,7 +220,7 @@ The SNDR of the model against input level at the worst corner (ss_hot) is
 shown below. The peak is 80.4 dB at -0.5 dBFS, and at 0 dBFS, beyond the
 stable range of 15 LSB, the loop overloads and resets (model, `make
 sndr-sweep CORNER=ss_hot` on the parameters that model_sndr measured at
-ss_hot in the `.ci/run` of 9fc41c1, recorded in
+ss_hot in the `.ci/run` of fc948db, recorded in
 doc/results/sndr_sweep_ss_hot.csv).
 
 .. image:: sndr_vs_level.png
@@ -454,7 +454,7 @@ The margins of every binding row at its worst corner are given below.
      - 1.33, 3.98
    * - overrange_margin (ns)
      - 0
-     - 1.23 E
+     - 1.24 E
      - ff_cold
      - 1.23
    * - reset_offset (mV)

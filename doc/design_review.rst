@@ -88,7 +88,7 @@ missed) or minor (a margin or a budget is wrong).
        clocked. modulator_dc against the model at -0.7, 0.1 and 0.8 FS.
      - Closed. The leak is 0.16 to 0.22% a cycle and the model, which takes
        it from the block run, agrees with the transistors within 0.055 LSB
-       at every corner (model_agreement, .ci/run of 9fc41c1).
+       at every corner (model_agreement, .ci/run of fc948db).
    * - DR6
      - Fine ramps of the whole quantizer cost about 540 CPU-minutes for 30
        samples.
@@ -120,7 +120,7 @@ missed) or minor (a margin or a budget is wrong).
        and model_sndr runs at every corner.
      - Closed. 29.8 uV in the band at ss_hot (an estimate from .noise), and
        the model gives 75.2 dB at -6 dBFS there, the worst corner
-       (.ci/run of 9fc41c1).
+       (.ci/run of fc948db).
    * - DR9
      - A 307 kOhm rppd unit has a distributed delay of about 2.9 ns that a
        lumped resistor hides, so the DAC acts 0.16 to 0.23 T late.

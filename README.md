@@ -31,8 +31,8 @@ The diagram below shows the signal path of one channel.
 ## 2 Results
 
 The table below gives every locked row at the four locked corners, from the
-run of `.ci/run` on a clean clone of 9fc41c1 (the code of this tree; later
-commits change documents only). A figure marked E comes from a simulation
+run of `.ci/run` on a clean clone of fc948db (the code of this tree; the
+commit after it changes documents and recorded results only). A figure marked E comes from a simulation
 with the second integrator extracted from its layout and every other cell
 from its schematic, S from schematics alone, and M from the real-number model
 with parameters from block runs at the same corner. The logic figures come
@@ -56,7 +56,7 @@ the same figures with the margins and plots.
 | bias_startup (us) | 10 | 0.16 S | 0.20 S | 0.19 S | 0.12 S | bias_startup |
 | decision_time, stretch (ns) | 2 | | 0.94 S | | | comparator_speed |
 | overrange_fire, overrange_hold (D) | 8 min, 15 max | 10.4, 10.3 E | 9.3, 8.8 E | 11.6, 10.9 E | 11.0, 11.0 E | overrange |
-| overrange_margin (ns) | 0 | 1.50 E | 1.83 E | 2.10 E | 1.23 E | overrange |
+| overrange_margin (ns) | 0 | 1.50 E | 1.84 E | 2.10 E | 1.24 E | overrange |
 | reset_offset, v1 in reset at -0.7, 0.8, 1 FS (mV) | 16 | 1.5, 1.7, 2.1 S | 2.9, 3.3, 4.1 S | 4.1, 4.7, 5.8 S | 0.8, 0.9, 1.1 S | ct_reset |
 | model_agreement, model against transistors at -0.7, 0.1, 0.8 FS (LSB) | 0.25 | 0.023, 0.008, 0.023 M/E | 0.047, 0.000, 0.055 M/E | 0.031, 0.008, 0.031 M/E | 0.008, 0.008, 0.008 M/E | modulator_dc |
 | sndr, 100 kHz at -6 dBFS (dB) | 68 | 76.9 M | 75.2 M | 77.7 M | 78.8 M | model_sndr |
@@ -77,12 +77,12 @@ finds no lock-up and no trap in 368 restarts at each corner's measured swings
 and overrange trip. The crossed corners are in design notes 16 and 23. No
 whole-modulator run stopped (design note 20).
 
-The whole `.ci/run` of 9fc41c1 took 78 minutes on eight cores for about 500
-CPU-minutes. The models configuration took 77 minutes, with 13
-whole-modulator runs of up to 30 minutes each including the model's block
-runs (353 CPU-minutes in all), model_sndr at 6 minutes a corner, test_mode at
-12 minutes and the logic flow at 3 minutes, and the drawn integrator's
-configuration 5 minutes beside it.
+The whole `.ci/run` of fc948db took 74 minutes on eight cores for about 480
+CPU-minutes. The models configuration took 74 minutes, with 13
+whole-modulator runs of up to 29 minutes each including the model's block
+runs (325 CPU-minutes in all), model_sndr at about 5 minutes a corner,
+test_mode at 14 minutes and the logic flow at 4 minutes, and the drawn
+integrator's configuration 4 minutes beside it.
 
 ## 3 Tools
 
