@@ -33,10 +33,27 @@ the register on the side that overloaded. The detector is blanked for 64
 cycles after every release, and an overrange reset bounds v2 near 11 D so
 that every held input within 15 LSB is acquired.
 
-The block diagram is in the README. The analog blocks are hand-written
-SPICE subcircuits (spice/), the logic is rtl/geoar_ctrl.sv, which runs in
-ngspice through d_cosim, and the second integrator is drawn in Magic
-(layout/sc_integrator.tcl).
+The signal path of one channel is shown below. The analog blocks are
+hand-written SPICE subcircuits (spice/), the logic is rtl/geoar_ctrl.sv,
+which runs in ngspice through d_cosim, and the second integrator is drawn in
+Magic (layout/sc_integrator.tcl).
+
+::
+
+              +---------------+     +-----------------+     +----------+     +-----------+
+   inp,inn -->| ct_integrator |-v1->|  sc_integrator  |-v2->| test_mux |--q->| quantizer |--th[9:0]--+
+              | ota_miller    |     |  ota_fc, sc_cmfb|     +----------+     | ladder,   |           |
+              +---------------+     |  shift array    |        ^  tp,tn    | 10 comp.  |           |
+                      ^             +-----------------+        |  tm       +-----------+           |
+                      |                 ^ p[31:0]                                                    |
+                 +--------+             |                    +------------------------------------+  |
+                 |  rdac  |<--y[31:0]---+--------------------|  geoar_ctrl (SystemVerilog,        |<-+
+                 +--------+                                  |  d_cosim): debubble, encode,       |
+                                                             |  range register, Table 4.1 shift,  |
+     clk --> clockgen --> ph1, ph2, ph1d, ph2d, clkc, clkl   |  auto-reset, test mode             |--> dout[5:0]
+     bias --> ib_mil, ib_fc                                  +------------------------------------+--> therm[9:0]
+     q --> overrange (two comparator cores) --rst2--> reset of sc_integrator, enabled by en_hi, en_lo
+
 
 2. Pins
 =======
