@@ -701,3 +701,38 @@ with the ff_hot_low swings (56.6 LSB, 17.6 D) and trips of 8.1 and 7.8 D
 found no lock-up and no trap in 368 cases each (the lock-up binary of this
 tree with those plusargs). The shift match misses at ss_bcs_cold (2.65%) and
 stays in signoff/pending; at the other three crossings it is met.
+
+24. Shift error at ss_cold, step by step
+========================================
+
+The shift bench takes the drift of v2 from the mid-code cycle after each
+pair of steps and removes it from both steps of the pair. The table splits
+the shift errors of the `.ci/run` of fc948db (extracted integrator) by step,
+with the drift that the bench removed and the errors without that removal.
+
+=========  ======================  ======================  ======================
+Corner     1 position              2 positions             3 positions
+=========  ======================  ======================  ======================
+tt         -0.3 mV, 0.91 / 0.33    -0.4 mV, 0.36 / 0.26    -0.4 mV, -0.28 / 0.15
+ss_hot     -0.3 mV, 0.74 / -0.29   -0.3 mV, -0.37 / -0.40  -0.5 mV, -1.53 / -0.81
+ss_cold    -1.0 mV, -3.22 / -0.40  -4.6 mV, -1.33 / 2.69   -8.9 mV, -1.46 / 4.07
+ff_cold    -0.5 mV, 1.18 / 1.21    -0.5 mV, 0.44 / 0.70    -0.6 mV, -0.25 / 0.39
+=========  ======================  ======================  ======================
+
+Each cell gives the drift, then the error of the step up and of the step
+back down in percent. Without the removal the ss_cold errors are -2.34 and
+-1.28% for one position, 0.62 and 0.75% for two and 1.03 and 1.59% for three.
+
+At the other corners the drift is a constant 0.3 to 0.6 mV a cycle, the
+offset that the bench is built to remove. At ss_cold it grows with the
+square of the step (1.0, 4.6 and 8.9 mV after one, two and three positions
+up and back), so it is no offset but a residue of the steps themselves that
+is still settling one cycle later and that does not cancel between a step up
+and the same step down. An even-order effect of that kind fits the input
+pair of ota_fc working near triode at the common mode of ss_cold (design
+note 18), where a common-mode excursion of the summing nodes during the
+transfer changes the differential gain until the switched-capacitor CMFB has
+restored it. The same split on the branch with its own input common mode for
+ota_fc was not made. It is the next measurement on the way to shift_match at
+ss_cold: the drift after each pair, on the schematic and on the extracted
+cell, with that branch's common mode and without it.
