@@ -732,7 +732,8 @@ and the same step down. An even-order effect of that kind fits the input
 pair of ota_fc working near triode at the common mode of ss_cold (design
 note 18), where a common-mode excursion of the summing nodes during the
 transfer changes the differential gain until the switched-capacitor CMFB has
-restored it. The same split on the branch with its own input common mode for
-ota_fc was not made. It is the next measurement on the way to shift_match at
-ss_cold: the drift after each pair, on the schematic and on the extracted
-cell, with that branch's common mode and without it.
+restored it. The same split was not made for the input common mode of its
+own for ota_fc that was tried on a branch and did not land. It is the next
+measurement on the way to shift_match at ss_cold: the drift after each pair,
+on the schematic and on the extracted cell, with that common mode and
+without it.
