@@ -2,7 +2,7 @@
 * ota_fc.sp   Gain-boosted folded-cascode OTA of the SC integrator
 * ==============================================================================
 
-.subckt ota_fc inp inn outp outn cmfb ib vdd vss
+.subckt ota_fc inp inn outp outn cmfb cmi ib vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -11,11 +11,6 @@ xbias     ib        ib        vss       vss  sg13_lv_nmos w=6u    l=0.5u ng=1
 xbiasn    vbp       ib        vss       vss  sg13_lv_nmos w=6u    l=0.5u ng=1
 xbiasp    vbp       vbp       vdd       vdd  sg13_lv_pmos w=6u    l=0.3u ng=1
 
-* The input cascode gate rides on the tail node, so the pair keeps its drain
-* voltage over the whole input common-mode range and every corner.
-xcascp    vcasc     vbp       vdd       vdd  sg13_lv_pmos w=3u    l=0.3u ng=1
-xcascn    vcasc     vcasc     tail      vss  sg13_lv_nmos w=0.4u  l=3u   ng=1
-
 * booster reference. xrefb is half as wide as first drawn, which raises the
 * reference and gives the sinks more headroom at ss_hot.
 xrefp     vrefg     vbp       vdd       vdd  sg13_lv_pmos w=3u    l=0.3u ng=1
@@ -23,13 +18,26 @@ xreft     vrefg     vrefg     vref      vss  sg13_lv_nmos w=20u   l=0.5u ng=2
 xrefb     vref      vrefg     vss       vss  sg13_lv_nmos w=1u    l=0.5u ng=1
 
 * ------------------------------------------------------------------------------
+* Input common mode
+* ------------------------------------------------------------------------------
+* A replica of one input device stacked on a copy of the bias diode sets cmi
+* at the tail gate voltage plus the input gate-source voltage. The tail then
+* sits at its own gate voltage and stays saturated at every corner, and cmi
+* rises with the thresholds at ss and -40 C, where the pmos top-plate switches
+* need it most.
+xcmsrc    cmi       vbp       vdd       vdd  sg13_lv_pmos w=24u   l=0.3u ng=4   $ four times xbiasp
+xcmin     cmi       cmi       cmtail    vss  sg13_lv_nmos w=8.4u  l=0.18u ng=1  $ one finger of xinp
+xcmtail   cmtail    cmtail    vss       vss  sg13_lv_nmos w=24u   l=0.5u ng=4   $ four times xbias
+xcmdec    cmi       vss       cap_cmim w=18.3u l=18.3u                          $ 0.5 pF
+
+* ------------------------------------------------------------------------------
 * Input pair and fold
 * ------------------------------------------------------------------------------
-xtail     tail      ib        vss       vss  sg13_lv_nmos w=255u  l=0.5u ng=12
-xinp      drainp    inp       tail      vss  sg13_lv_nmos w=135u  l=0.18u ng=16
-xinn      drainn    inn       tail      vss  sg13_lv_nmos w=135u  l=0.18u ng=16
-xicp      foldp     vcasc     drainp    vss  sg13_lv_nmos w=32u   l=0.13u ng=4
-xicn      foldn     vcasc     drainn    vss  sg13_lv_nmos w=32u   l=0.13u ng=4
+* The tail has the 6 um fingers of xbias, because wider fingers have a lower
+* threshold and at 21 um the tail took 87 times ib at ss_cold against 66 at tt.
+xtail     tail      ib        vss       vss  sg13_lv_nmos w=360u  l=0.5u ng=60
+xinp      foldp     inp       tail      vss  sg13_lv_nmos w=67.5u l=0.18u ng=8   $ half the drain load on the fold node
+xinn      foldn     inn       tail      vss  sg13_lv_nmos w=67.5u l=0.18u ng=8
 xsrcp     foldp     vbp       vdd       vdd  sg13_lv_pmos w=220u  l=0.3u ng=16
 xsrcn     foldn     vbp       vdd       vdd  sg13_lv_pmos w=220u  l=0.3u ng=16
 

@@ -13,7 +13,7 @@
 * Amplifier and common-mode feedback
 * ------------------------------------------------------------------------------
 * The summing node of v2p drives the inverting input.
-xota      sumn      sump      v2p       v2n       cmfb      ib        vdd  vss  ota_fc
+xota      sumn      sump      v2p       v2n       cmfb      cmi       ib   vdd  vss  ota_fc
 xcmfb     v2p       v2n       cmfb      ib        vcm       ph1 ph1b ph2 ph2b vdd vss sc_cmfb
 
 * ------------------------------------------------------------------------------
@@ -34,16 +34,18 @@ xshort    sampp     ph2d      sampn     vss  sg13_lv_nmos w=40u   l=0.3u  ng=4
 * ------------------------------------------------------------------------------
 * Top plates
 * ------------------------------------------------------------------------------
-* Cs and the shift units of each side share one top plate, held at vcm in ph1
+* Cs and the shift units of each side share one top plate, held at cmi in ph1
 * and switched onto the summing node in ph2. A half-size dummy on the summing
 * node takes back the channel charge that the switch leaves there, so the
-* input common mode of the amplifier stays put from phase to phase.
-xtcmp     topp      ph1       vcm       vss  sg13_lv_nmos w=12u   l=0.3u  ng=2
-xtsmp     topp      ph2       sump      vss  sg13_lv_nmos w=40u   l=0.3u  ng=4
-xdump     sump      ph2b      sump      vss  sg13_lv_nmos w=20u   l=0.3u  ng=2
-xtcmn     topn      ph1       vcm       vss  sg13_lv_nmos w=12u   l=0.3u  ng=2
-xtsmn     topn      ph2       sumn      vss  sg13_lv_nmos w=40u   l=0.3u  ng=4
-xdumn     sumn      ph2b      sumn      vss  sg13_lv_nmos w=20u   l=0.3u  ng=2
+* input common mode of the amplifier stays put from phase to phase. The
+* switches are pmos, because cmi sits too close to vdd for nmos at ss and
+* 1.08 V.
+xtcmp     topp      ph1b      cmi       vdd  sg13_lv_pmos w=12u   l=0.13u ng=2
+xtsmp     topp      ph2b      sump      vdd  sg13_lv_pmos w=40u   l=0.13u ng=4
+xdump     sump      ph2       sump      vdd  sg13_lv_pmos w=20u   l=0.13u ng=2
+xtcmn     topn      ph1b      cmi       vdd  sg13_lv_pmos w=12u   l=0.13u ng=2
+xtsmn     topn      ph2b      sumn      vdd  sg13_lv_pmos w=40u   l=0.13u ng=4
+xdumn     sumn      ph2       sumn      vdd  sg13_lv_pmos w=20u   l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Integrating capacitors and reset
@@ -64,10 +66,16 @@ xcfn4     sumn      v2n       cap_cmim w=2.835u l=2.835u
 xcfn5     sumn      v2n       cap_cmim w=2.835u l=2.835u
 xcfn6     sumn      v2n       cap_cmim w=2.835u l=2.835u
 xcfn7     sumn      v2n       cap_cmim w=2.835u l=2.835u
-xrstpn    sump      rst       v2p       vss  sg13_lv_nmos w=2u    l=0.3u  ng=1
-xrstpp    sump      rstb      v2p       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xrstnn    sumn      rst       v2n       vss  sg13_lv_nmos w=2u    l=0.3u  ng=1
-xrstnp    sumn      rstb      v2n       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+
+* The summing nodes sit at cmi and the outputs at vcm, so reset ties both
+* summing nodes to cmi and shorts v2p to v2n. Cf then keeps no differential
+* charge.
+xrstpn    sump      rst       cmi       vss  sg13_lv_nmos w=2u    l=0.3u  ng=1
+xrstpp    sump      rstb      cmi       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xrstnn    sumn      rst       cmi       vss  sg13_lv_nmos w=2u    l=0.3u  ng=1
+xrstnp    sumn      rstb      cmi       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xrstvn    v2p       rst       v2n       vss  sg13_lv_nmos w=2u    l=0.3u  ng=1
+xrstvp    v2p       rstb      v2n       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Sampling capacitors

@@ -84,14 +84,14 @@ vtest     test      0         dc 0 ac 1
 eservo    error     0         v2p       v2n       1
 rservo    error     slow      {rservo}
 cservo    slow      0         {cservo}
-einfp     drivep    0         value={v(vcm) + 0.5*v(test) - 0.5*v(slow)}
-einfn     driven    0         value={v(vcm) - 0.5*v(test) + 0.5*v(slow)}
+einfp     drivep    0         value={v(cmi) + 0.5*v(test) - 0.5*v(slow)}
+einfn     driven    0         value={v(cmi) - 0.5*v(test) + 0.5*v(slow)}
 rinfp     drivep    sump      {rsource}
 rinfn     driven    sumn      {rsource}
 ecmset    cmset     0         value={v(ibf) + 0.5*(v(v2p)+v(v2n)) - v(vcm)}
 rcmset    cmset     cmfb      {rservo}
 
-xfc       sump      sumn      v2p       v2n       cmfb      ibf       vdd  0  ota_fc
+xfc       sump      sumn      v2p       v2n       cmfb      cmi       ibf  vdd  0  ota_fc
 xcfp      v2p       0         cap_cmim w=7.7u l=7.7u
 xcfn      v2n       0         cap_cmim w=7.7u l=7.7u
 cw_v2p    v2p       0         60f

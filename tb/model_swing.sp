@@ -98,11 +98,11 @@ xdacb     one one one one one one one one one one one one one one one one
 * ------------------------------------------------------------------------------
 * ota_fc, overdriven, with Cf and its wiring as load
 * ------------------------------------------------------------------------------
-einfp     sump      0         value={v(vcm) + 0.5*{vdrive}}
-einfn     sumn      0         value={v(vcm) - 0.5*{vdrive}}
+einfp     sump      0         value={v(cmi) + 0.5*{vdrive}}
+einfn     sumn      0         value={v(cmi) - 0.5*{vdrive}}
 ecmset    cmset     0         value={v(ibf) + 0.5*(v(v2p)+v(v2n)) - v(vcm)}
 rcmset    cmset     cmfb      {rservo}
-xfc       sump      sumn      v2p       v2n       cmfb      ibf       vdd  0  ota_fc
+xfc       sump      sumn      v2p       v2n       cmfb      cmi       ibf  vdd  0  ota_fc
 xcfp      v2p       0         cap_cmim w=7.7u l=7.7u
 xcfn      v2n       0         cap_cmim w=7.7u l=7.7u
 

@@ -58,16 +58,20 @@ vprbn     outn      v2n       dc 0 ac 0
 iprbn     0         outn      dc 0 ac 0
 
 * The summing nodes float in either phase, so the operating point is held by
-* resistors far too large to touch the loop above a few kHz.
-rdcp      sump      v2p       {rdc}
-rdcn      sumn      v2n       {rdc}
+* resistors far too large to touch the loop above a few kHz. They return each
+* summing node to cmi plus half the output difference, which closes the loop
+* at DC without pulling the input common mode to vcm.
+edcp      dcp       0         value={v(cmi) + 0.5*(v(v2p) - v(v2n))}
+edcn      dcn       0         value={v(cmi) - 0.5*(v(v2p) - v(v2n))}
+rdcp      dcp       sump      {rdc}
+rdcn      dcn       sumn      {rdc}
 ecmdc     cmset     0         value={v(ib) + 0.5*(v(v2p)+v(v2n)) - v(vcm)}
 rcmdc     cmset     cmfb      {rdc}
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xota      sumn      sump      outp      outn      cmfb      ib        vdd  0  ota_fc
+xota      sumn      sump      outp      outn      cmfb      cmi       ib   vdd  0  ota_fc
 xcmfb     v2p       v2n       cmfb      ib        vcm       ph1 ph1b ph2 ph2b vdd 0 sc_cmfb
 
 * The network of sc_integrator, rebuilt here around the amplifier so that the
@@ -79,18 +83,20 @@ xsinpp    sampp     ph1db     v1p       vdd  sg13_lv_pmos w=8u    l=0.13u ng=1
 xsinnn    sampn     ph1d      v1n       0    sg13_lv_nmos w=8u    l=0.3u  ng=1
 xsinnp    sampn     ph1db     v1n       vdd  sg13_lv_pmos w=8u    l=0.13u ng=1
 xshort    sampp     ph2d      sampn     0    sg13_lv_nmos w=40u   l=0.3u  ng=4
-xtcmp     topp      ph1       vcm       0    sg13_lv_nmos w=12u   l=0.3u  ng=2
-xtsmp     topp      ph2       sump      0    sg13_lv_nmos w=40u   l=0.3u  ng=4
-xdump     sump      ph2b      sump      0    sg13_lv_nmos w=20u   l=0.3u  ng=2
-xtcmn     topn      ph1       vcm       0    sg13_lv_nmos w=12u   l=0.3u  ng=2
-xtsmn     topn      ph2       sumn      0    sg13_lv_nmos w=40u   l=0.3u  ng=4
-xdumn     sumn      ph2b      sumn      0    sg13_lv_nmos w=20u   l=0.3u  ng=2
+xtcmp     topp      ph1b      cmi       vdd  sg13_lv_pmos w=12u   l=0.13u ng=2
+xtsmp     topp      ph2b      sump      vdd  sg13_lv_pmos w=40u   l=0.13u ng=4
+xdump     sump      ph2       sump      vdd  sg13_lv_pmos w=20u   l=0.13u ng=2
+xtcmn     topn      ph1b      cmi       vdd  sg13_lv_pmos w=12u   l=0.13u ng=2
+xtsmn     topn      ph2b      sumn      vdd  sg13_lv_pmos w=40u   l=0.13u ng=4
+xdumn     sumn      ph2       sumn      vdd  sg13_lv_pmos w=20u   l=0.13u ng=2
 xcfp      sump      v2p       cap_cmim w=8.11u l=8.11u
 xcfn      sumn      v2n       cap_cmim w=8.11u l=8.11u
-xrstpn    sump      rst       v2p       0    sg13_lv_nmos w=2u    l=0.3u  ng=1
-xrstpp    sump      rstb      v2p       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xrstnn    sumn      rst       v2n       0    sg13_lv_nmos w=2u    l=0.3u  ng=1
-xrstnp    sumn      rstb      v2n       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xrstpn    sump      rst       cmi       0    sg13_lv_nmos w=2u    l=0.3u  ng=1
+xrstpp    sump      rstb      cmi       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xrstnn    sumn      rst       cmi       0    sg13_lv_nmos w=2u    l=0.3u  ng=1
+xrstnp    sumn      rstb      cmi       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xrstvn    v2p       rst       v2n       0    sg13_lv_nmos w=2u    l=0.3u  ng=1
+xrstvp    v2p       rstb      v2n       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
 xcsp      topp      sampp     cap_cmim w=15.76u l=15.76u
 xcsn      topn      sampn     cap_cmim w=15.76u l=15.76u
 xhcmn     rhigh     ph2db     vcm       0    sg13_lv_nmos w=8u    l=0.3u  ng=1
@@ -120,12 +126,10 @@ cw_rlow   rlow      0         104f
 cw_v2p    v2p       0         60f
 cw_v2n    v2n       0         60f
 cw_cmfb   cmfb      0         33f
-cw_foldp  xota.foldp  0       55f
-cw_foldn  xota.foldn  0       57f
-cw_drnp   xota.drainp 0       39f
-cw_drnn   xota.drainn 0       39f
+cw_foldp  xota.foldp  0       94f
+cw_foldn  xota.foldn  0       96f
 cw_tail   xota.tail   0       93f
-cw_vcasc  xota.vcasc  0       54f
+cw_cmi    cmi         0       60f
 cw_vbp    xota.vbp    0       78f
 cw_sinkp  xota.sinkp  0       24f
 cw_sinkn  xota.sinkn  0       24f
