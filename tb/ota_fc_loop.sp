@@ -15,6 +15,7 @@ ota_fc_loop   Loop gain of the second integrator by Tian's method
 .param vcm    = {vdd/2}
 .param vref   = 0.24
 .param rdc    = 1g
+.param rsum   = 10meg
 * switch states, transfer phase first
 .param p1     = 0
 .param p2     = 1
@@ -58,13 +59,15 @@ vprbn     outn      v2n       dc 0 ac 0
 iprbn     0         outn      dc 0 ac 0
 
 * The summing nodes float in either phase, so the operating point is held by
-* resistors far too large to touch the loop above a few kHz. They return each
-* summing node to cmi plus half the output difference, which closes the loop
-* at DC without pulling the input common mode to vcm.
+* resistors far too large to touch the loop above a few hundred kHz. They
+* return each summing node to cmi plus half the output difference, which
+* closes the loop at DC without pulling the input common mode to vcm. Through
+* 1 GOhm the gate leakage of the input pair at ff_cold (about 0.5 nA) moved
+* the summing nodes 0.2 V below cmi, so these are 10 MOhm.
 edcp      dcp       0         value={v(cmi) + 0.5*(v(v2p) - v(v2n))}
 edcn      dcn       0         value={v(cmi) - 0.5*(v(v2p) - v(v2n))}
-rdcp      dcp       sump      {rdc}
-rdcn      dcn       sumn      {rdc}
+rdcp      dcp       sump      {rsum}
+rdcn      dcn       sumn      {rsum}
 ecmdc     cmset     0         value={v(ib) + 0.5*(v(v2p)+v(v2n)) - v(vcm)}
 rcmdc     cmset     cmfb      {rdc}
 
