@@ -5,7 +5,7 @@
 import math
 import re
 
-from geoar import spice
+from geoar import shift, spice
 
 TB = spice.ROOT / "tb"
 
@@ -100,6 +100,20 @@ def run_deck(name, corner, cells, wanted):
     return result
 
 
+def shift_ratio(corner, cells):
+    """Mean ratio of the six steps of the shift deck, from its samples file.
+
+    The file is removed first, because a failed run would leave an older
+    one in the same folder.
+    """
+    samples = corner["dir"] / "params" / shift.SAMPLES
+    if samples.exists():
+        samples.unlink()
+    run_deck("shift", corner, cells, [])
+    v2, step = shift.read(samples)
+    return shift.figures(v2, step)["ratio_mean"]
+
+
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
@@ -134,8 +148,7 @@ def corner_parameters(corner):
     values["dac_delay"] = dac["delay_t"]
     sources["dac_delay"] = "tb/rdac_step.sp, rdac and ct_integrator %s" % view("rdac")
 
-    shift = run_deck("shift", corner, cells, ["ratio_mean", "error_pct"])
-    values["shift_ratio"] = shift["ratio_mean"]
+    values["shift_ratio"] = shift_ratio(corner, cells)
     sources["shift_ratio"] = "tb/shift.sp, mean of six steps, sc_integrator %s" \
         % view("sc_integrator")
 

@@ -194,86 +194,47 @@ xquant    qp qn clkc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 refp refn vdd 0 qua
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
-* Comparator instant n falls at (n + 1) T, so with first = 10 the mid code
-* before the steps is read at instant 9, the steps at 10 to 17 and the mid
-* code after the last pair at 18.
+* Comparator instant n falls at (n + 1) T. With first = 10, instants 7 to 9
+* follow the release at mid code, 10 to 17 the three pairs of steps with a
+* mid-code cycle after each, and 18 to 20 mid code again. geoar/shift.py takes
+* the error from the samples file.
 .control
 save v(vdd) v(v2p) v(v2n) v(clkc) v(xquant.t0) v(xquant.t9)
-tran 0.5n 597.75n
+tran 0.5n 660.25n
 let v2 = v(v2p) - v(v2n)
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 
+* A measure that finds no event leaves its result as it was, so each result
+* starts at an impossible value and the run stops if one still holds it.
+let lost = 0
+
 * v2 at each comparator instant
-meas tran v2_mid0 find v2 when v(clkc)=half rise=9
-meas tran v2_up1  find v2 when v(clkc)=half rise=10
-meas tran v2_dn1  find v2 when v(clkc)=half rise=11
-meas tran v2_mid1 find v2 when v(clkc)=half rise=12
-meas tran v2_up2  find v2 when v(clkc)=half rise=13
-meas tran v2_dn2  find v2 when v(clkc)=half rise=14
-meas tran v2_mid2 find v2 when v(clkc)=half rise=15
-meas tran v2_up3  find v2 when v(clkc)=half rise=16
-meas tran v2_dn3  find v2 when v(clkc)=half rise=17
-meas tran v2_mid3 find v2 when v(clkc)=half rise=18
+foreach n 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let v2_$n = 1e30
+  meas tran v2_$n find v2 when v(clkc)=half rise=$n
+  if v2_$n > 1e29
+    echo "error: v2 found no comparator instant $n"
+    let lost = lost + 1
+  end
+end
 
 * quantizer step D from the ladder taps
-meas tran tap9 avg v(xquant.t9) from=562.5n to=593.75n
-meas tran tap0 avg v(xquant.t0) from=562.5n to=593.75n
+foreach k 0 9
+  let tap$k = 1e30
+  meas tran tap$k avg v(xquant.t$k) from=562.5n to=593.75n
+  if tap$k > 1e29
+    echo "error: no average of ladder tap $k"
+    let lost = lost + 1
+  end
+end
+if lost > 0
+  quit 1
+end
 let step = 2*(tap9 - tap0)/9
+print step
 
-* An offset of the amplifier or of the switch charge adds the same step to
-* v2 in every cycle, which the open integrator of this bench never removes.
-* The mid-code cycle after each pair measures that drift, and it is taken
-* out of both steps of the pair. v2 falls by 2 D for each position of p.
-let drift1 = v2_mid1 - v2_dn1
-let drift2 = v2_mid2 - v2_dn2
-let drift3 = v2_mid3 - v2_dn3
-let worst = 0
-let total = 0
-let ratio = -(v2_up1 - v2_mid0 - drift1)/(2*step*(1))
-let total = total + ratio
-if abs(ratio - 1) > worst
-  let worst = abs(ratio - 1)
-end
-let ratio = -(v2_dn1 - v2_up1 - drift1)/(2*step*(-1))
-let total = total + ratio
-if abs(ratio - 1) > worst
-  let worst = abs(ratio - 1)
-end
-let ratio = -(v2_up2 - v2_mid1 - drift2)/(2*step*(2))
-let total = total + ratio
-if abs(ratio - 1) > worst
-  let worst = abs(ratio - 1)
-end
-let ratio = -(v2_dn2 - v2_up2 - drift2)/(2*step*(-2))
-let total = total + ratio
-if abs(ratio - 1) > worst
-  let worst = abs(ratio - 1)
-end
-let ratio = -(v2_up3 - v2_mid2 - drift3)/(2*step*(3))
-let total = total + ratio
-if abs(ratio - 1) > worst
-  let worst = abs(ratio - 1)
-end
-let ratio = -(v2_dn3 - v2_up3 - drift3)/(2*step*(-3))
-let total = total + ratio
-if abs(ratio - 1) > worst
-  let worst = abs(ratio - 1)
-end
-let error_pct = 100*worst
-echo "error_pct = $&error_pct"
-
-* mean ratio of the six steps, for the model
-let ratio_mean = total/6
-echo "ratio_mean = $&ratio_mean"
-let drift = abs(drift1)
-if abs(drift2) > drift
-  let drift = abs(drift2)
-end
-if abs(drift3) > drift
-  let drift = abs(drift3)
-end
-let drift_mv = 1000*drift
-echo "drift_mv = $&drift_mv"
+* samples for geoar/shift.py
+print v2_7 v2_8 v2_9 v2_10 v2_11 v2_12 v2_13 v2_14 v2_15 v2_16 v2_17 v2_18 v2_19 v2_20 step > shift_samples.txt
 .endc
 
 .end

@@ -65,3 +65,32 @@ def test_nan_figure_fails(tmp_path, monkeypatch):
 def test_netlist_without_cells_fails(tmp_path):
     with pytest.raises(params.ParameterError, match="lacks"):
         params.corner_parameters(corner(tmp_path))
+
+
+def shift_samples(step_ratio):
+    codes = {10: 1, 11: -1, 13: 2, 14: -2, 16: 3, 17: -3}
+    v2, lines = 0.01, []
+    for n in range(7, 21):
+        v2 += -0.12 * codes.get(n, 0) * step_ratio - 0.2e-3
+        lines.append("v2_%d = %.9e" % (n, v2))
+    return "\n".join(lines + ["step = 0.06"]) + "\n"
+
+
+def test_shift_ratio_from_the_samples_file(tmp_path, monkeypatch):
+    def run(text, folder, name):
+        (folder / "shift_samples.txt").write_text(shift_samples(0.99))
+        return "v2_7 = 0.01\n"
+
+    monkeypatch.setattr(params.spice, "run", run)
+    monkeypatch.setattr(params, "deck_text", lambda *args: "deck")
+    (tmp_path / "params").mkdir()
+    assert params.shift_ratio(corner(tmp_path), set()) == pytest.approx(0.99)
+
+
+def test_shift_ratio_ignores_an_older_file(tmp_path, monkeypatch):
+    (tmp_path / "params").mkdir()
+    (tmp_path / "params" / "shift_samples.txt").write_text(shift_samples(1.0))
+    monkeypatch.setattr(params.spice, "run", lambda *args: "step = 0.06\n")
+    monkeypatch.setattr(params, "deck_text", lambda *args: "deck")
+    with pytest.raises(params.shift.ShiftError, match="cannot read"):
+        params.shift_ratio(corner(tmp_path), set())
