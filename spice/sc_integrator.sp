@@ -74,8 +74,12 @@ xrstpn    sump      rst       cmi       vss  sg13_lv_nmos w=2u    l=0.3u  ng=1
 xrstpp    sump      rstb      cmi       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
 xrstnn    sumn      rst       cmi       vss  sg13_lv_nmos w=2u    l=0.3u  ng=1
 xrstnp    sumn      rstb      cmi       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xrstvn    v2p       rst       v2n       vss  sg13_lv_nmos w=2u    l=0.3u  ng=1
-xrstvp    v2p       rstb      v2n       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+
+* The amplifier sees no differential input in reset, so only the short
+* brings v2 to zero. It must do so before the transfer that follows an
+* overrange reset, which leaves it about 10 ns.
+xrstvn    v2p       rst       v2n       vss  sg13_lv_nmos w=16u   l=0.3u  ng=2
+xrstvp    v2p       rstb      v2n       vdd  sg13_lv_pmos w=16u   l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Sampling capacitors

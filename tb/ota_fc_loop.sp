@@ -98,8 +98,8 @@ xrstpn    sump      rst       cmi       0    sg13_lv_nmos w=2u    l=0.3u  ng=1
 xrstpp    sump      rstb      cmi       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
 xrstnn    sumn      rst       cmi       0    sg13_lv_nmos w=2u    l=0.3u  ng=1
 xrstnp    sumn      rstb      cmi       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xrstvn    v2p       rst       v2n       0    sg13_lv_nmos w=2u    l=0.3u  ng=1
-xrstvp    v2p       rstb      v2n       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xrstvn    v2p       rst       v2n       0    sg13_lv_nmos w=16u   l=0.3u  ng=2
+xrstvp    v2p       rstb      v2n       vdd  sg13_lv_pmos w=16u   l=0.13u ng=2
 xcsp      topp      sampp     cap_cmim w=15.76u l=15.76u
 xcsn      topn      sampn     cap_cmim w=15.76u l=15.76u
 xhcmn     rhigh     ph2db     vcm       0    sg13_lv_nmos w=8u    l=0.3u  ng=1
