@@ -28,7 +28,7 @@ xrefb     vref      vrefg     vss       vss  sg13_lv_nmos w=1u    l=0.5u ng=1
 xcmsrc    cmi       vbp       vdd       vdd  sg13_lv_pmos w=24u   l=0.3u ng=4   $ four times xbiasp
 xcmin     cmi       cmi       cmtail    vss  sg13_lv_nmos w=8.4u  l=0.18u ng=1  $ one finger of xinp
 xcmtail   cmtail    cmtail    vss       vss  sg13_lv_nmos w=24u   l=0.5u ng=4   $ four times xbias
-xcmdec    vss       cmi       vss       vss  sg13_lv_nmos w=10u   l=4u   ng=2   $ about 0.5 pF
+xcmdec    cmi       vss       cap_cmim w=18.3u l=18.3u                          $ 0.5 pF
 
 * ------------------------------------------------------------------------------
 * Input pair and fold
