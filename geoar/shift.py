@@ -10,25 +10,27 @@ import sys
 
 SAMPLES = "shift_samples.txt"
 
-INSTANTS = range(7, 21)
+INSTANTS = range(7, 25)
 
 # An offset of ota_fc or of the switch charge moves v2 by the same amount in
 # every transfer, because the integrator of the bench is open. Only the quiet
 # transfers before the steps measure it, since a residue of the steps still
 # settles in the cycles after them. The transfer into instant 8 still carries
 # the release from reset, 0.5 to 0.9 mV off the later quiet transfers at tt and
-# ss_hot, so the drift is taken from the transfer into instant 9 alone.
+# ss_hot, so the drift is taken from the transfer into instant 9 alone. The
+# resets before the second and third pair only keep v2 in the window; each of
+# those pairs starts two transfers after its release.
 BEFORE = (8, 9)
-AFTER = (18, 20)
+AFTER = (22, 24)
 
 # shift code p of each stepped transfer, in the order of the pattern
 STEPS = [
     ("up1",   10,  1),
     ("down1", 11, -1),
-    ("up2",   13,  2),
-    ("down2", 14, -2),
-    ("up3",   16,  3),
-    ("down3", 17, -3),
+    ("up2",   15,  2),
+    ("down2", 16, -2),
+    ("up3",   20,  3),
+    ("down3", 21, -3),
 ]
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")

@@ -59,9 +59,17 @@ rv1p      vcm       v1p       {rv1}
 rv1n      vcm       v1n       {rv1}
 
 * Integrator reset until cycle 7. The bias takes about 200 ns to settle at
-* ss_cold, and the steps measured before that were up to 12% off.
-vrst      rsts      0         pwl(0 0 {tramp} {vdd} {7*tclk+5n} {vdd} {7*tclk+5.1n} 0)
-vrstb     rstbs     0         pwl(0 0 {7*tclk+5n} 0 {7*tclk+5.1n} {vdd})
+* ss_cold, and the steps measured before that were up to 12% off. The reset
+* acts again for one cycle before the second and the third pair of steps.
+* The integrator of the bench is open, so with mismatch the offset of ota_fc
+* walks v2 by up to 50 mV a transfer, and without the resets the last steps
+* ran out of the window where the loop keeps v2.
+vrst      rsts      0         pwl(0 0 {tramp} {vdd} {7*tclk+5n} {vdd} {7*tclk+5.1n} 0
++                             {(first+2)*tclk+5n} 0 {(first+2)*tclk+5.1n} {vdd} {(first+3)*tclk+5n} {vdd} {(first+3)*tclk+5.1n} 0
++                             {(first+7)*tclk+5n} 0 {(first+7)*tclk+5.1n} {vdd} {(first+8)*tclk+5n} {vdd} {(first+8)*tclk+5.1n} 0)
+vrstb     rstbs     0         pwl(0 0 {7*tclk+5n} 0 {7*tclk+5.1n} {vdd}
++                             {(first+2)*tclk+5n} {vdd} {(first+2)*tclk+5.1n} 0 {(first+3)*tclk+5n} 0 {(first+3)*tclk+5.1n} {vdd}
++                             {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0 {(first+8)*tclk+5n} 0 {(first+8)*tclk+5.1n} {vdd})
 rrst      rsts      rst       {rlogic}
 rrstb     rstbs     rstb      {rlogic}
 
@@ -71,8 +79,9 @@ rrstb     rstbs     rstb      {rlogic}
 * The code has 16 + p ones. For p from -3 to +3 only bits 13 to 18 move, so the
 * others are tied. The register takes the next code on clkl and drives the
 * array 1.5 ns later with 0.1 ns edges, which is the latest the logic allows.
-* From cycle first, after three cycles at mid code, steps of +1, -1, +2, -2,
-* +3 and -3 positions follow, each pair with a cycle at mid code after it.
+* From cycle first, after three cycles at mid code, come steps of +1 and -1
+* position, a reset cycle and two at mid code, steps of +2 and -2, a reset
+* cycle and two at mid code, steps of +3 and -3, and three cycles at mid code.
 rd0       vdd       d0        {rlogic}
 rdb0      0         db0       {rlogic}
 rd1       vdd       d1        {rlogic}
@@ -126,12 +135,12 @@ rdb30     vdd       db30      {rlogic}
 rd31      0         d31       {rlogic}
 rdb31     vdd       db31      {rlogic}
 
-vnext13   next13    0         pwl(0 {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0 {(first+8)*tclk+5n} 0 {(first+8)*tclk+5.1n} {vdd})
-vnext14   next14    0         pwl(0 {vdd} {(first+4)*tclk+5n} {vdd} {(first+4)*tclk+5.1n} 0 {(first+5)*tclk+5n} 0 {(first+5)*tclk+5.1n} {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0 {(first+8)*tclk+5n} 0 {(first+8)*tclk+5.1n} {vdd})
-vnext15   next15    0         pwl(0 {vdd} {(first+1)*tclk+5n} {vdd} {(first+1)*tclk+5.1n} 0 {(first+2)*tclk+5n} 0 {(first+2)*tclk+5.1n} {vdd} {(first+4)*tclk+5n} {vdd} {(first+4)*tclk+5.1n} 0 {(first+5)*tclk+5n} 0 {(first+5)*tclk+5.1n} {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0 {(first+8)*tclk+5n} 0 {(first+8)*tclk+5.1n} {vdd})
-vnext16   next16    0         pwl(0 0 {first*tclk+5n} 0 {first*tclk+5.1n} {vdd} {(first+1)*tclk+5n} {vdd} {(first+1)*tclk+5.1n} 0 {(first+3)*tclk+5n} 0 {(first+3)*tclk+5.1n} {vdd} {(first+4)*tclk+5n} {vdd} {(first+4)*tclk+5.1n} 0 {(first+6)*tclk+5n} 0 {(first+6)*tclk+5.1n} {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0)
-vnext17   next17    0         pwl(0 0 {(first+3)*tclk+5n} 0 {(first+3)*tclk+5.1n} {vdd} {(first+4)*tclk+5n} {vdd} {(first+4)*tclk+5.1n} 0 {(first+6)*tclk+5n} 0 {(first+6)*tclk+5.1n} {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0)
-vnext18   next18    0         pwl(0 0 {(first+6)*tclk+5n} 0 {(first+6)*tclk+5.1n} {vdd} {(first+7)*tclk+5n} {vdd} {(first+7)*tclk+5.1n} 0)
+vnext13   next13    0         pwl(0 {vdd} {(first+11)*tclk+5n} {vdd} {(first+11)*tclk+5.1n} 0 {(first+12)*tclk+5n} 0 {(first+12)*tclk+5.1n} {vdd})
+vnext14   next14    0         pwl(0 {vdd} {(first+6)*tclk+5n} {vdd} {(first+6)*tclk+5.1n} 0 {(first+7)*tclk+5n} 0 {(first+7)*tclk+5.1n} {vdd} {(first+11)*tclk+5n} {vdd} {(first+11)*tclk+5.1n} 0 {(first+12)*tclk+5n} 0 {(first+12)*tclk+5.1n} {vdd})
+vnext15   next15    0         pwl(0 {vdd} {(first+1)*tclk+5n} {vdd} {(first+1)*tclk+5.1n} 0 {(first+2)*tclk+5n} 0 {(first+2)*tclk+5.1n} {vdd} {(first+6)*tclk+5n} {vdd} {(first+6)*tclk+5.1n} 0 {(first+7)*tclk+5n} 0 {(first+7)*tclk+5.1n} {vdd} {(first+11)*tclk+5n} {vdd} {(first+11)*tclk+5.1n} 0 {(first+12)*tclk+5n} 0 {(first+12)*tclk+5.1n} {vdd})
+vnext16   next16    0         pwl(0 0 {first*tclk+5n} 0 {first*tclk+5.1n} {vdd} {(first+1)*tclk+5n} {vdd} {(first+1)*tclk+5.1n} 0 {(first+5)*tclk+5n} 0 {(first+5)*tclk+5.1n} {vdd} {(first+6)*tclk+5n} {vdd} {(first+6)*tclk+5.1n} 0 {(first+10)*tclk+5n} 0 {(first+10)*tclk+5.1n} {vdd} {(first+11)*tclk+5n} {vdd} {(first+11)*tclk+5.1n} 0)
+vnext17   next17    0         pwl(0 0 {(first+5)*tclk+5n} 0 {(first+5)*tclk+5.1n} {vdd} {(first+6)*tclk+5n} {vdd} {(first+6)*tclk+5.1n} 0 {(first+10)*tclk+5n} 0 {(first+10)*tclk+5.1n} {vdd} {(first+11)*tclk+5n} {vdd} {(first+11)*tclk+5.1n} 0)
+vnext18   next18    0         pwl(0 0 {(first+10)*tclk+5n} 0 {(first+10)*tclk+5.1n} {vdd} {(first+11)*tclk+5n} {vdd} {(first+11)*tclk+5.1n} 0)
 
 aclk      [clkl]              [dclk]              bridge_in
 anext13   [next13]            [dnext13]           bridge_in
@@ -195,12 +204,12 @@ xquant    qp qn clkc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 refp refn vdd 0 qua
 * Control
 * ------------------------------------------------------------------------------
 * Comparator instant n falls at (n + 1) T. With first = 10, instants 7 to 9
-* follow the release at mid code, 10 to 17 the three pairs of steps with a
-* mid-code cycle after each, and 18 to 20 mid code again. geoar/shift.py takes
-* the error from the samples file.
+* follow the release at mid code, 10 and 11 take the first pair of steps, 15
+* and 16 the second, 20 and 21 the third, 12 and 17 are reset, and the rest
+* are at mid code. geoar/shift.py takes the error from the samples file.
 .control
 save v(vdd) v(v2p) v(v2n) v(clkc) v(xquant.t0) v(xquant.t9)
-tran 0.5n 660.25n
+tran 0.5n 785.25n
 let v2 = v(v2p) - v(v2n)
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 
@@ -209,7 +218,7 @@ let half = 0.5*v(vdd)[length(v(vdd))-1]
 let lost = 0
 
 * v2 at each comparator instant
-foreach n 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+foreach n 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   let v2_$n = 1e30
   meas tran v2_$n find v2 when v(clkc)=half rise=$n
   if v2_$n > 1e29
@@ -221,7 +230,7 @@ end
 * quantizer step D from the ladder taps
 foreach k 0 9
   let tap$k = 1e30
-  meas tran tap$k avg v(xquant.t$k) from=562.5n to=593.75n
+  meas tran tap$k avg v(xquant.t$k) from=687.5n to=718.75n
   if tap$k > 1e29
     echo "error: no average of ladder tap $k"
     let lost = lost + 1
@@ -234,7 +243,7 @@ let step = 2*(tap9 - tap0)/9
 print step
 
 * samples for geoar/shift.py
-print v2_7 v2_8 v2_9 v2_10 v2_11 v2_12 v2_13 v2_14 v2_15 v2_16 v2_17 v2_18 v2_19 v2_20 step > shift_samples.txt
+print v2_7 v2_8 v2_9 v2_10 v2_11 v2_12 v2_13 v2_14 v2_15 v2_16 v2_17 v2_18 v2_19 v2_20 v2_21 v2_22 v2_23 v2_24 step > shift_samples.txt
 .endc
 
 .end

@@ -68,9 +68,9 @@ def test_netlist_without_cells_fails(tmp_path):
 
 
 def shift_samples(step_ratio):
-    codes = {10: 1, 11: -1, 13: 2, 14: -2, 16: 3, 17: -3}
+    codes = {n: p for _, n, p in params.shift.STEPS}
     v2, lines = 0.01, []
-    for n in range(7, 21):
+    for n in params.shift.INSTANTS:
         v2 += -0.12 * codes.get(n, 0) * step_ratio - 0.2e-3
         lines.append("v2_%d = %.9e" % (n, v2))
     return "\n".join(lines + ["step = 0.06"]) + "\n"

@@ -12,19 +12,24 @@ from geoar import shift
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STEP = 0.06
-CODES = {10: 1, 11: -1, 13: 2, 14: -2, 16: 3, 17: -3}
+CODES = {10: 1, 11: -1, 15: 2, 16: -2, 20: 3, 21: -3}
+RESETS = {12: 0.4e-3, 17: -0.3e-3}
 
 
 def sequence(offset=0.0, gain=None, residue=None, start=0.011):
-    """v2 at instants 7 to 20 from the transfer of each cycle.
+    """v2 at instants 7 to 24 from the transfer of each cycle.
 
     gain maps an instant to the ratio of its step, residue an instant to an
-    extra change of v2 in that transfer.
+    extra change of v2 in that transfer. At the reset instants v2 holds what
+    the reset left.
     """
     gain = gain or {}
     residue = residue or {}
     v2 = {7: start}
-    for n in range(8, 21):
+    for n in range(8, 25):
+        if n in RESETS:
+            v2[n] = RESETS[n]
+            continue
         p = CODES.get(n, 0)
         v2[n] = v2[n - 1] - 2 * STEP * p * gain.get(n, 1.0) + offset + residue.get(n, 0.0)
     return v2
@@ -74,14 +79,14 @@ def test_residue_that_grows_with_the_step_stays():
 
 
 def test_drift_after_the_steps_is_only_printed():
-    residue = {19: 2e-3, 20: 2e-3}
+    residue = {23: 2e-3, 24: 2e-3}
     found = shift.figures(sequence(offset=0.5e-3, residue=residue), STEP)
     assert found["drift_mv"] == pytest.approx(0.5)
     assert found["drift_after_mv"] == pytest.approx(2.5)
     assert found["error_pct"] == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("first, second", [(10, 17), (17, 10), (11, 16), (16, 11)])
+@pytest.mark.parametrize("first, second", [(10, 21), (21, 10), (11, 20), (20, 11)])
 def test_worst_step_either_way(first, second):
     gain = {first: 1.005, second: 0.98}
     found = shift.figures(sequence(gain=gain), STEP)
@@ -93,7 +98,7 @@ def test_worst_step_either_way(first, second):
 
 @pytest.mark.parametrize("gain, expected", [(1.03, 3.0), (0.97, 3.0)])
 def test_sign_of_the_error(gain, expected):
-    found = shift.figures(sequence(gain={13: gain}), STEP)
+    found = shift.figures(sequence(gain={15: gain}), STEP)
     assert found["error_pct"] == pytest.approx(expected)
     assert found["ratio_up2"] == pytest.approx(gain)
     assert found["ratio_down2"] == pytest.approx(1)
@@ -101,9 +106,7 @@ def test_sign_of_the_error(gain, expected):
 
 def test_drift_from_the_quiet_cycles_before():
     # the first quiet cycles carry the offset, the later ones a larger drift
-    v2 = sequence(offset=1e-3)
-    for n in range(10, 21):
-        v2[n] += 0.5e-3 * (n - 9)
+    v2 = sequence(offset=1e-3, residue={n: 0.5e-3 for n in range(10, 25)})
     found = shift.figures(v2, STEP)
     assert found["drift_mv"] == pytest.approx(1.0)
     assert found["drift_after_mv"] == pytest.approx(1.5)
@@ -114,7 +117,7 @@ def test_drift_from_the_quiet_cycles_before():
 def test_release_from_reset_is_left_out():
     # the first transfer after the release lands 0.8 mV off the later ones
     v2 = sequence(offset=-0.1e-3)
-    for n in range(8, 21):
+    for n in range(8, 25):
         v2[n] += 0.8e-3
     found = shift.figures(v2, STEP)
     assert found["drift_mv"] == pytest.approx(-0.1)
@@ -177,7 +180,7 @@ def test_garbled_line_fails(bad):
         shift.parse("\n".join(lines))
 
 
-@pytest.mark.parametrize("extra", ["v2_7 = 0.01", "v2_21 = 0.01", "# comment"])
+@pytest.mark.parametrize("extra", ["v2_7 = 0.01", "v2_25 = 0.01", "# comment"])
 def test_extra_line_fails(extra):
     with pytest.raises(shift.ShiftError):
         shift.parse(text(sequence()) + extra + "\n")
