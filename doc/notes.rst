@@ -737,3 +737,152 @@ own for ota_fc that was tried on a branch and did not land. It is the next
 measurement on the way to shift_match at ss_cold: the drift after each pair,
 on the schematic and on the extracted cell, with that common mode and
 without it.
+
+25. Drift removal of the shift bench
+====================================
+
+The shift bench takes v2 at every comparator instant and leaves the
+arithmetic to geoar/shift.py, which runs after each run of the deck and is
+tested on known answers (tests/test_shift.py: a constant offset, a ratio error
+of 1%, a residue that grows with the step, the worst step in either order, a
+factor of two, and missing or garbled input). The drift of the open integrator
+is taken from a quiet transfer before the steps, not from the mid-code cycle
+after each pair, because that cycle still holds the residue of the step
+(design note 24). The first two transfers after a release from reset carry
+the release itself (0.3 to 0.9 mV off the later ones at tt and ss_hot), so
+the drift comes from the third.
+
+On the extracted integrator of the previous tree the change moved the error
+by -0.11 to +0.12% where the integrator settles (tt 1.03%, ss_hot 1.42%,
+ff_cold 1.23% against 0.91, 1.53 and 1.21%), and the drift before the steps
+and after them agreed within 0.06 mV. At ss_cold it gave 2.57% against 4.07%
+(`signoff sim signoff/geoar.toml shift --samples 0`, one corner each).
+
+With the mismatch of the new input stage (note 26) the drift reached
+-26 to +52 mV a transfer in 10 samples at tt. The open integrator then walked
+v2 beyond the window before the last pair, where the amplifier has lost its
+gain, and the worst sample gave 2.25% (3 sigma figure 2.62%, schematic).
+The loop keeps v2 inside the window, so the bench now resets the integrator
+for one cycle before the second and the third pair and starts each pair two
+transfers after the release. The same 10 samples then gave 0.14 to 1.03%,
+mean plus three sigma 1.44%, and the nominal figures did not move (tt 0.46%,
+ss_cold 1.36%, schematic, `signoff sim signoff/geoar.toml shift --samples
+10 --schematic` at tt and `--samples 0` at ss_cold).
+
+26. Input stage of ota_fc at its own common mode
+================================================
+
+The nmos input pair of ota_fc sat at vcm = vdd/2, which at ss, 1.08 V and
+-40 C left its tail node at 0.06 V (design note 18). The amplifier now makes
+its own input common mode, cmi, the top plates are precharged to cmi instead
+of vcm, and a reset ties both summing nodes to cmi and shorts v2p to v2n,
+because the input and output common modes differ. Two input stages were
+built for it and compared by one run of the shift bench on the schematic at
+ss_cold.
+
+A, pmos pair near a fifth of the supply
+---------------------------------------
+
+A pmos pair folded onto nmos sinks takes cmi = vdd/5 from a divider of five
+rppd units, which nmos top-plate switches pass with full overdrive. The
+trials, all on the schematic:
+
+* First cut, with the whole fold sink under the common-mode feedback and cmi
+  from 10 uA into 24 kOhm: the sinks loaded cmfb with four times the gate
+  area of the old sinks, the output common mode stayed at vdd for seven
+  cycles after the release, and the shift error at ss_cold was 34% (drift
+  removal of design note 24).
+* A fixed part of each sink at the gate voltage of ib and the rest under the
+  common-mode feedback: at ss_cold the pmos mirrors gave 35% less current
+  than the nmos ones, the fixed part took it all and the outputs sat at 0.15
+  to 0.35 V. 6.3%.
+* The final cut below: the fixed sinks mirror a pmos current through a diode
+  of their own (vfold) and carry about 60% of the fold current, pmos input
+  cascodes with their gates on vss keep the pair's output conductance off the
+  fold nodes, and the pair runs at 350 uA a side. Gain 65.7 to 74.1 dB, loop
+  crossover 69 to 87 MHz with 81 to 92 deg (ota_fc, ota_fc_loop at the four
+  corners). Shift error with the bench of note 25 (before the resets between
+  pairs): 3.62% at ss_cold, 0.36% at tt. Each step back toward zero lost 4 to
+  16 mV, which settled with a time constant of about 9 ns, the slow pmos
+  cascode booster (a 1u/0.5u common-source stage into the gate of an 80 um
+  cascode).
+
+The netlist lines of that cut that differ from the old ota_fc:
+
+::
+
+  xfoldsrc  vfold     vbp       vdd       vdd  sg13_lv_pmos w=6u    l=0.3u ng=1
+  xfolddio  vfold     vfold     vss       vss  sg13_lv_nmos w=6u    l=0.5u ng=1
+  xrefb     vref      vrefg     vss       vss  sg13_lv_nmos w=0.5u  l=0.5u ng=1
+  xcmir1    vdd       cmi1      vss            rppd w=0.5u l=40u b=0
+  (xcmir2 to xcmir4 the same in series, xcmir5 from cmi to vss)
+  xcmidec   vdd       cmi       vdd       vdd  sg13_lv_pmos w=10u   l=5u   ng=2
+  xtail     tail      vbp       vdd       vdd  sg13_lv_pmos w=312u  l=0.3u  ng=52
+  xinp      drainn    inp       tail      vdd  sg13_lv_pmos w=280u  l=0.13u ng=20
+  xicp      foldp     vss       drainp    vdd  sg13_lv_pmos w=280u  l=0.13u ng=20
+  xfoldp    foldp     vfold     vss       vss  sg13_lv_nmos w=120u  l=0.5u  ng=20
+  xsinkp    foldp     cmfb      vss       vss  sg13_lv_nmos w=114u  l=0.5u  ng=19
+  xsrcp     srcp      vbp       vdd       vdd  sg13_lv_pmos w=48u   l=0.3u  ng=8
+  xpcp      outp      pgatep    srcp      vdd  sg13_lv_pmos w=80u   l=0.3u  ng=8
+  xncp      outp      ngatep    foldp     vss  sg13_lv_nmos w=60u   l=0.5u  ng=6
+  xpbfp     vdd       srcp      levelp    vss  sg13_lv_nmos w=2u    l=0.3u ng=1
+  xpbcsp    pgatep    levelp    vdd       vdd  sg13_lv_pmos w=1u    l=0.5u ng=1
+  (xinn, xicn and the n side the same, the boosters as before on foldp, srcp)
+
+with nmos top-plate switches of 12u/0.3u (ph1 to cmi, ph2 to the summing
+node), 6u/0.3u dummies, and the reset of sc_integrator as in B.
+
+B, nmos pair near 0.8 V
+-----------------------
+
+The nmos pair stays and drains straight into the fold nodes, without the
+input cascode, whose gate could not follow a higher common mode. cmi comes
+from a replica stack, a copy of the bias diode under one finger of the input
+pair fed by four times the pmos bias current, so it sits at the tail's gate
+voltage plus one input gate-source voltage (0.79 V at tt, 0.90 V at ss_cold)
+and rises with the thresholds where the pmos top-plate switches need it. The
+tail has the 6 um fingers of the bias diode, because wider fingers have a
+lower threshold and at 21 um the tail took 87 times ib at ss_cold against
+66 at tt. The trials:
+
+* A replica stack at the bias current with 2 pF of decoupling: cmi was still
+  at 0.58 V at cycle 9 of the shift bench and the error at ss_cold was 36%.
+* The stack at four times the bias current with 0.5 pF, and the pair at half
+  its old width (67.5u/0.18u), which halves its drain load on the fold node:
+  1.68% at ss_cold with the bench of note 25 (2.08% with that of note 24),
+  0.45% at tt.
+* A divider at 0.7 vdd for cmi instead of the stack: the output common mode
+  was upset after the reset and large steps settled in about 7 ns against
+  1.5 ns. 8.6% at ss_cold (bench of note 24).
+
+B was kept, at 1.68% against 3.62% for A. Two changes followed it: the short
+of v2 in reset went from 2 um to 16 um, since the amplifier does not drive v2
+to zero while both summing nodes sit at cmi and the overrange reset leaves
+about 10 ns, and cmi keeps its MIM decoupling, because an nmos MOS capacitor
+of the same value in its place lost 4 mV on the first step back at ss_cold
+(2.79% against 1.35%). The lines of B that differ from the old ota_fc:
+
+::
+
+  xcmsrc    cmi       vbp       vdd       vdd  sg13_lv_pmos w=24u   l=0.3u ng=4
+  xcmin     cmi       cmi       cmtail    vss  sg13_lv_nmos w=8.4u  l=0.18u ng=1
+  xcmtail   cmtail    cmtail    vss       vss  sg13_lv_nmos w=24u   l=0.5u ng=4
+  xcmdec    cmi       vss       cap_cmim w=18.3u l=18.3u
+  xtail     tail      ib        vss       vss  sg13_lv_nmos w=360u  l=0.5u ng=60
+  xinp      foldp     inp       tail      vss  sg13_lv_nmos w=67.5u l=0.18u ng=8
+  xinn      foldn     inn       tail      vss  sg13_lv_nmos w=67.5u l=0.18u ng=8
+
+The operating point of the ota_fc bench (schematic) puts the tail 0.29 V and
+the pair 0.45 V above their saturation voltages at ss_cold, and 0.26 V and
+0.72 V at ff_cold. The fold sources still sit at the edge of saturation, as
+they did before (+28 mV at ss_cold, -8 mV at ff_cold, about zero at tt and
+ss_hot), because the pmos booster holds the fold node 0.14 to 0.19 V below
+vdd. A narrower booster stage (1u/0.5u for 1.6u/0.5u) gave them 57 to 83 mV
+but cost 2 to 5 dB of gain (59.4 dB at ss_hot) and raised the output
+common-mode error to 75 mV at ff_cold, so it was not kept.
+
+Schematic figures of B in its final form: gain 67.8, 64.8, 74.0 and 69.3 dB
+at tt, ss_hot, ss_cold and ff_cold; loop crossover 52 to 71 MHz with 76 to
+85 deg, common-mode margin 88 to 96 deg and hold-phase margin 65 to 74 deg;
+shift error 0.46% at tt and 1.36% at ss_cold with the bench of note 25, and
+1.44% for the mismatch row (10 samples at tt).

@@ -8,8 +8,13 @@
 * Bias
 * ------------------------------------------------------------------------------
 xbias     ib        ib        vss       vss  sg13_lv_nmos w=6u    l=0.5u ng=1
-xbiasn    vbp       ib        vss       vss  sg13_lv_nmos w=6u    l=0.5u ng=1
-xbiasp    vbp       vbp       vdd       vdd  sg13_lv_pmos w=6u    l=0.3u ng=1
+* The pmos bias comes from four tail fingers whose drain a copy of one input
+* finger holds at the tail voltage, so the fold sources track the pair's
+* current at every corner. A plain mirror with its drain at vbp gave 1.34 ib
+* at tt and 1.18 ib at ss_cold, which left the output branches 99 and 28 uA.
+xbiasn    nbias     ib        vss       vss  sg13_lv_nmos w=24u   l=0.5u ng=4
+xbiascas  vbp       cmi       nbias     vss  sg13_lv_nmos w=8.4u  l=0.18u ng=1
+xbiasp    vbp       vbp       vdd       vdd  sg13_lv_pmos w=18u   l=0.3u ng=3
 
 * booster reference. xrefb is half as wide as first drawn, which raises the
 * reference and gives the sinks more headroom at ss_hot.
@@ -25,7 +30,7 @@ xrefb     vref      vrefg     vss       vss  sg13_lv_nmos w=1u    l=0.5u ng=1
 * sits at its own gate voltage and stays saturated at every corner, and cmi
 * rises with the thresholds at ss and -40 C, where the pmos top-plate switches
 * need it most.
-xcmsrc    cmi       vbp       vdd       vdd  sg13_lv_pmos w=24u   l=0.3u ng=4   $ four times xbiasp
+xcmsrc    cmi       vbp       vdd       vdd  sg13_lv_pmos w=24u   l=0.3u ng=4   $ four fingers of xbiasp
 xcmin     cmi       cmi       cmtail    vss  sg13_lv_nmos w=8.4u  l=0.18u ng=1  $ one finger of xinp
 xcmtail   cmtail    cmtail    vss       vss  sg13_lv_nmos w=24u   l=0.5u ng=4   $ four times xbias
 xcmdec    cmi       vss       cap_cmim w=18.3u l=18.3u                          $ 0.5 pF
@@ -38,8 +43,10 @@ xcmdec    cmi       vss       cap_cmim w=18.3u l=18.3u                          
 xtail     tail      ib        vss       vss  sg13_lv_nmos w=360u  l=0.5u ng=60
 xinp      foldp     inp       tail      vss  sg13_lv_nmos w=67.5u l=0.18u ng=8   $ half the drain load on the fold node
 xinn      foldn     inn       tail      vss  sg13_lv_nmos w=67.5u l=0.18u ng=8
-xsrcp     foldp     vbp       vdd       vdd  sg13_lv_pmos w=220u  l=0.3u ng=16
-xsrcn     foldn     vbp       vdd       vdd  sg13_lv_pmos w=220u  l=0.3u ng=16
+* 28 fingers of the bias diode's 6 um carry the pair's 30 tail fingers and
+* about 8 more for the output branch, the current of the sinks at cmfb = ib.
+xsrcp     foldp     vbp       vdd       vdd  sg13_lv_pmos w=204u  l=0.3u ng=34
+xsrcn     foldn     vbp       vdd       vdd  sg13_lv_pmos w=204u  l=0.3u ng=34
 
 * ------------------------------------------------------------------------------
 * Output branches
