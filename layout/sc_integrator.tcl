@@ -3,17 +3,20 @@
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
-# Switch sizes
+# Device sizes
 # ------------------------------------------------------------------------------
 # Total w and l in um and the number of gates, one entry for each mirrored
-# pair (xtcmp and xtcmn share xtcm). xdrvp and xdrvn are the pmos and nmos of
-# the 64 shift unit drivers.
-array set switch {
-    xtcm     {12    0.3   2}
-    xtsm     {40    0.3   4}
-    xdum     {20    0.3   2}
+# pair (xtcmp and xtcmn share xtcm, xinp and xinn share xin). xrstn and xrstp
+# are the reset gates of the summing nodes, xrstvn and xrstvp the short of
+# v2. xdrvp and xdrvn are the pmos and nmos of the 64 shift unit drivers.
+array set size {
+    xtcm     {12    0.13  2}
+    xtsm     {40    0.13  4}
+    xdum     {20    0.13  2}
     xrstn    {2     0.3   1}
     xrstp    {2     0.13  1}
+    xrstvn   {16    0.3   2}
+    xrstvp   {16    0.13  2}
     xsinn    {8     0.3   1}
     xsinp    {8     0.13  1}
     xshort   {40    0.3   4}
@@ -31,6 +34,35 @@ array set switch {
     xoutp    {1     0.13  1}
     xref     {0.5   0.13  1}
     xcmfb    {0.5   0.13  1}
+}
+
+# ota_fc
+array set size {
+    xbias    {6     0.5   1}
+    xbiasn   {6     0.5   1}
+    xbiasp   {6     0.3   1}
+    xrefp    {3     0.3   1}
+    xreft    {20    0.5   2}
+    xrefb    {1     0.5   1}
+    xcmsrc   {24    0.3   4}
+    xcmin    {8.4   0.18  1}
+    xcmtail  {24    0.5   4}
+    xcmdec   {10    4     2}
+    xtail    {360   0.5   60}
+    xin      {67.5  0.18  8}
+    xsrc     {220   0.3   16}
+    xpc      {40    0.3   4}
+    xnc      {45    0.5   6}
+    xsink    {48    0.5   8}
+    xnbt     {12    0.3   2}
+    xnbin    {12    0.5   2}
+    xnbref   {12    0.5   2}
+    xnbld    {24    1     2}
+    xnbdi    {24    1     2}
+    xpbf     {2     0.3   1}
+    xpbfs    {6     0.5   1}
+    xpbcs    {1.6   0.5   1}
+    xpbld    {6     1     1}
 }
 
 # ------------------------------------------------------------------------------
@@ -132,19 +164,20 @@ proc place {cell x y} {
 
 proc strip {x l nf i} { expr {$x + ($i - $nf / 2.0) * ($l + 0.38)} }
 
-# Finger widths follow the schematic. A half of an odd number of gates takes
-# fingers of half the width.
-proc whole {name} {
-    lassign $::switch($name) w l ng
-    list [grid [expr {double($w) / $ng}]] $ng $l
-}
-proc half {name} {
-    lassign $::switch($name) w l ng
-    if {$ng % 2} {
-        list [grid [expr {double($w) / $ng / 2}]] $ng $l
+# Finger widths follow the schematic. A device drawn as count units gives
+# each an equal share of its gates, and where the gates do not divide, each
+# unit takes all of them with fingers narrowed to match.
+proc cut {name count} {
+    lassign $::size($name) w l ng
+    if {$ng % $count} {
+        list [grid [expr {double($w) / $ng / $count}]] $l $ng
     } else {
-        list [grid [expr {double($w) / $ng}]] [expr {$ng / 2}] $l
+        list [grid [expr {double($w) / $ng}]] $l [expr {$ng / $count}]
     }
+}
+
+proc unit {type name count g a b} {
+    concat $type [cut $name $count] $g $a $b
 }
 
 # The generator puts the diffusion 0.095 um below the cell origin.
@@ -538,8 +571,8 @@ set right [expr {[column_x 18] + $plate}]
 # ==============================================================================
 # four drivers under each Cs and shift column, outer tracks on the upper rows
 
-lassign [whole xdrvp] width(p) gates(p) length(p)
-lassign [whole xdrvn] width(n) gates(n) length(n)
+lassign [cut xdrvp 1] width(p) length(p) gates(p)
+lassign [cut xdrvn 1] width(n) length(n) gates(n)
 
 array set line {-1.87 -2.2  -1.45 -0.3  1.45 0.3  1.87 2.2}
 set half 1.25
@@ -642,8 +675,7 @@ foreach side {p n} sign {-1 1} other {n p} {
         nmos xhcmn  ph2db  rhigh      vcm     \
         nmos xlcmn  ph2db  rlow       vcm     \
         nmos xlref  ph2d   rlow       refn    ] {
-        lassign [expr {$name in {xsinp xsinn} ? [whole $name] : [half $name]}] w nf l
-        lappend block($type) [list $type $w $l $nf $g $a $b]
+        lappend block($type) [unit $type $name [expr {$name in {xsinp xsinn} ? 1 : 2}] $g $a $b]
     }
     set floor [row floor:-50.0 [line_up [expr {$sign * 53.5}] $sign $block(nmos)] p]
     row floor:$floor [line_up [expr {$sign * 53.5}] $sign $block(pmos)] n
@@ -661,25 +693,20 @@ foreach net [concat $outer vcm vdd vss] {
 # ==============================================================================
 # rows up from the top plate buses, p side on the left, links at fixed x
 
-set swap {sump sumn topp topn v2p v2n drainn drainp foldn foldp sinkn sinkp
-          ngaten ngatep pgaten pgatep nbtailn nbtailp nbmirn nbmirp leveln levelp
-          refreshp refreshn}
+set swap {sump sumn topp topn v2p v2n foldn foldp sinkn sinkp ngaten ngatep
+          pgaten pgatep nbtailn nbtailp nbmirn nbmirp leveln levelp refreshp refreshn}
 set swap [concat $swap [lreverse $swap]]
-
-proc switch_unit {type name g a b} {
-    lassign [whole $name] w nf l
-    list $type $w $l $nf $g $a $b
-}
 
 array unset reach
 foreach {net x} {
-    sump -21.95  v2p -28.5  drainn -5.5  foldn -7.0  sinkn -8.5  ngaten -10.0
-    pgaten -11.5  topp -12.5  nbmirn -13.0  leveln -14.5  refreshp -11.0
+    sump -21.95  v2p -28.5  foldn -7.0  sinkn -8.5  ngaten -10.0  pgaten -11.5
+    topp -12.5  nbmirn -13.0  leveln -14.5  refreshp -11.0
 } {
     set reach($net) $x
     set reach([dict get $swap $net]) [expr {-$x}]
 }
-foreach {net x} {tail 16.0  vcasc 17.0  vbp 18.0  vref 20.0  vrefg 21.0  cmfb 2.0  shared 9.0} {
+set reach(cmtail) -5.5
+foreach {net x} {cmi 17.0  vbp 18.0  vref 20.0  vrefg 21.0  cmfb 2.0  shared 9.0} {
     set reach($net) [list -$x $x]
 }
 set global {ph1 -30.6  ph1b -31.2  ph2 -31.8  ph2b -32.4  rst -33.0  rstb -33.6  ib -34.2}
@@ -688,80 +715,77 @@ foreach net {vdd vss vcm} { set reach($net) [list -$edge($net) $edge($net)] }
 
 # summing node switches and resets, over the Cf column. A vss line on Metal3
 # runs between the top plate buses and the lowest strap of the row. Without
-# it the v2p strap ran 0.45 um beside the topp bus for 10 um, and the
-# extracted 1.65 fF from topp to v2p (0.66 fF on the n side) acted as extra
-# feedback capacitance. The line took both to 0.64 fF and the extracted
-# shift error at ss_hot from 2.63% to 2.26% (design note 18).
+# it a v2p strap ran 0.45 um beside the topp bus for 10 um, and the extracted
+# 1.65 fF from topp to v2p (0.66 fF on the n side) acted as extra feedback
+# capacitance (design note 18). The short of v2 sits with the output devices
+# of ota_fc, away from the top plates.
 set shield [expr {$topbus + 0.75}]
 hwire metal3 $shield -52.2 52.2
 lappend strap(vss) [list $shield -52.2 52.2]
 set floor $shield
 set floor [row floor:$floor [sides 8.0 [list \
-    [switch_unit nmos xtcm  ph1  topp vcm ] \
-    [switch_unit nmos xtsm  ph2  sump topp] \
-    [switch_unit nmos xdum  ph2b sump sump] \
-    [switch_unit nmos xrstn rst  v2p  sump]]] p]
-set floor [row floor:$floor [sides 24.0 [list [switch_unit pmos xrstp rstb v2p sump]]] n]
+    [unit pmos xtcm  1 ph1b topp cmi ] \
+    [unit pmos xtsm  1 ph2b sump topp] \
+    [unit pmos xdum  1 ph2  sump sump] \
+    [unit pmos xrstp 1 rstb cmi  sump]]] n]
+set floor [row floor:$floor [sides 24.0 [list [unit nmos xrstn 1 rst cmi sump]]] p]
 
 # ------------------------------------------------------------------------------
 # ota_fc
 # ------------------------------------------------------------------------------
-# input pair and tail, ABBA BAAB. Where a device has an even number of gates,
-# its drain, tail, sink or fold net takes the inner strips, which carry less
-# junction capacitance than the outer ones.
+# input pair ABBA BAAB with the tail beside it. Where a device has an even
+# number of gates, its tail, sink or fold net takes the inner strips, which
+# carry less junction capacitance than the outer ones.
 
-set floor [row floor:$floor [sides 0.5 {
-    {nmos 8.44  0.18 4  sump   tail   drainn}
-    {nmos 8.44  0.18 4  sumn   tail   drainp}
-    {nmos 8.44  0.18 4  sumn   tail   drainp}
-    {nmos 8.44  0.18 4  sump   tail   drainn}
-    {nmos 21.25 0.5  6  ib     vss    tail}
-}] p]
+set floor [row floor:$floor [sides 0.5 [list \
+    [unit nmos xin    4 sump   tail   foldn] \
+    [unit nmos xin    4 sumn   tail   foldp] \
+    [unit nmos xin    4 sumn   tail   foldp] \
+    [unit nmos xin    4 sump   tail   foldn] \
+    [unit nmos xtail  2 ib     vss    tail ]]] p]
 
-# current sinks ABBA BAAB, input cascodes, output cascodes
-set floor [row floor:$floor [sides 0.5 {
-    {nmos 6     0.5  2  cmfb   vss    sinkn}
-    {nmos 6     0.5  2  cmfb   vss    sinkp}
-    {nmos 6     0.5  2  cmfb   vss    sinkp}
-    {nmos 6     0.5  2  cmfb   vss    sinkn}
-    {nmos 8     0.13 4  vcasc  drainn foldn}
-    {nmos 7.5   0.5  6  ngaten v2p    sinkn}
-}] p]
+# current sinks ABBA BAAB, output cascodes, short of v2
+set floor [row floor:$floor [sides 0.5 [list \
+    [unit nmos xsink  4 cmfb   vss    sinkn] \
+    [unit nmos xsink  4 cmfb   vss    sinkp] \
+    [unit nmos xsink  4 cmfb   vss    sinkp] \
+    [unit nmos xsink  4 cmfb   vss    sinkn] \
+    [unit nmos xnc    1 ngaten v2p    sinkn] \
+    [unit nmos xrstvn 2 rst    v2p    v2n  ]]] p]
 
-# current sources ABBA BAAB, output cascodes
-set floor [row floor:$floor [sides 0.5 {
-    {pmos 13.75 0.3  4  vbp    vdd    foldn}
-    {pmos 13.75 0.3  4  vbp    vdd    foldp}
-    {pmos 13.75 0.3  4  vbp    vdd    foldp}
-    {pmos 13.75 0.3  4  vbp    vdd    foldn}
-    {pmos 10    0.3  4  pgaten v2p    foldn}
-}] n]
+# current sources ABBA BAAB, output cascodes, short of v2
+set floor [row floor:$floor [sides 0.5 [list \
+    [unit pmos xsrc   4 vbp    vdd    foldn] \
+    [unit pmos xsrc   4 vbp    vdd    foldp] \
+    [unit pmos xsrc   4 vbp    vdd    foldp] \
+    [unit pmos xsrc   4 vbp    vdd    foldn] \
+    [unit pmos xpc    1 pgaten v2p    foldn] \
+    [unit pmos xrstvp 2 rstb   v2p    v2n  ]]] n]
 
-# bias and cascode boosters
-set floor [row floor:$floor [concat [line_up -2.81 1 {
-    {pmos 3     0.3  1  vbp    vcasc  vdd}
-    {pmos 6     0.3  1  vbp    vbp    vdd}
-    {pmos 3     0.3  1  vbp    vrefg  vdd}
-}] [sides 3.9 {
-    {pmos 6     0.3  2  vbp    nbtailn vdd}
-    {pmos 6     0.5  2  sinkn  ngaten  nbtailn}
-    {pmos 6     0.5  2  vref   nbmirn  nbtailn}
-    {pmos 1.6   0.5  1  leveln pgaten  vdd}
-}]] n]
+# bias, input common-mode source and cascode boosters
+set floor [row floor:$floor [concat [line_up -3.49 1 [list \
+    [unit pmos xbiasp  1 vbp    vbp     vdd] \
+    [unit pmos xrefp   1 vbp    vrefg   vdd] \
+    [unit pmos xcmsrc  1 vbp    vdd     cmi]]] [sides 4.5 [list \
+    [unit pmos xnbt    1 vbp    nbtailn vdd    ] \
+    [unit pmos xnbin   1 sinkn  ngaten  nbtailn] \
+    [unit pmos xnbref  1 vref   nbmirn  nbtailn] \
+    [unit pmos xpbcs   1 leveln pgaten  vdd    ]]]] n]
 
-set floor [row floor:$floor [concat [line_up -8.84 1 {
-    {nmos 1     0.5  1  vrefg  vref   vss}
-    {nmos 6     0.5  1  ib     ib     vss}
-    {nmos 10    0.5  2  vrefg  vrefg  vref}
-    {nmos 6     0.5  1  ib     vbp    vss}
-    {nmos 0.4   3    1  vcasc  vcasc  tail}
-}] [sides 9.9 {
-    {nmos 12    1    2  nbmirn ngaten vss}
-    {nmos 12    1    2  nbmirn nbmirn vss}
-    {nmos 2     0.3  1  foldn  vdd    leveln}
-    {nmos 6     0.5  1  ib     leveln vss}
-    {nmos 6     1    1  ib     pgaten vss}
-}]] p]
+# bias, reference, input common-mode replica and its decoupling
+set floor [row floor:$floor [concat [line_up -12.67 1 [list \
+    [unit nmos xrefb   1 vrefg  vref    vss   ] \
+    [unit nmos xbias   1 ib     ib      vss   ] \
+    [unit nmos xreft   1 vrefg  vrefg   vref  ] \
+    [unit nmos xbiasn  1 ib     vbp     vss   ] \
+    [unit nmos xcmin   1 cmi    cmtail  cmi   ] \
+    [unit nmos xcmtail 1 cmtail vss     cmtail] \
+    [unit nmos xcmdec  1 cmi    vss     vss   ]]] [sides 13.7 [list \
+    [unit nmos xnbld   1 nbmirn ngaten  vss   ] \
+    [unit nmos xnbdi   1 nbmirn nbmirn  vss   ] \
+    [unit nmos xpbf    1 foldn  vdd     leveln] \
+    [unit nmos xpbfs   1 ib     leveln  vss   ] \
+    [unit nmos xpbld   1 ib     pgaten  vss   ]]]] p]
 
 # ------------------------------------------------------------------------------
 # sc_cmfb
@@ -771,14 +795,14 @@ set reach(v2p) [list -$v2line -4.0]
 set reach(v2n) [list $v2line 4.0]
 
 set floor [row floor:$floor [concat [list \
-    [concat [lrange [switch_unit nmos xref  ph1 shared ib  ] 0 3] -1.0 ph1 shared ib  ] \
-    [concat [lrange [switch_unit nmos xcmfb ph2 shared cmfb] 0 3]  1.0 ph2 shared cmfb] \
+    [concat [lrange [unit nmos xref  1 ph1 shared ib  ] 0 3] -1.0 ph1 shared ib  ] \
+    [concat [lrange [unit nmos xcmfb 1 ph2 shared cmfb] 0 3]  1.0 ph2 shared cmfb] \
 ] [sides 2.5 [list \
-    [switch_unit nmos xvcmn ph1 refreshp vcm] \
-    [switch_unit nmos xoutn ph2 refreshp v2p]]]] p]
+    [unit nmos xvcmn 1 ph1  refreshp vcm] \
+    [unit nmos xoutn 1 ph2  refreshp v2p]]]] p]
 set floor [row floor:$floor [sides 1.0 [list \
-    [switch_unit pmos xvcmp ph1b refreshp vcm] \
-    [switch_unit pmos xoutp ph2b refreshp v2p]]] n]
+    [unit pmos xvcmp 1 ph1b refreshp vcm] \
+    [unit pmos xoutp 1 ph2b refreshp v2p]]] n]
 
 # capacitor with its top plate out on one side and its bottom on the other
 proc cmfb_capacitor {x y sign top bottom} {
@@ -813,11 +837,11 @@ link sump -21.95 $exit
 link sumn 21.95 $exit
 link v2p -$v2line $v2jog
 link v2n $v2line $v2jog
-foreach net {drainn foldn sinkn ngaten pgaten topp nbmirn leveln} {
+foreach net {foldn sinkn ngaten pgaten topp nbmirn leveln} {
     link $net $reach($net)
     link [dict get $swap $net] $reach([dict get $swap $net])
 }
-foreach net {tail vcasc vbp vref vrefg} {
+foreach net {cmi cmtail vbp vref vrefg} {
     foreach x $reach($net) { link $net $x }
 }
 foreach {net x} $global {
