@@ -394,28 +394,31 @@ set samp(n)  -8.8
 
 proc column_x {c} { expr {($c - 8.5) * $::pitch} }
 
-# shift rows of each column pattern
-set pattern(a) {0 3 4 7}
+# Shift rows of each column pattern. The end units of a column hold Cs,
+# because the top plate strip runs on past the plates there, or stops short
+# above a dummy, and gives an end unit a different parasitic from one inside
+# the column. Pattern c is for the columns with a dummy in row 0.
+set pattern(a) {1 3 4 6}
 set pattern(b) {1 2 5 6}
+set pattern(c) {2 3 5 6}
 
 # p columns: pattern, dummy in row 0
 set cf 4
 set pcolumns {
-    0   b   1
+    0   c   1
     1   a   0
     2   b   0
     3   a   0
     5   a   0
     6   b   0
     7   a   0
-    8   b   1
+    8   c   1
 }
 set dummies {0 8 9 17}
 
 # Unit k sits in column order[k % 8]. Its row comes from k / 8, shifted by two
 # rows in the last four columns, so that codes below and above 16 hold as many
-# low rows as high ones. The top-bottom parasitic of a unit grows with its row
-# (0.35 to 0.55 fF), and an unbalanced split drifted v2 by 7 mV a cycle.
+# low rows as high ones.
 set order {3 5 2 6 1 7 0 8}
 set slots {-1.87 -1.45 1.45 1.87}
 
@@ -436,6 +439,12 @@ foreach {c kind dummy} $pcolumns {
         }
     }
 }
+
+# Every shift track runs up to the tab of the highest shift row, whatever the
+# row of its own unit. With tracks cut at their tabs the parasitic of a unit
+# grew with its row, from 0.35 to 0.55 fF, and the extracted shift error
+# grew with the step.
+set ceiling [expr {[tcl::mathfunc::max {*}$pattern(a) {*}$pattern(b) {*}$pattern(c)] * $pitch - 2.42}]
 
 # level where a track turns to its driver
 proc fan {offset} {
@@ -466,7 +475,7 @@ foreach unit $units {
             cs    { vwire metal4 $track [expr {$y - 2.42}] $samp($side) 0.2
                     square metal4 $track $samp($side) 0.15
                     square via3 $track $samp($side) 0.1 }
-            shift { vwire metal4 $track [expr {$y - 2.42}] [fan $offset] 0.2 }
+            shift { vwire metal4 $track $ceiling [fan $offset] 0.2 }
         }
     }
 }
