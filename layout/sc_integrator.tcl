@@ -217,7 +217,14 @@ proc gate {x yt l nf} {
 # A unit is {type w l nf x g a b}: centred on x, gate on net g, A strips on a
 # and B strips on b. Source and drain nets get Metal3 straps below the row,
 # gate nets above it. A strap spans its units and any x in reach(net), where a
-# Metal4 link will land.
+# Metal4 link will land. Right of the axis a unit with an even number of gates
+# takes its A and B taps at the opposite ends, so that both halves are mirror
+# images.
+#
+# Straps take levels in the order their nets appear, unless the row is given
+# a stack: for each side a list of levels out from the row, each a list of
+# nets, with - for an empty level. A net listed a second time gets a shield
+# strap there, which only its links join. Nets left out follow the stack.
 
 proc line_up {x dir units} {
     set placed {}
@@ -251,7 +258,16 @@ proc sides {start units} {
     concat $left [mirror $left]
 }
 
-proc row {base units {tapkind ""}} {
+proc extent {net side} {
+    upvar span span
+    global reach
+    set xs {}
+    if {[info exists span($net,$side)]} { lappend xs {*}$span($net,$side) }
+    if {[info exists reach($net)]} { lappend xs {*}$reach($net) }
+    list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+}
+
+proc row {base units {tapkind ""} {stack {}}} {
     global strap reach
     set below {}
     set above {}
@@ -261,9 +277,10 @@ proc row {base units {tapkind ""}} {
     foreach unit $units {
         lassign $unit type w l nf x g a b
         set half [expr {($nf * ($l + 0.38) + 0.3) / 2.0}]
-        set xa($unit) [expr {[strip $x $l $nf 0] - 0.3}]
-        set xb($unit) [expr {[strip $x $l $nf $nf] + 0.3}]
-        foreach net [list $a $b] where [list $xa($unit) $xb($unit)] {
+        set ends [list [expr {[strip $x $l $nf 0] - 0.3}] [expr {[strip $x $l $nf $nf] + 0.3}]]
+        if {$x > 0 && $nf % 2 == 0} { set ends [lreverse $ends] }
+        lassign $ends xa($unit) xb($unit)
+        foreach net [list $a $b] where $ends {
             if {$net ni $below} { lappend below $net }
             lappend span($net,below) $where
         }
@@ -274,14 +291,30 @@ proc row {base units {tapkind ""}} {
         set right [expr {max($right, $x + $half)}]
     }
 
-    # levels, shared by straps that do not overlap
+    # levels of the stack, then shared by straps that do not overlap
     foreach side {below above} {
         set levels($side) {}
+        set shields($side) {}
+        if {[dict exists $stack $side]} {
+            foreach group [dict get $stack $side] {
+                set n [llength $levels($side)]
+                set taken {}
+                foreach net $group {
+                    if {$net eq "-"} { continue }
+                    lassign [extent $net $side] x1 x2
+                    if {[info exists level($net,$side)]} {
+                        lappend shields($side) [list $net $n $x1 $x2]
+                    } else {
+                        set level($net,$side) [list $n $x1 $x2]
+                    }
+                    lappend taken $x1 $x2
+                }
+                lappend levels($side) $taken
+            }
+        }
         foreach net [set $side] {
-            set xs $span($net,$side)
-            if {[info exists reach($net)]} { lappend xs {*}$reach($net) }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            if {[info exists level($net,$side)]} { continue }
+            lassign [extent $net $side] x1 x2
             set n 0
             foreach taken $levels($side) {
                 set free 1
@@ -305,11 +338,14 @@ proc row {base units {tapkind ""}} {
     }
     set top [expr {$yb + $tallest}]
     foreach side {below above} {
-        foreach net [set $side] {
-            lassign $level($net,$side) n x1 x2
-            set y($net,$side) [expr {$side eq "below" ? $yb - 1.5 - 0.6 * $n : $top + 1.3 + 0.6 * $n}]
-            hwire metal3 $y($net,$side) $x1 $x2
-            lappend strap($net) [list $y($net,$side) $x1 $x2]
+        set pieces {}
+        foreach net [set $side] { lappend pieces [list $net {*}$level($net,$side)] }
+        foreach piece [concat $pieces $shields($side)] {
+            lassign $piece net n x1 x2
+            set height [expr {$side eq "below" ? $yb - 1.5 - 0.6 * $n : $top + 1.3 + 0.6 * $n}]
+            if {![info exists y($net,$side)]} { set y($net,$side) $height }
+            hwire metal3 $height $x1 $x2
+            lappend strap($net) [list $height $x1 $x2]
         }
     }
 
@@ -483,11 +519,14 @@ foreach unit $units {
 # ------------------------------------------------------------------------------
 # Top plate strips
 # ------------------------------------------------------------------------------
-# TopVia1 landing of each strip, the Cf landing off centre toward the axis
+# Between the plates a strip has the least width of TopMetal1, which keeps it
+# further from the tabs and tracks beside it. The TopVia1 landing at its top
+# sits on the full width, the Cf landing off centre toward the axis.
 for {set c 0} {$c < 18} {incr c} {
     set x [column_x $c]
     set start [expr {$c in $dummies ? 2.9 : -2.1}]
-    rect metal6 [expr {$x - 1.22}] $start [expr {$x + 1.22}] 39.3
+    rect metal6 [expr {$x - 0.82}] $start [expr {$x + 0.82}] 39.3
+    rect metal6 [expr {$x - 1.22}] 36.0 [expr {$x + 1.22}] 39.3
     if {$c in [list $cf [expr {17 - $cf}]]} { set x [expr {$x - 0.55 * $x / abs($x)}] }
     rect metal5 [expr {$x - 0.31}] 38.3 [expr {$x + 0.31}] 39.6
     rect via5 [expr {$x - 0.31}] 38.3 [expr {$x + 0.31}] 38.92
@@ -719,7 +758,7 @@ foreach {net x} {cmi 17.0  vbp 18.0  vref 20.0  vrefg 21.0  cmfb 2.0  shared 9.0
     set reach($net) [list -$x $x]
 }
 set global {ph1 -30.6  ph1b -31.2  ph2 -31.8  ph2b -32.4  rst -33.0  rstb -33.6  ib -34.2}
-foreach {net x} $global { set reach($net) $x }
+foreach {net x} $global { set reach($net) [list $x [expr {-$x}]] }
 foreach net {vdd vss vcm} { set reach($net) [list -$edge($net) $edge($net)] }
 
 # summing node switches and resets, over the Cf column. A vss line on Metal3
@@ -751,7 +790,10 @@ set floor [row floor:$floor [sides 0.5 [list \
     [unit nmos xin    4 sumn   tail   foldp] \
     [unit nmos xin    4 sumn   tail   foldp] \
     [unit nmos xin    4 sump   tail   foldn] \
-    [unit nmos xtail  2 ib     vss    tail ]]] p]
+    [unit nmos xtail  2 ib     vss    tail ]]] p {
+    below {vss foldn tail foldp vss}
+    above {ib - sump sumn -}
+}]
 
 # current sinks ABBA BAAB, output cascodes, short of v2
 set floor [row floor:$floor [sides 0.5 [list \
@@ -760,7 +802,10 @@ set floor [row floor:$floor [sides 0.5 [list \
     [unit nmos xsink  4 cmfb   vss    sinkp] \
     [unit nmos xsink  4 cmfb   vss    sinkn] \
     [unit nmos xnc    1 ngaten v2p    sinkn] \
-    [unit nmos xrstvn 2 rst    v2p    v2n  ]]] p]
+    [unit nmos xrstvn 2 rst    v2p    v2n  ]]] p {
+    below {vss v2p sinkp sinkn v2n vss}
+    above {cmfb {ngaten ngatep} rst}
+}]
 
 # current sources ABBA BAAB, output cascodes, short of v2
 set floor [row floor:$floor [sides 0.5 [list \
@@ -769,7 +814,10 @@ set floor [row floor:$floor [sides 0.5 [list \
     [unit pmos xsrc   4 vbp    vdd    foldp] \
     [unit pmos xsrc   4 vbp    vdd    foldn] \
     [unit pmos xpc    1 pgaten v2p    foldn] \
-    [unit pmos xrstvp 2 rstb   v2p    v2n  ]]] n]
+    [unit pmos xrstvp 2 rstb   v2p    v2n  ]]] n {
+    below {vdd v2p foldp foldn v2n vdd}
+    above {vbp {pgaten pgatep} rstb}
+}]
 
 # bias, input common-mode source and cascode boosters
 set floor [row floor:$floor [concat [line_up -3.49 1 [list \
@@ -779,7 +827,9 @@ set floor [row floor:$floor [concat [line_up -3.49 1 [list \
     [unit pmos xnbt    1 vbp    nbtailn vdd    ] \
     [unit pmos xnbin   1 sinkn  ngaten  nbtailn] \
     [unit pmos xnbref  1 vref   nbmirn  nbtailn] \
-    [unit pmos xpbcs   1 leveln pgaten  vdd    ]]]] n]
+    [unit pmos xpbcs   1 leveln pgaten  vdd    ]]]] n {
+    below {vbp vdd vrefg cmi {nbtailn nbtailp} {ngaten ngatep} {nbmirn nbmirp} {pgaten pgatep} vdd}
+}]
 
 # bias, reference, input common-mode replica and its decoupling
 set floor [row floor:$floor [concat [line_up -12.67 1 [list \
@@ -794,7 +844,9 @@ set floor [row floor:$floor [concat [line_up -12.67 1 [list \
     [unit nmos xnbdi   1 nbmirn nbmirn  vss   ] \
     [unit nmos xpbf    1 foldn  vdd     leveln] \
     [unit nmos xpbfs   1 ib     leveln  vss   ] \
-    [unit nmos xpbld   1 ib     pgaten  vss   ]]]] p]
+    [unit nmos xpbld   1 ib     pgaten  vss   ]]]] p {
+    below {vss vref vrefg vbp ib cmi cmtail {ngaten ngatep} {nbmirn nbmirp} {leveln levelp} {pgaten pgatep} vdd}
+}]
 
 # ------------------------------------------------------------------------------
 # sc_cmfb
@@ -808,7 +860,9 @@ set floor [row floor:$floor [concat [list \
     [concat [lrange [unit nmos xcmfb 1 ph2 shared cmfb] 0 3]  1.0 ph2 shared cmfb] \
 ] [sides 2.5 [list \
     [unit nmos xvcmn 1 ph1  refreshp vcm] \
-    [unit nmos xoutn 1 ph2  refreshp v2p]]]] p]
+    [unit nmos xoutn 1 ph2  refreshp v2p]]]] p {
+    below {shared ib cmfb {refreshp refreshn} vcm {v2p v2n}}
+}]
 set floor [row floor:$floor [sides 1.0 [list \
     [unit pmos xvcmp 1 ph1b refreshp vcm] \
     [unit pmos xoutp 1 ph2b refreshp v2p]]] n]
@@ -854,7 +908,7 @@ foreach net {cmi cmtail vbp vref vrefg} {
     foreach x $reach($net) { link $net $x }
 }
 foreach {net x} $global {
-    link $net $x
+    foreach end $reach($net) { link $net $end }
     pin $net metal4 $x [lindex [lindex $strap($net) 0] 0]
 }
 pin v2p metal4 -$v2line [expr {$v2jog + 1.0}]
