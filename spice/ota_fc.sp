@@ -35,6 +35,10 @@ xcmin     cmi       cmi       cmtail    vss  sg13_lv_nmos w=8.4u  l=0.18u ng=1  
 xcmtail   cmtail    cmtail    vss       vss  sg13_lv_nmos w=24u   l=0.5u ng=4   $ four times xbias
 xcmdec    cmi       vss       cap_cmim w=18.3u l=18.3u                          $ 0.5 pF
 
+* cmi and vbp hold each other up through xbiascas, so the state with both
+* off is stable too. A leak of about 1 uA from vdd lifts cmi out of it.
+xcmstart  cmi       vss       vdd       vdd  sg13_lv_pmos w=0.3u  l=10u  ng=1
+
 * ------------------------------------------------------------------------------
 * Input pair and fold
 * ------------------------------------------------------------------------------
@@ -43,10 +47,13 @@ xcmdec    cmi       vss       cap_cmim w=18.3u l=18.3u                          
 xtail     tail      ib        vss       vss  sg13_lv_nmos w=360u  l=0.5u ng=60
 xinp      foldp     inp       tail      vss  sg13_lv_nmos w=67.5u l=0.18u ng=8   $ half the drain load on the fold node
 xinn      foldn     inn       tail      vss  sg13_lv_nmos w=67.5u l=0.18u ng=8
-* 28 fingers of the bias diode's 6 um carry the pair's 30 tail fingers and
-* about 8 more for the output branch, the current of the sinks at cmfb = ib.
-xsrcp     foldp     vbp       vdd       vdd  sg13_lv_pmos w=204u  l=0.3u ng=34
-xsrcn     foldn     vbp       vdd       vdd  sg13_lv_pmos w=204u  l=0.3u ng=34
+* A 6 um finger carries four thirds of a tail finger's current when
+* saturated and somewhat less at the edge of saturation, where the booster
+* holds it. 32 fingers then give the pair's 30 tail fingers and about 8 more
+* for the output branch, the current of the sinks at cmfb = ib, which keeps
+* the output common mode within 8 mV of vcm at the four corners.
+xsrcp     foldp     vbp       vdd       vdd  sg13_lv_pmos w=192u  l=0.3u ng=32
+xsrcn     foldn     vbp       vdd       vdd  sg13_lv_pmos w=192u  l=0.3u ng=32
 
 * ------------------------------------------------------------------------------
 * Output branches
