@@ -60,9 +60,10 @@ xsrcn     foldn     vbp       vdd       vdd  sg13_lv_pmos w=192u  l=0.3u ng=32
 * ------------------------------------------------------------------------------
 * The pmos cascodes set the output resistance, because the fold sources sit
 * at the edge of saturation at ss_hot (0.18 V across them, 0.19 V needed).
-* With 0.3 um the gain at ss_hot is 64.9 dB, 3 dB more than at 0.15 um.
-* 80u/0.3u gave 2 dB more, but then v2 swung to the far side after each
-* overrange reset at tt and set off the next one.
+* At 0.3 um they gave 3 dB more than at 0.15 um with the earlier input
+* stage, and 80u/0.3u 2 dB more again, but then v2 swung to the far side
+* after each overrange reset at tt and set off the next one. The gain at
+* ss_hot is now 64.9 dB.
 xpcp      outn      pgatep    foldp     vdd  sg13_lv_pmos w=40u   l=0.3u  ng=4
 xpcn      outp      pgaten    foldn     vdd  sg13_lv_pmos w=40u   l=0.3u  ng=4
 xncp      outn      ngatep    sinkp     vss  sg13_lv_nmos w=45u   l=0.5u ng=6
