@@ -886,3 +886,47 @@ at tt, ss_hot, ss_cold and ff_cold; loop crossover 52 to 71 MHz with 76 to
 85 deg, common-mode margin 88 to 96 deg and hold-phase margin 65 to 74 deg;
 shift error 0.46% at tt and 1.36% at ss_cold with the bench of note 25, and
 1.44% for the mismatch row (10 samples at tt).
+
+27. Output common mode of ota_fc and the thresholds
+===================================================
+
+The first whole-modulator run with input stage B (tt, 0.1 FS, schematic)
+converted with an error of 0.002 LSB but fired one auto-reset. v2 rang near
+half the clock rate with an RMS of 3.6 D and peaks of 7.9 D, against 1.3 D
+and 2.9 D in the same run of the previous tree, and its common mode sat
+17 mV above vcm. The loop codes put the quantizer boundaries 0.1 to 0.45 D
+inside their design values: with the signal pair of each four-input
+comparator above the common mode of its ladder pair, the trips close in by
+roughly 1% per mV. The plan's loop equations with those thresholds give the
+same ringing and 0 to 4 auto-resets in 400 cycles, and none with the design
+thresholds.
+
+The output common mode of ota_fc is vcm plus the difference between cmfb
+and ib, so it is right only when the current sinks, whose gate is cmfb, carry
+8 ib. Their current is what the fold sources leave over from the input pair.
+The pmos bias came from a mirror of ib whose drain sat at vbp, 0.55 to
+0.85 V, against 0.31 to 0.38 V for the bias diode, and that lifted the fold
+sources to 1.34 ib a finger at tt and 1.18 ib at ss_cold. The output
+branches then carried 99, 84, 28 and 110 uA at tt, ss_hot, ss_cold and
+ff_cold (operating point of the ota_fc bench), and the common-mode error of
+that bench was +34, +9, -8 and +53 mV.
+
+The pmos bias now comes from four tail fingers held at the tail voltage by a
+copy of one input finger with its gate on cmi, and the fold sources have
+32 fingers of the diode's 6 um. The bench's common-mode error is +7, +6,
+-7 and -1 mV and the gain 70.2, 64.9, 73.7 and 74.0 dB at the four corners.
+The same run at tt then gave no auto-reset at any of the four inputs (0.0063
+to 0.078 LSB), v2 an RMS of 0.95 D with peaks of 2.9 D, and a common mode
+3 mV below vcm (`signoff sim signoff/geoar.toml modulator_dc --corner tt
+--schematic`).
+
+The new cascode of the bias makes a loop: cmi comes from a pmos on vbp, and
+vbp takes its current through a device gated by cmi, so both can sit at
+zero. At ss_cold the bias loop started only about cycle 17 of the shift
+bench, which then measured no first and second step (100%), and the
+overrange bench fired at 0.6 D. A pmos of 0.3u/10u from vdd to cmi, about
+1 uA, now lifts cmi out of that state. The shift bench at ss_cold then gave
+0.73% and the overrange bench fired at 10.7 D and held at 9.9 D
+(schematic). The schematic shift errors of this circuit are 0.71% at tt,
+1.18% at ss_hot, 0.73% at ss_cold and 0.75% at ff_cold (`signoff sim
+signoff/geoar.toml shift --samples 0 --schematic`, one run at each corner).
