@@ -881,11 +881,10 @@ vdd. A narrower booster stage (1u/0.5u for 1.6u/0.5u) gave them 57 to 83 mV
 but cost 2 to 5 dB of gain (59.4 dB at ss_hot) and raised the output
 common-mode error to 75 mV at ff_cold, so it was not kept.
 
-Schematic figures of B in its final form: gain 67.8, 64.8, 74.0 and 69.3 dB
-at tt, ss_hot, ss_cold and ff_cold; loop crossover 52 to 71 MHz with 76 to
-85 deg, common-mode margin 88 to 96 deg and hold-phase margin 65 to 74 deg;
-shift error 0.46% at tt and 1.36% at ss_cold with the bench of note 25, and
-1.44% for the mismatch row (10 samples at tt).
+Schematic figures of B before the bias change of note 27: gain 67.8, 64.8,
+74.0 and 69.3 dB at tt, ss_hot, ss_cold and ff_cold, shift error 0.46% at tt
+and 1.36% at ss_cold with the bench of note 25, and 1.44% for the mismatch
+row (10 samples at tt).
 
 27. Output common mode of ota_fc and the thresholds
 ===================================================
@@ -930,3 +929,7 @@ overrange bench fired at 0.6 D. A pmos of 0.3u/10u from vdd to cmi, about
 (schematic). The schematic shift errors of this circuit are 0.71% at tt,
 1.18% at ss_hot, 0.73% at ss_cold and 0.75% at ff_cold (`signoff sim
 signoff/geoar.toml shift --samples 0 --schematic`, one run at each corner).
+
+ota_fc_loop on the same circuit gives a loop crossover of 54, 63, 71 and
+57 MHz at tt, ss_hot, ss_cold and ff_cold with 76 to 81 deg of margin, 88 to
+94 deg in common mode and 63 to 72 deg in the hold phase (schematic).
