@@ -904,8 +904,8 @@ The output common mode of ota_fc is vcm plus the difference between cmfb
 and ib, so it is right only when the current sinks, whose gate is cmfb, carry
 8 ib. Their current is what the fold sources leave over from the input pair.
 The pmos bias came from a mirror of ib whose drain sat at vbp, 0.55 to
-0.85 V, against 0.31 to 0.38 V for the bias diode, and that lifted the fold
-sources to 1.34 ib a finger at tt and 1.18 ib at ss_cold. The output
+0.85 V, against 0.31 to 0.38 V for the bias diode, so it carried 1.34 ib at
+tt and 1.18 ib at ss_cold, and the fold sources followed. The output
 branches then carried 99, 84, 28 and 110 uA at tt, ss_hot, ss_cold and
 ff_cold (operating point of the ota_fc bench), and the common-mode error of
 that bench was +34, +9, -8 and +53 mV.
