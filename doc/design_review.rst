@@ -279,3 +279,68 @@ ss_cold and stands in signoff/pending. The overrange bench and one of the
 model's block runs stopped at first and were mended (design note 23). The
 lock-up bench with the smallest swings and trip found there (56.6 LSB,
 17.6 D, 8.1 D) finds no lock-up.
+
+5. Review of the input common mode of ota_fc
+============================================
+
+ota_fc was given an input common mode of its own (cmi, about 0.8 V) with
+pmos top-plate switches, and the reset of the second integrator now ties
+both summing nodes to cmi and shorts v2p to v2n (design note 26). The change
+was reviewed by reading and hand calculation by a reviewer who had only the
+specification, the plan and a description of the change, with the netlists
+and the logic. The reviewer found the reset complete in time at every corner
+(the short clears v2 with a time constant of about 1.1 ns at ss and -40 C
+against at least 10 ns), the release ahead of ph2d, the pmos switches with
+0.35 V or more of overdrive down to ff at 1.08 V and 105 C, and cmi free of a
+second stable state as first drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - RV1
+     - The drawn cell was still the old circuit, so LVS against the new
+       schematic fails and every extracted run simulates the old
+       integrator.
+     - fatal
+     - Redraw the cell.
+     - signoff/sc_integrator.toml (DRC, LVS, extracted shift at the four
+       corners).
+     - Fixed, see the README for the figures of the sign-off run.
+   * - RV2
+     - tt, 0.1 FS: the output common mode sat 17 mV above vcm, the
+       four-input comparators' trips closed in by 0.1 to 0.45 D, v2 rang to
+       7.9 D and one auto-reset fired.
+     - serious
+     - Make the output common mode right at every corner.
+     - modulator_dc, and the common-mode error that the ota_fc bench prints.
+     - Fixed by biasing the fold sources from tail fingers at the tail
+       voltage (design note 27): no auto-reset at tt and the common mode
+       within 8 mV of vcm at the four corners.
+   * - RV3
+     - ota_fc lost gain with its input cascode: 64.8 dB at ss_hot against
+       66.6 dB before, which is 0.6% of shift error for a feedback factor
+       of 0.09 against the 0.5% of the plan's budget.
+     - serious
+     - Restore an input cascode.
+     - ota_fc at every corner, shift at ss_hot.
+     - Not fixed. A cascode at the new common mode took the pair into
+       triode at ss_cold and gave 1.8 dB at ss_hot (design note 26); the
+       gain is 64.9 dB at ss_hot and the shift row is met there.
+   * - RV4
+     - At ss and -40 C the short of v2 opens about 0.2 ns before the ties of
+       the summing nodes, and in that gap the amplifier integrates its
+       offset onto v2, about 0.12 D per mV of offset after each overrange
+       reset. The model assumes none.
+     - minor
+     - Open the ties before the short.
+     - None. The nominal runs have no offset.
+     - Open. It only moves the first cycle after an overrange reset, which
+       the loop absorbs like any initial condition; no run with mismatch
+       covers it.
