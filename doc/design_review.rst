@@ -341,6 +341,5 @@ second stable state as first drawn.
      - minor
      - Open the ties before the short.
      - None. The nominal runs have no offset.
-     - Open. It only moves the first cycle after an overrange reset, which
-       the loop absorbs like any initial condition; no run with mismatch
-       covers it.
+     - Open. It moves v2 in the first transfer after an overrange reset
+       only, and no run with mismatch covers it.
