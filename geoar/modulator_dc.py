@@ -40,7 +40,7 @@ def main():
                           {"dc_input": dc_input},
                           {"OUT": out.name})
     started = time.time()
-    spice.run(deck, folder, "modulator_dc")
+    spice.run_twice(deck, folder, "modulator_dc")
     wall = time.time() - started
 
     stamps, values = measure.read_wrdata(out, 11)

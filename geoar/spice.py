@@ -17,6 +17,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class StepTooSmall(SimulationError):
+    pass
+
+
 def corner_from_env():
     """The corner that signoff hands to a command bench."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
@@ -86,12 +90,32 @@ def run(deck_text, folder, name):
         # 'simulation interrupted' is left out: decks that step with 'stop when'
         # and 'resume' print it on every step
         figure = re.match(r"^\s*\w+\s*=", line)
-        if (lowered.startswith("error") and not figure) or "timestep too small" in lowered \
-                or "run simulation(s) aborted" in lowered:
+        if "timestep too small" in lowered:
+            raise StepTooSmall("%s: %s" % (log, line.strip()))
+        if (lowered.startswith("error") and not figure) or "run simulation(s) aborted" in lowered:
             raise SimulationError("%s: %s" % (log, line.strip()))
     if result.returncode != 0:
         raise SimulationError("ngspice exited with %d, see %s" % (result.returncode, log))
     return output
+
+
+# The kit's compiled models have no voltage limiting, so once in many
+# whole-modulator runs Newton diverges at one step and every retry of that
+# step fails (design note 20). The run is then made once more with a smaller
+# maximum step, which moves every time point.
+RETRY_STEP = "1.9n"
+
+
+def run_twice(deck_text, folder, name):
+    """run(), and once more with .tran at RETRY_STEP after 'timestep too small'."""
+    try:
+        return run(deck_text, folder, name)
+    except StepTooSmall as first:
+        retried = deck_text.replace("\n.tran 2n ", "\n.tran %s " % RETRY_STEP)
+        if retried == deck_text:
+            raise
+        print("# %s; run again with a maximum step of %s" % (first, RETRY_STEP))
+        return run(retried, folder, name)
 
 
 def bench_main(name, main, errors=()):

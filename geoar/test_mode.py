@@ -56,7 +56,7 @@ class Core:
                               {"tstop": "%.6e" % tstop},
                               {"OUT": name + ".data",
                                "TP": tester.pwl_text(positive), "TN": tester.pwl_text(negative)})
-        spice.run(deck, folder, name)
+        spice.run_twice(deck, folder, name)
         codes = tester.read_wrdata(folder / (name + ".data"), PERIOD_NS, SAMPLE_NS,
                                    cycles, self.corner["vdd"])
         tester.write_capture(folder / (name + ".capture"), levels, codes,

@@ -9,7 +9,9 @@ shift   Window shift of the second integrator against the digital shift
 * ------------------------------------------------------------------------------
 * rshunt holds the switched-capacitor nodes, which float between phases, so
 * the operating point at time zero converges without the transient fallback.
-.options method=gear reltol=1e-3 rshunt=1e10
+* At 1e10 one mismatch sample of 72 stopped in the supply ramp with
+* 'timestep too small', and at 1e9 none did.
+.options method=gear reltol=1e-3 rshunt=1e9
 
 * ------------------------------------------------------------------------------
 * Cells

@@ -30,3 +30,53 @@ def test_corner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
         spice.corner_from_env()
+
+
+def test_run_twice_retries_a_small_step_once(monkeypatch, capsys):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) == 1:
+            raise spice.StepTooSmall("deck.log: timestep too small")
+        return "done"
+
+    monkeypatch.setattr(spice, "run", run)
+    assert spice.run_twice("title\n.tran 2n {tstop}\n.end\n", "folder", "deck") == "done"
+    assert decks[1] == "title\n.tran %s {tstop}\n.end\n" % spice.RETRY_STEP
+    assert "run again" in capsys.readouterr().out
+
+
+def test_run_twice_fails_on_a_second_stop(monkeypatch):
+    def run(text, folder, name):
+        raise spice.StepTooSmall("deck.log: timestep too small")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.StepTooSmall):
+        spice.run_twice("title\n.tran 2n {tstop}\n", "folder", "deck")
+
+
+def test_run_twice_leaves_other_errors(monkeypatch):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        raise spice.SimulationError("deck.log: error on line 3")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="line 3"):
+        spice.run_twice("title\n.tran 2n {tstop}\n", "folder", "deck")
+    assert len(calls) == 1
+
+
+def test_run_twice_needs_the_step_it_changes(monkeypatch):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        raise spice.StepTooSmall("deck.log: timestep too small")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.StepTooSmall):
+        spice.run_twice("title\n.tran 1n {tstop}\n", "folder", "deck")
+    assert len(calls) == 1
