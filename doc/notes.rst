@@ -933,3 +933,23 @@ signoff/geoar.toml shift --samples 0 --schematic`, one run at each corner).
 ota_fc_loop on the same circuit gives a loop crossover of 54, 63, 71 and
 57 MHz at tt, ss_hot, ss_cold and ff_cold with 76 to 81 deg of margin, 88 to
 94 deg in common mode and 63 to 72 deg in the hold phase (schematic).
+
+28. Stops of ngspice with the new input stage
+=============================================
+
+Two runs of the new circuit stopped with 'timestep too small', the failure
+of design note 20, where Newton diverges at one step and every retry of it
+inherits the divergence.
+
+* One of 10 mismatch samples of the shift bench at tt stopped at 30.8 ns, in
+  the supply ramp. A copy of its deck ran through with rshunt=1e9 and with
+  reltol=1e-4, and also with the start-up leak left out or with junction
+  areas given to it, so the stop depends on the step sequence alone. Run to
+  100 ns, 72 seeds at tt stopped once with rshunt=1e10 and never with 1e9.
+  The shift bench now has rshunt=1e9. The nominal figure at tt moved from
+  0.71% to 0.68% and the mismatch row gave 1.57% (schematic).
+* The whole-modulator run at ss_cold and 0.1 FS stopped at 2.81 us. The
+  whole-modulator benches (modulator_dc and the parts of test_mode) now run
+  a deck once more with a maximum step of 1.9 ns instead of 2 ns when
+  ngspice stops that way, and print a line that says so. Any other failure,
+  or a second stop, still fails the bench (tests/test_spice.py).
