@@ -39,18 +39,20 @@ array set size {
 # ota_fc
 array set size {
     xbias    {6     0.5   1}
-    xbiasn   {6     0.5   1}
-    xbiasp   {6     0.3   1}
+    xbiasn   {24    0.5   4}
+    xbiascas {8.4   0.18  1}
+    xbiasp   {18    0.3   3}
     xrefp    {3     0.3   1}
     xreft    {20    0.5   2}
     xrefb    {1     0.5   1}
     xcmsrc   {24    0.3   4}
     xcmin    {8.4   0.18  1}
     xcmtail  {24    0.5   4}
-    xcmdec   {10    4     2}
+    xcmdec   {18.3  18.3  1}
+    xcmstart {0.3   10    1}
     xtail    {360   0.5   60}
     xin      {67.5  0.18  8}
-    xsrc     {220   0.3   16}
+    xsrc     {192   0.3   32}
     xpc      {40    0.3   4}
     xnc      {45    0.5   6}
     xsink    {48    0.5   8}
@@ -256,6 +258,24 @@ proc mirror {units} {
 proc sides {start units} {
     set left [line_up [expr {-$start}] -1 $units]
     concat $left [mirror $left]
+}
+
+# line centred on the axis, and the start of the units beside it
+proc centre {units} {
+    line_up [expr {-[breadth $units] / 2.0}] 1 $units
+}
+
+proc beside {units} {
+    expr {[breadth $units] / 2.0 + 1.0}
+}
+
+proc breadth {units} {
+    set total -1.0
+    foreach unit $units {
+        lassign $unit type w l nf
+        set total [expr {$total + $nf * ($l + 0.38) + 1.3}]
+    }
+    return $total
 }
 
 proc extent {net side} {
@@ -757,7 +777,10 @@ set reach(cmtail) -5.5
 foreach {net x} {cmi 17.0  vbp 18.0  vref 20.0  vrefg 21.0  cmfb 2.0  shared 9.0} {
     set reach($net) [list -$x $x]
 }
-set global {ph1 -30.6  ph1b -31.2  ph2 -31.8  ph2b -32.4  rst -33.0  rstb -33.6  ib -34.2}
+# Clock links 2.7 um apart, no phase beside its complement. At 0.6 um the
+# extracted clock lines coupled 20 to 45 fF to each other, and the shift
+# error at ff_cold was 2.9% with that coupling and 1.3% without it.
+set global {ib -30.6  rst -33.3  ph1 -36.0  ph2b -38.7  rstb -41.4  ph1b -44.1  ph2 -46.8}
 foreach {net x} $global { set reach($net) [list $x [expr {-$x}]] }
 foreach net {vdd vss vcm} { set reach($net) [list -$edge($net) $edge($net)] }
 
@@ -775,7 +798,9 @@ set floor [row floor:$floor [sides 8.0 [list \
     [unit pmos xtcm  1 ph1b topp cmi ] \
     [unit pmos xtsm  1 ph2b sump topp] \
     [unit pmos xdum  1 ph2  sump sump] \
-    [unit pmos xrstp 1 rstb cmi  sump]]] n]
+    [unit pmos xrstp 1 rstb cmi  sump]]] n {
+    above {ph2b - ph1b - rstb - ph2}
+}]
 set floor [row floor:$floor [sides 24.0 [list [unit nmos xrstn 1 rst cmi sump]]] p]
 
 # ------------------------------------------------------------------------------
@@ -783,7 +808,8 @@ set floor [row floor:$floor [sides 24.0 [list [unit nmos xrstn 1 rst cmi sump]]]
 # ------------------------------------------------------------------------------
 # input pair ABBA BAAB with the tail beside it. Where a device has an even
 # number of gates, its tail, sink or fold net takes the inner strips, which
-# carry less junction capacitance than the outer ones.
+# carry less junction capacitance than the outer ones. The ib strap runs
+# between the summing node straps, so that both couple to it alike.
 
 set floor [row floor:$floor [sides 0.5 [list \
     [unit nmos xin    4 sump   tail   foldn] \
@@ -792,7 +818,7 @@ set floor [row floor:$floor [sides 0.5 [list \
     [unit nmos xin    4 sump   tail   foldn] \
     [unit nmos xtail  2 ib     vss    tail ]]] p {
     below {vss foldn tail foldp vss}
-    above {ib - sump sumn -}
+    above {sump ib sumn -}
 }]
 
 # current sinks ABBA BAAB, output cascodes, short of v2
@@ -819,11 +845,16 @@ set floor [row floor:$floor [sides 0.5 [list \
     above {vbp {pgaten pgatep} rstb}
 }]
 
-# bias, input common-mode source and cascode boosters
-set floor [row floor:$floor [concat [line_up -3.49 1 [list \
-    [unit pmos xbiasp  1 vbp    vbp     vdd] \
-    [unit pmos xrefp   1 vbp    vrefg   vdd] \
-    [unit pmos xcmsrc  1 vbp    vdd     cmi]]] [sides 4.5 [list \
+# bias, input common-mode source and cascode boosters. The decoupling
+# capacitor of cmi sits beside these rows, where its cmi link lands.
+set base $floor
+lappend reach(cmi) -42.75
+set middle [list \
+    [unit pmos xbiasp   1 vbp    vbp     vdd] \
+    [unit pmos xrefp    1 vbp    vrefg   vdd] \
+    [unit pmos xcmsrc   1 vbp    vdd     cmi] \
+    [unit pmos xcmstart 1 vss    cmi     vdd]]
+set floor [row floor:$floor [concat [centre $middle] [sides [beside $middle] [list \
     [unit pmos xnbt    1 vbp    nbtailn vdd    ] \
     [unit pmos xnbin   1 sinkn  ngaten  nbtailn] \
     [unit pmos xnbref  1 vref   nbmirn  nbtailn] \
@@ -831,15 +862,16 @@ set floor [row floor:$floor [concat [line_up -3.49 1 [list \
     below {vbp vdd vrefg cmi {nbtailn nbtailp} {ngaten ngatep} {nbmirn nbmirp} {pgaten pgatep} vdd}
 }]
 
-# bias, reference, input common-mode replica and its decoupling
-set floor [row floor:$floor [concat [line_up -12.67 1 [list \
-    [unit nmos xrefb   1 vrefg  vref    vss   ] \
-    [unit nmos xbias   1 ib     ib      vss   ] \
-    [unit nmos xreft   1 vrefg  vrefg   vref  ] \
-    [unit nmos xbiasn  1 ib     vbp     vss   ] \
-    [unit nmos xcmin   1 cmi    cmtail  cmi   ] \
-    [unit nmos xcmtail 1 cmtail vss     cmtail] \
-    [unit nmos xcmdec  1 cmi    vss     vss   ]]] [sides 13.7 [list \
+# bias, reference and input common-mode replica
+set middle [list \
+    [unit nmos xrefb    1 vrefg  vref    vss   ] \
+    [unit nmos xbias    1 ib     ib      vss   ] \
+    [unit nmos xreft    1 vrefg  vrefg   vref  ] \
+    [unit nmos xbiasn   1 ib     vss     nbias ] \
+    [unit nmos xbiascas 1 cmi    vbp     nbias ] \
+    [unit nmos xcmin    1 cmi    cmtail  cmi   ] \
+    [unit nmos xcmtail  1 cmtail vss     cmtail]]
+set floor [row floor:$floor [concat [centre $middle] [sides [beside $middle] [list \
     [unit nmos xnbld   1 nbmirn ngaten  vss   ] \
     [unit nmos xnbdi   1 nbmirn nbmirn  vss   ] \
     [unit nmos xpbf    1 foldn  vdd     leveln] \
@@ -847,6 +879,31 @@ set floor [row floor:$floor [concat [line_up -12.67 1 [list \
     [unit nmos xpbld   1 ib     pgaten  vss   ]]]] p {
     below {vss vref vrefg vbp ib cmi cmtail {ngaten ngatep} {nbmirn nbmirp} {leveln levelp} {pgaten pgatep} vdd}
 }]
+
+# Capacitor with its top plate brought out above to a Metal5 pad on xt and
+# its bottom plate out to the left to a Metal5 pad on xb. Both pads join
+# straps that the links of cmi and vss cross.
+proc decoupling {x y xt xb} {
+    global definition strap
+    lassign $::size(xcmdec) w l
+    if {![info exists definition(decoupling)]} {
+        set definition(decoupling) [generate cmim_decoupling cap_cmim w $w l $l]
+    }
+    place $definition(decoupling) $x $y
+    set half [expr {$l / 2.0}]
+    set pad [expr {$y + $half + 1.835}]
+    rect metal6 [expr {$xt - 0.82}] $y [expr {$xt + 0.82}] [expr {$y + $half + 1.885}]
+    rect metal5 [expr {$xt - 0.31}] [expr {$y + $half + 0.9}] [expr {$xt + 0.31}] [expr {$y + $half + 2.12}]
+    rect via5 [expr {$xt - 0.31}] [expr {$y + $half + 0.9}] [expr {$xt + 0.31}] [expr {$y + $half + 1.52}]
+    lappend strap(cmi) [list $pad [expr {$xt - 0.31}] [expr {$xt + 0.31}] metal5]
+    set edge [expr {$x - $w / 2.0 - 0.6}]
+    hwire metal5 $y $xb $edge 0.6
+    lappend strap(vss) [list $y $xb $edge metal5]
+}
+
+# Only supply, bias and clock links run under the plate, so neither side of
+# the amplifier gains a load to vss from it.
+decoupling -39.75 [expr {($base + $floor) / 2.0}] -42.75 -51.9
 
 # ------------------------------------------------------------------------------
 # sc_cmfb
@@ -862,10 +919,13 @@ set floor [row floor:$floor [concat [list \
     [unit nmos xvcmn 1 ph1  refreshp vcm] \
     [unit nmos xoutn 1 ph2  refreshp v2p]]]] p {
     below {shared ib cmfb {refreshp refreshn} vcm {v2p v2n}}
+    above {ph1 - ph2}
 }]
 set floor [row floor:$floor [sides 1.0 [list \
     [unit pmos xvcmp 1 ph1b refreshp vcm] \
-    [unit pmos xoutp 1 ph2b refreshp v2p]]] n]
+    [unit pmos xoutp 1 ph2b refreshp v2p]]] n {
+    above {ph1b - ph2b}
+}]
 
 # capacitor with its top plate out on one side and its bottom on the other
 proc cmfb_capacitor {x y sign top bottom} {
@@ -907,8 +967,15 @@ foreach net {foldn sinkn ngaten pgaten topp nbmirn leveln} {
 foreach net {cmi cmtail vbp vref vrefg} {
     foreach x $reach($net) { link $net $x }
 }
+# Global straps reach both sides, which keeps their coupling to the two
+# halves alike, but only the left links join the clock phases. The load on
+# ph2 and ph2b sets how late ph2 ends against the comparator instant, and the
+# shift error at ff_cold was 1.8% with links on both sides and about 0.5%
+# without any wire capacitance on ph2 and ph2b.
 foreach {net x} $global {
-    foreach end $reach($net) { link $net $end }
+    foreach end $reach($net) {
+        if {$end < 0 || $net in {ib rst rstb}} { link $net $end }
+    }
     pin $net metal4 $x [lindex [lindex $strap($net) 0] 0]
 }
 pin v2p metal4 -$v2line [expr {$v2jog + 1.0}]
