@@ -49,7 +49,9 @@ array set size {
     xcmin    {8.4   0.18  1}
     xcmtail  {24    0.5   4}
     xcmdec   {18.3  18.3  1}
-    xcmstart {0.3   10    1}
+    xstinvp  {0.3   2     1}
+    xstinvn  {1     0.5   1}
+    xstart   {1     1     1}
     xtail    {360   0.5   60}
     xin      {67.5  0.18  8}
     xsrc     {192   0.3   32}
@@ -774,6 +776,7 @@ foreach {net x} {
     set reach([dict get $swap $net]) [expr {-$x}]
 }
 set reach(cmtail) -5.5
+set reach(stn) 5.5
 foreach {net x} {cmi 17.0  vbp 18.0  vref 20.0  vrefg 21.0  cmfb 2.0  shared 9.0} {
     set reach($net) [list -$x $x]
 }
@@ -853,7 +856,7 @@ set middle [list \
     [unit pmos xbiasp   1 vbp    vbp     vdd] \
     [unit pmos xrefp    1 vbp    vrefg   vdd] \
     [unit pmos xcmsrc   1 vbp    vdd     cmi] \
-    [unit pmos xcmstart 1 vss    cmi     vdd]]
+    [unit pmos xstinvp  1 cmi    stn     vdd]]
 set floor [row floor:$floor [concat [centre $middle] [sides [beside $middle] [list \
     [unit pmos xnbt    1 vbp    nbtailn vdd    ] \
     [unit pmos xnbin   1 sinkn  ngaten  nbtailn] \
@@ -870,7 +873,9 @@ set middle [list \
     [unit nmos xbiasn   1 ib     vss     nbias ] \
     [unit nmos xbiascas 1 cmi    vbp     nbias ] \
     [unit nmos xcmin    1 cmi    cmtail  cmi   ] \
-    [unit nmos xcmtail  1 cmtail vss     cmtail]]
+    [unit nmos xcmtail  1 cmtail vss     cmtail] \
+    [unit nmos xstinvn  1 cmi    stn     vss   ] \
+    [unit nmos xstart   1 stn    vbp     vss   ]]
 set floor [row floor:$floor [concat [centre $middle] [sides [beside $middle] [list \
     [unit nmos xnbld   1 nbmirn ngaten  vss   ] \
     [unit nmos xnbdi   1 nbmirn nbmirn  vss   ] \
@@ -964,7 +969,7 @@ foreach net {foldn sinkn ngaten pgaten topp nbmirn leveln} {
     link $net $reach($net)
     link [dict get $swap $net] $reach([dict get $swap $net])
 }
-foreach net {cmi cmtail vbp vref vrefg} {
+foreach net {cmi cmtail stn vbp vref vrefg} {
     foreach x $reach($net) { link $net $x }
 }
 # Global straps reach both sides, which keeps their coupling to the two

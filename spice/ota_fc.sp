@@ -35,9 +35,14 @@ xcmin     cmi       cmi       cmtail    vss  sg13_lv_nmos w=8.4u  l=0.18u ng=1  
 xcmtail   cmtail    cmtail    vss       vss  sg13_lv_nmos w=24u   l=0.5u ng=4   $ four times xbias
 xcmdec    cmi       vss       cap_cmim w=18.3u l=18.3u                          $ 0.5 pF
 
-* cmi and vbp hold each other up through xbiascas, so the state with both
-* off is stable too. A leak of about 1 uA from vdd lifts cmi out of it.
-xcmstart  cmi       vss       vdd       vdd  sg13_lv_pmos w=0.3u  l=10u  ng=1
+* Start-up. cmi and vbp hold each other up through xbiascas, so the state
+* with both off is stable too. While cmi is low, xstart pulls vbp down and
+* the pmos mirrors lift cmi within a few ns. A leak of 1 uA into cmi took
+* about 0.5 us through its decoupling, which left the output common mode
+* settling into cycle 11 at ss_cold.
+xstinvp   stn       cmi       vdd       vdd  sg13_lv_pmos w=0.3u  l=2u   ng=1
+xstinvn   stn       cmi       vss       vss  sg13_lv_nmos w=1u    l=0.5u ng=1
+xstart    vbp       stn       vss       vss  sg13_lv_nmos w=1u    l=1u   ng=1
 
 * ------------------------------------------------------------------------------
 * Input pair and fold
