@@ -953,3 +953,72 @@ inherits the divergence.
   a deck once more with a maximum step of 1.9 ns instead of 2 ns when
   ngspice stops that way, and print a line that says so. Any other failure,
   or a second stop, still fails the bench (tests/test_spice.py).
+
+29. The redrawn integrator and its extracted shift
+==================================================
+
+layout/sc_integrator.tcl was redrawn for input stage B and the bias of note
+27. The input pair is drawn ABBA BAAB with the tail beside it, the top-plate
+switches and dummies are pmos in one row above the vss shield, the short of
+v2 sits with the output devices, and cmi has a MIM decoupling capacitor
+beside the bias rows. Every shift unit's bottom-plate track now runs the
+full height of its column and no shift unit sits in an end row, which took
+the spread of the parasitic between a unit's bottom-plate wiring and its top
+plate from 0.208 to 0.095 fF (0.363 to 0.457 fF) and removed its growth with
+the row. A Cf unit carries 0.513 fF, which lowers Cd/Cf by about 0.6%. The
+cell measures 29841 um2.
+
+On the first extraction the shift error was 2.93% at ff_cold and 1.98% at
+tt. Copies of the extracted ff_cold deck with groups of parasitic
+capacitance taken out split it: without any capacitance on the four clock
+phases 0.33%, without that on ph2 and ph2b alone 0.47%, and without the
+coupling between clock lines 1.26%. The load on ph2 and ph2b sets how late
+ph2 ends against the comparator instant, where v2 still moves from the
+top-plate switches. The clock links are now 2.7 um apart with no phase
+beside its complement, and the phases are joined by the left links only,
+which took the load of ph2 from 114 to 34 fF and of ph2b from 95 to 29 fF.
+With the start-up switch of note 27 the sign-off run of the drawn cell
+(`signoff run signoff/sc_integrator.toml`) gives DRC and LVS clean and an
+extracted shift error of 1.05% at tt, 0.79% at ss_hot, 1.78% at ss_cold and
+1.45% at ff_cold.
+
+Two clock changes were tried on the extracted cell (`signoff sim
+signoff/sc_integrator.toml shift`) and not kept:
+
+* ph2 and ph2b drivers of clockgen twice as wide (xp2bn 6u, xp2bp 12u,
+  xp2n 8u, xp2p 16u, two gates each): 0.87% at tt, 1.26% at ff_cold and
+  1.80% at ss_cold. The gain is small against a change in the timing of
+  every whole-modulator bench.
+* clkc from the buffered clock (gates of xccn and xccp on clkb instead of
+  ph1b), so that the comparators decide before ph2 ends: 4.73% at tt,
+  4.86% at ss_hot, 7.33% at ss_cold and 4.93% at ff_cold, because the
+  comparators then kick v2 while the top plates are still on it.
+
+At ss_cold the first pair is still taken while the output common mode
+settles from the start of the bias: cmi reaches 0.87 V at cycle 7, and v2's
+common mode climbs to 0.78 V at cycle 8 and comes back to 0.54 V by cycle 12.
+On the symmetric schematic this leaves v2 alone (0.91%), on the extracted
+cell it costs the first pair about 1% (ratios 0.988 and 0.982), and the
+later pairs are within 0.7%.
+
+Matching of the shift
+---------------------
+
+The kit's mismatch model of cap_cmim gives a relative sigma of 1% over the
+square root of the area in um2, 0.353% for a unit of 2.835 by 2.835 um. A
+step of k positions moves k units against the eight of Cf on each side, so
+the ratio of one side has a sigma of 0.353% times the root of 1/k + 1/8, and
+the differential step, the mean of the two sides, that over root 2: 0.26%
+for one position, 0.20% for two and 0.17% for three.
+
+Ten samples at tt on the extracted cell (`signoff sim signoff/geoar.toml
+shift --samples 10`) gave errors of 0.65 to 1.88%, a mean of 1.13% and a
+sigma of 0.48%, so the row's mean plus three sigma is 2.57% and it is
+missed. The ratio of the one-position step up had a mean of 1.0097 and a
+sigma of 0.63%, more than twice the 0.26% of the capacitors, so the devices
+(charge of the switches, offset of ota_fc) spread it as much as the
+capacitors do. Units of twice the area would take the capacitor share to
+0.19% and the total to about 0.60%, which leaves the row missed, so the
+units were not changed. What misses the row is the nominal error of the
+drawn cell at tt (1.05%, of which the schematic has 0.68%) together with
+the spread of the devices.
