@@ -56,27 +56,18 @@ def test_run_twice_fails_on_a_second_stop(monkeypatch):
         spice.run_twice("title\n.tran 2n {tstop}\n", "folder", "deck")
 
 
-def test_run_twice_leaves_other_errors(monkeypatch):
+@pytest.mark.parametrize("error, tran", [
+    (spice.SimulationError("deck.log: error on line 3"), ".tran 2n {tstop}"),
+    (spice.StepTooSmall("deck.log: timestep too small"), ".tran 1n {tstop}"),
+])
+def test_run_twice_runs_once_otherwise(monkeypatch, error, tran):
     calls = []
 
     def run(text, folder, name):
         calls.append(text)
-        raise spice.SimulationError("deck.log: error on line 3")
+        raise error
 
     monkeypatch.setattr(spice, "run", run)
-    with pytest.raises(spice.SimulationError, match="line 3"):
-        spice.run_twice("title\n.tran 2n {tstop}\n", "folder", "deck")
-    assert len(calls) == 1
-
-
-def test_run_twice_needs_the_step_it_changes(monkeypatch):
-    calls = []
-
-    def run(text, folder, name):
-        calls.append(text)
-        raise spice.StepTooSmall("deck.log: timestep too small")
-
-    monkeypatch.setattr(spice, "run", run)
-    with pytest.raises(spice.StepTooSmall):
-        spice.run_twice("title\n.tran 1n {tstop}\n", "folder", "deck")
+    with pytest.raises(type(error)):
+        spice.run_twice("title\n%s\n" % tran, "folder", "deck")
     assert len(calls) == 1
