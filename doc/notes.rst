@@ -1022,3 +1022,28 @@ capacitors do. Units of twice the area would take the capacitor share to
 units were not changed. What misses the row is the nominal error of the
 drawn cell at tt (1.05%, of which the schematic has 0.68%) together with
 the spread of the devices.
+
+30. Crossed corners with the new input stage
+============================================
+
+`make crossed` was run again on this tree (48 runs, the second integrator
+extracted). The table gives the main figures at the four crossings.
+
+============================  ============  ============  ============  ============
+Figure                        ff_hot_low    ss_bcs_cold   ff_wcs_cold   ff_wcs_hot
+============================  ============  ============  ============  ============
+ota_fc gain (dB)              61.8          71.8          75.7          68.4
+ota_fc_loop pm, cm, hold (deg) 80, 96, 72   78, 88, 70    77, 93, 61    76, 96, 64
+shift error (%)               0.63          1.60          1.90          2.37
+overrange fire, hold (D)      8.41, 7.83    10.24, 9.60   10.43, 9.70   9.63, 8.91
+overrange margin (ns)         1.04          1.24          1.64          1.60
+model SNDR at -6 dBFS (dB)    76.1          78.5          77.9          75.7
+v1 and v2 swing (LSB, D)      56.6, 17.3    57.1, 17.9    99.2, 22.1    100.7, 21.6
+============================  ============  ============  ============  ============
+
+Every row is met except shift_match at ff_wcs_hot, where every step comes
+out about 2% large (ratios 1.019 to 1.024), which stands in signoff/pending.
+At ss_bcs_cold, where the old input stage missed (2.65%), the error is now
+1.60%. The lock-up bench with the swings and trips of the four crossings
+(56.5 LSB, 17.3 D and 8.1 D; 57.1, 17.9 and 9.9; 99.2, 22.1 and 10.1; 100.7,
+21.6 and 9.3) finds no lock-up and no trap in 368 cases each.
