@@ -1033,7 +1033,7 @@ extracted). The table gives the main figures at the four crossings.
 Figure                        ff_hot_low    ss_bcs_cold   ff_wcs_cold   ff_wcs_hot
 ============================  ============  ============  ============  ============
 ota_fc gain (dB)              61.8          71.8          75.7          68.4
-ota_fc_loop pm, cm, hold (deg) 80, 96, 72   78, 88, 70    77, 93, 61    76, 96, 64
+ota_fc_loop margins (deg)     80, 96, 72    78, 88, 70    77, 93, 61    76, 96, 64
 shift error (%)               0.63          1.60          1.90          2.37
 overrange fire, hold (D)      8.41, 7.83    10.24, 9.60   10.43, 9.70   9.63, 8.91
 overrange margin (ns)         1.04          1.24          1.64          1.60
