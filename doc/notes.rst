@@ -1027,7 +1027,8 @@ the spread of the devices.
 ============================================
 
 `make crossed` was run again on this tree (48 runs, the second integrator
-extracted). The table gives the main figures at the four crossings.
+extracted). The table gives the main figures at the four crossings, the
+loop margins in the order differential, common mode and hold phase.
 
 ============================  ============  ============  ============  ============
 Figure                        ff_hot_low    ss_bcs_cold   ff_wcs_cold   ff_wcs_hot
