@@ -9,7 +9,10 @@ GEOAR is one channel of the I/Q baseband ADC of a direct-conversion
 Bluetooth receiver on IHP SG13G2. It is a second-order delta-sigma modulator
 clocked at 32 MHz with an oversampling ratio of 32 over a 500 kHz band. The
 first integrator is active-RC around a two-stage Miller OTA, and the second
-is switched-capacitor around a gain-boosted folded-cascode OTA. An 11-level
+is switched-capacitor around a gain-boosted folded-cascode OTA, which takes
+its input common mode (about 0.8 V) from a replica of its own input stage,
+so that its nmos input pair keeps its tail saturated down to 1.08 V at
+-40 C. An 11-level
 quantizer of ten StrongARM comparators emulates a 33-level one by
 auto-ranging: the second integrator subtracts a window shift through its
 shift array, and the control logic adds the same shift back into the code
@@ -105,7 +108,7 @@ The locked corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 105 C), ss_cold
 for the real-number model with parameters from block runs at the same
 corner, S for schematics, and E for a simulation in which the second
 integrator is extracted from its layout and every other block is schematic.
-The figures in the table below come from the `.ci/run` of fc948db on a
+The figures in the table below come from the `.ci/run` of a76e256 on a
 clean clone. An empty cell is a corner at which the row is not run.
 
 .. list-table::
@@ -120,10 +123,10 @@ clean clone. An empty cell is a corner at which the row is not run.
      - ff_cold
    * - mean code error at -0.7, 0.1, 0.8 FS (LSB)
      - 0.5
-     - 0.059, 0.014, 0.073 E
-     - 0.052, 0.006, 0.058 E
-     - 0.036, 0.006, 0.050 E
-     - 0.067, 0.014, 0.089 E
+     - 0.059, 0.006, 0.066 E
+     - 0.052, 0.006, 0.066 E
+     - 0.028, 0.006, 0.034 E
+     - 0.067, 0.014, 0.081 E
    * - auto-resets in those runs
      - 0
      - 0, 0, 0 E
@@ -138,40 +141,40 @@ clean clone. An empty cell is a corner at which the row is not run.
      -
    * - model against transistors at -0.7, 0.1, 0.8 FS (LSB)
      - 0.25
-     - 0.023, 0.008, 0.023 M/E
-     - 0.047, 0.000, 0.055 M/E
-     - 0.031, 0.008, 0.031 M/E
-     - 0.008, 0.008, 0.008 M/E
+     - 0.016, 0.008, 0.023 M/E
+     - 0.055, 0.016, 0.047 M/E
+     - 0.039, 0.008, 0.047 M/E
+     - 0.000, 0.008, 0.000 M/E
    * - SNDR, 100 kHz at -6 dBFS, 500 kHz band (dB)
      - 68
-     - 76.9 M
-     - 75.2 M
+     - 77.0 M
+     - 75.5 M
      - 77.7 M
-     - 78.8 M
+     - 78.6 M
    * - shift match (%)
      - 2
-     - 0.91 E
-     - 1.53 E
-     - 4.07 E, missed
-     - 1.21 E
+     - 1.05 E
+     - 0.79 E
+     - 1.78 E
+     - 1.45 E
    * - shift match with mismatch, mean + 3 sigma of 10 seeds (%)
      - 2
-     - 2.50 E, missed
+     - 2.57 E, missed
      -
      -
      -
    * - ota_fc DC gain (dB)
      - 55
-     - 72.5 S
-     - 66.6 S
-     - 77.3 S
-     - 75.8 S
+     - 70.2 S
+     - 64.9 S
+     - 73.7 S
+     - 74.0 S
    * - ota_fc phase margin, common mode (deg)
      - 60, 45
-     - 84.6, 93.4 S
-     - 84.2, 90.9 S
-     - 85.7, 82.8 S
-     - 72.8, 95.0 S
+     - 81.1, 92.4 S
+     - 76.4, 90.9 S
+     - 76.6, 87.9 S
+     - 77.2, 93.5 S
    * - ota_miller phase margin, common mode (deg)
      - 60, 45
      - 76.3, 67.6 S
@@ -186,7 +189,7 @@ clean clone. An empty cell is a corner at which the row is not run.
      -
    * - test-mode thresholds against fine ramps (mV)
      - 2
-     - 0.5 E
+     - 1.0 E
      -
      -
      -
@@ -210,16 +213,16 @@ clean clone. An empty cell is a corner at which the row is not run.
      - 1.1 S
    * - overrange reset fires, holds (D)
      - 8 min, 15 max
-     - 10.4, 10.3 E
-     - 9.3, 8.8 E
-     - 11.6, 10.9 E
-     - 11.0, 11.0 E
+     - 10.3, 10.3 E
+     - 9.6, 9.1 E
+     - 10.3, 9.6 E
+     - 11.1, 10.4 E
    * - overrange reset ends before ph2d (ns)
      - 0
-     - 1.50 E
-     - 1.84 E
-     - 2.10 E
-     - 1.24 E
+     - 1.33 E
+     - 1.59 E
+     - 1.85 E
+     - 1.12 E
    * - comparator decision at 10 mV, stretch (ns)
      - 2
      -
@@ -228,10 +231,10 @@ clean clone. An empty cell is a corner at which the row is not run.
      -
    * - SNDR, stretch (dB)
      - 80
-     - 76.9 M, missed
-     - 75.2 M, missed
+     - 77.0 M, missed
+     - 75.5 M, missed
      - 77.7 M, missed
-     - 78.8 M, missed
+     - 78.6 M, missed
 
 The SNDR of the model against input level at the worst corner (ss_hot) is
 shown below. The peak is 80.4 dB at -0.5 dBFS, and at 0 dBFS, beyond the
@@ -277,10 +280,10 @@ comparators is not in them, because .noise cannot see a latch.
      - 58.1
      - tb/ota_miller.sp, S
    * - ota_fc DC gain (dB)
-     - 72.5
-     - 66.6
-     - 77.3
-     - 75.8
+     - 70.2
+     - 64.9
+     - 73.7
+     - 74.0
      - tb/ota_fc.sp, S
    * - first-integrator leak (% a cycle)
      - 0.20
@@ -295,15 +298,15 @@ comparators is not in them, because .noise cannot see a latch.
      - 0.142
      - tb/rdac_step.sp, S
    * - shift ratio, mean of six steps
-     - 1.0029
-     - 0.9956
-     - 1.0006
-     - 1.0061
+     - 1.0077
+     - 1.0020
+     - 0.9924
+     - 1.0088
      - tb/shift.sp, E
    * - v1 swing (LSB), v2 swing (D)
-     - 78.9, 19.6
-     - 86.0, 17.4
-     - 86.0, 17.8
+     - 78.9, 19.5
+     - 86.0, 17.1
+     - 86.0, 17.6
      - 70.1, 21.8
      - tb/model_swing.sp, S
    * - input noise in band (uV rms)
@@ -313,10 +316,10 @@ comparators is not in them, because .noise cannot see a latch.
      - 19.9
      - tb/model_noise.sp, S
    * - ota_fc noise on v2 (uV rms)
-     - 848
-     - 1025
-     - 831
-     - 762
+     - 1077
+     - 1392
+     - 906
+     - 906
      - tb/model_noise.sp, S
 
 4. Test mode and the tester
@@ -328,7 +331,7 @@ therm[9:0], and test_mux connects tp and tn to the quantizer input in place
 of v2. The tester (geoar/tester.py) steps tp and tn differentially about vcm,
 first in coarse steps and then in 0.5 mV steps around each transition, and
 recovers the ten thresholds. In the test_mode bench each recovered
-threshold lies within 0.5 mV of a fine differential ramp of the lone
+threshold lies within 1.0 mV of a fine differential ramp of the lone
 comparator at tt (E), against 2 mV. The tester's own tests include a
 comparator with a known offset and a garbled capture, which must fail.
 
@@ -347,7 +350,11 @@ array) is drawn by layout/sc_integrator.tcl with the kit's device
 generators. Cs, Cf and the 32 shift units of both sides form one
 common-centroid array of unit cap_cmim with a ring of dummies, the ota_fc
 input pair is common-centroid, its current sources are interdigitated and
-the two halves are mirrored. The cell measures 30574 um2, has no DRC
+the two halves are mirrored. Every shift unit's bottom-plate track runs the
+full height of its column, so that the parasitic between a unit's wiring
+and its top plate is alike for every unit (0.36 to 0.46 fF), and the clock
+links are spread to keep the load on ph2 and ph2b low (design note 29). The
+cell measures 29841 um2, has no DRC
 violation in the kit's KLayout deck and matches its schematic in LVS. Its
 extracted netlist (capacitance only) replaces the schematic in every bench
 that holds the block.
@@ -386,9 +393,9 @@ The margins of every binding row at its worst corner are given below.
      - Margin
    * - dc_code, mean code error (LSB)
      - 0.5
-     - 0.089 E
+     - 0.081 E
      - ff_cold
-     - 0.41
+     - 0.42
    * - dc_resets, auto-resets
      - 0
      - 0 E
@@ -401,14 +408,14 @@ The margins of every binding row at its worst corner are given below.
      - 0.20
    * - shift_match (%)
      - 2
-     - 4.07 E
+     - 1.78 E
      - ss_cold
-     - missed by 2.07
+     - 0.22
    * - sc_ota_gain (dB)
      - 55
-     - 66.6 S
+     - 64.9 S
      - ss_hot
-     - 11.6
+     - 9.9
    * - threshold_sigma (mV)
      - 6
      - 4.40 S
@@ -416,14 +423,14 @@ The margins of every binding row at its worst corner are given below.
      - 1.60
    * - test_mode_thresholds (mV)
      - 2
-     - 0.5 E
+     - 1.0 E
      - tt
-     - 1.5
+     - 1.0
    * - sndr (dB)
      - 68
-     - 75.2 M
+     - 75.5 M
      - ss_hot
-     - 7.2
+     - 7.5
    * - power (mW)
      - 3.5
      - 2.47 E
@@ -436,9 +443,9 @@ The margins of every binding row at its worst corner are given below.
      - 12.5, 13.2
    * - ota_fc_pm, ota_fc_cm_pm (deg)
      - 60, 45
-     - 72.8, 82.8 S
-     - ff_cold, ss_cold
-     - 12.8, 37.8
+     - 76.4, 87.9 S
+     - ss_hot, ss_cold
+     - 16.4, 42.9
    * - bias_startup (us)
      - 10
      - 0.20 S
@@ -456,9 +463,9 @@ The margins of every binding row at its worst corner are given below.
      - met
    * - shift_match_mismatch (%)
      - 2
-     - 2.50 E
+     - 2.57 E
      - tt
-     - missed by 0.50
+     - missed by 0.57
    * - dc_code_full_scale (LSB)
      - 0.5
      - 0.086 E
@@ -466,14 +473,14 @@ The margins of every binding row at its worst corner are given below.
      - 0.41
    * - overrange_fire, overrange_hold (D)
      - 8 min, 15 max
-     - 9.33, 11.02 E
+     - 9.57, 10.37 E
      - ss_hot, ff_cold
-     - 1.33, 3.98
+     - 1.57, 4.63
    * - overrange_margin (ns)
      - 0
-     - 1.24 E
+     - 1.12 E
      - ff_cold
-     - 1.23
+     - 1.12
    * - reset_offset (mV)
      - 16
      - 5.84 S

@@ -8,7 +8,8 @@ circuit was simulated in that review. Nine faults were found and the plan was
 fixed for each. The table below keeps them with the test or run that covers
 each fault now, and its status in this tree. A second reading of the plan
 raised one more case (SR1), and the overrange reset that bounds the second
-integrator was reviewed twice before it was built (OV1 to OV7).
+integrator was reviewed twice before it was built (OV1 to OV7). The input
+common mode that ota_fc later took was reviewed once (RV1 to RV4).
 
 Severity is fatal (the modulator does not convert), serious (a binding row is
 missed) or minor (a margin or a budget is wrong).
@@ -68,15 +69,13 @@ missed) or minor (a margin or a budget is wrong).
      - beta x GBW of at least 72 MHz at ss and 105 C, bottom plates switched
        on ph2d after the code is valid, Cd halved to 12.5 fF.
      - ota_fc_loop at every corner, shift at ss_hot and ss_cold.
-     - Open at ss_cold. With ph2d 1.3 ns earlier, a test mux twice as wide,
-       faster cascode boosters, a vss line between the top-plate buses and
-       v2 and pmos cascodes of ota_fc at 0.3 um, the shift bench on the
-       extracted block gives 0.91% at tt, 1.53% at ss_hot, 4.07% at ss_cold
-       and 1.21% at ff_cold (`signoff sim` of shift, design notes 13 and
-       18). ota_fc_loop gives a loop bandwidth of 62 to 77 MHz at the four
-       corners, 72 MHz at ss_hot, with 73 to 86 deg of margin. At ss_cold
-       the input pair of ota_fc works in triode at vcm, and the last step
-       still settles at the comparator instant. shift_match stands in
+     - Met at the four corners on the extracted block: 1.05% at tt, 0.79% at
+       ss_hot, 1.78% at ss_cold and 1.45% at ff_cold (.ci/run of a76e256).
+       At ss_cold the input pair of ota_fc had worked in triode at vcm; it
+       now takes an input common mode of its own (design notes 26 and 27).
+       ota_fc_loop gives a loop bandwidth of 54 to 71 MHz, 63 MHz at
+       ss_hot, with 76 to 81 deg of margin (schematic). The row with
+       mismatch misses (2.57%, design note 29) and stands in
        signoff/pending.
    * - DR5
      - Cs connected to v1 in ph1 pulls the first integrator and leaks 1.0 to
@@ -106,9 +105,10 @@ missed) or minor (a margin or a budget is wrong).
      - ota_fc_loop prints hold_pm_deg next to the transfer-phase margins.
        The bench rebuilds the network of sc_integrator around ota_fc, so it
        must follow changes of that cell by hand.
-     - Met at every corner, 72 to 83 deg in the hold phase (ota_fc_loop on
+     - Met at every corner, 63 to 72 deg in the hold phase (ota_fc_loop on
        the schematic with the wiring of the drawn cell, `signoff sim` at
-       each corner). Not a locked row.
+       each corner, design note 27), and 61 to 72 deg at the crossed
+       corners. Not a locked row.
    * - DR8
      - At 105 C the thermal noise alone leaves 74.7 dB at -6 dBFS, and flicker
        noise was not budgeted.
@@ -215,8 +215,9 @@ specification and the plan.
        swings of 18 and 30 D, and traps at 7.75 D.
      - overrange bench rows overrange_fire (at least 8 D) and
        overrange_hold (at most 15 D) at every corner.
-     - Met on the schematic: 10.0 to 10.3 D at tt, 9.0 to 9.2 D at ss_hot,
-       11.5 to 11.8 D at ss_cold, 11.1 to 11.4 D at ff_cold.
+     - Met with the extracted integrator: fires at 10.3, 9.6, 10.3 and 11.1
+       D and holds up to 10.3, 9.1, 9.6 and 10.4 D at tt, ss_hot, ss_cold and
+       ff_cold (.ci/run of a76e256).
    * - OV4
      - At the trip only the two high gates of each four-input preamplifier
        conduct, so a common-mode error of v2 moves the trip by twice that
@@ -273,12 +274,11 @@ Every block bench, the overrange bench and model_sndr were run once at four
 crossings of the ranges that the locked corners leave out: ff at 1.08 V and
 105 C with bcs passives, ss with bcs passives at -40 C, and ff with wcs
 passives at 1.32 V at both temperature ends (``make crossed``, design notes
-16 and 23). In the run of this tree every row is met there except
-shift_match at ss_bcs_cold (2.65%), which misses for the same reason as at
-ss_cold and stands in signoff/pending. The overrange bench and one of the
-model's block runs stopped at first and were mended (design note 23). The
-lock-up bench with the smallest swings and trip found there (56.6 LSB,
-17.6 D, 8.1 D) finds no lock-up.
+16, 23 and 30). In the run of this tree every row is met there except
+shift_match at ff_wcs_hot (2.37%), which stands in signoff/pending. At
+ss_bcs_cold, which missed with the old input stage (2.65%), the shift error
+is now 1.60%. The lock-up bench with the smallest swings and trip found
+there (56.5 LSB, 17.3 D, 8.1 D) finds no lock-up and no trap.
 
 5. Review of the input common mode of ota_fc
 ============================================
@@ -312,7 +312,8 @@ second stable state as first drawn.
      - Redraw the cell.
      - signoff/sc_integrator.toml (DRC, LVS, extracted shift at the four
        corners).
-     - Fixed, see the README for the figures of the sign-off run.
+     - Fixed. DRC clean, LVS matched, and the extracted shift meets the row
+       at the four corners (.ci/run of a76e256).
    * - RV2
      - tt, 0.1 FS: the output common mode sat 17 mV above vcm, the
        four-input comparators' trips closed in by 0.1 to 0.45 D, v2 rang to

@@ -31,58 +31,63 @@ The diagram below shows the signal path of one channel.
 ## 2 Results
 
 The table below gives every locked row at the four locked corners, from the
-run of `.ci/run` on a clean clone of fc948db (the code of this tree; the
-commit after it changes documents and recorded results only). A figure marked E comes from a simulation
-with the second integrator extracted from its layout and every other cell
-from its schematic, S from schematics alone, and M from the real-number model
-with parameters from block runs at the same corner. The logic figures come
-from RTL simulation and from the routed, extracted logic. Rows not met stand
-in signoff/pending, which CI prints. The datasheet, doc/datasheet.rst, gives
-the same figures with the margins and plots.
+run of `.ci/run` on a clean clone of a76e256 (the circuits of this tree; the
+commits after it change documents and recorded results only). A figure
+marked E comes from a simulation with the second integrator extracted from
+its layout and every other cell from its schematic, S from schematics alone,
+and M from the real-number model with parameters from block runs at the same
+corner. The logic figures come from RTL simulation and from the routed,
+extracted logic. Rows not met stand in signoff/pending, which CI prints. The
+datasheet, doc/datasheet.rst, gives the same figures with the margins and
+plots.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| dc_code, mean code error at -0.7, 0.1, 0.8 FS (LSB) | 0.5 | 0.059, 0.014, 0.073 E | 0.052, 0.006, 0.058 E | 0.036, 0.006, 0.050 E | 0.067, 0.014, 0.089 E | modulator_dc |
+| dc_code, mean code error at -0.7, 0.1, 0.8 FS (LSB) | 0.5 | 0.059, 0.006, 0.066 E | 0.052, 0.006, 0.066 E | 0.028, 0.006, 0.034 E | 0.067, 0.014, 0.081 E | modulator_dc |
 | dc_resets, auto-resets in those runs | 0 | 0, 0, 0 E | 0, 0, 0 E | 0, 0, 0 E | 0, 0, 0 E | modulator_dc |
 | dc_code_full_scale, +15 LSB (LSB) | 0.5 | 0.086, no auto-reset E | | | | modulator_dc |
 | power at 1.2 V and 27 C (mW) | 3.5 | 2.47 E | | | | power |
-| shift_match (%) | 2 | 0.91 E | 1.53 E | 4.07 E, pending | 1.21 E | shift |
-| shift_match_mismatch, mean + 3 sigma of 10 samples (%) | 2 | 2.50 E, pending | | | | shift |
-| sc_ota_gain (dB) | 55 | 72.5 S | 66.6 S | 77.3 S | 75.8 S | ota_fc |
-| ota_fc_pm, ota_fc_cm_pm (deg) | 60, 45 | 84.6, 93.4 S | 84.2, 90.9 S | 85.7, 82.8 S | 72.8, 95.0 S | ota_fc_loop |
+| shift_match (%) | 2 | 1.05 E | 0.79 E | 1.78 E | 1.45 E | shift |
+| shift_match_mismatch, mean + 3 sigma of 10 samples (%) | 2 | 2.57 E, pending | | | | shift |
+| sc_ota_gain (dB) | 55 | 70.2 S | 64.9 S | 73.7 S | 74.0 S | ota_fc |
+| ota_fc_pm, ota_fc_cm_pm (deg) | 60, 45 | 81.1, 92.4 S | 76.4, 90.9 S | 76.6, 87.9 S | 77.2, 93.5 S | ota_fc_loop |
 | ota_miller_pm, ota_miller_cm_pm (deg) | 60, 45 | 76.3, 67.6 S | 79.5, 58.2 S | 81.2, 68.7 S | 72.5, 64.2 S | ota_miller_loop |
 | threshold_sigma, 30 samples (mV) | 6 | 4.40 mean RMS S | | | | quantizer_offset |
-| test_mode_thresholds (mV) | 2 | 0.5 E | | | | test_mode |
+| test_mode_thresholds (mV) | 2 | 1.0 E | | | | test_mode |
 | bias_startup (us) | 10 | 0.16 S | 0.20 S | 0.19 S | 0.12 S | bias_startup |
 | decision_time, stretch (ns) | 2 | | 0.94 S | | | comparator_speed |
-| overrange_fire, overrange_hold (D) | 8 min, 15 max | 10.4, 10.3 E | 9.3, 8.8 E | 11.6, 10.9 E | 11.0, 11.0 E | overrange |
-| overrange_margin (ns) | 0 | 1.50 E | 1.84 E | 2.10 E | 1.24 E | overrange |
+| overrange_fire, overrange_hold (D) | 8 min, 15 max | 10.3, 10.3 E | 9.6, 9.1 E | 10.3, 9.6 E | 11.1, 10.4 E | overrange |
+| overrange_margin (ns) | 0 | 1.33 E | 1.59 E | 1.85 E | 1.12 E | overrange |
 | reset_offset, v1 in reset at -0.7, 0.8, 1 FS (mV) | 16 | 1.5, 1.7, 2.1 S | 2.9, 3.3, 4.1 S | 4.1, 4.7, 5.8 S | 0.8, 0.9, 1.1 S | ct_reset |
-| model_agreement, model against transistors at -0.7, 0.1, 0.8 FS (LSB) | 0.25 | 0.023, 0.008, 0.023 M/E | 0.047, 0.000, 0.055 M/E | 0.031, 0.008, 0.031 M/E | 0.008, 0.008, 0.008 M/E | modulator_dc |
-| sndr, 100 kHz at -6 dBFS (dB) | 68 | 76.9 M | 75.2 M | 77.7 M | 78.8 M | model_sndr |
-| sndr_stretch (dB) | 80 | 76.9 M | 75.2 M | 77.7 M | 78.8 M | model_sndr |
+| model_agreement, model against transistors at -0.7, 0.1, 0.8 FS (LSB) | 0.25 | 0.016, 0.008, 0.023 M/E | 0.055, 0.016, 0.047 M/E | 0.039, 0.008, 0.047 M/E | 0.000, 0.008, 0.000 M/E | modulator_dc |
+| sndr, 100 kHz at -6 dBFS (dB) | 68 | 77.0 M | 75.5 M | 77.7 M | 78.6 M | model_sndr |
+| sndr_stretch (dB) | 80 | 77.0 M | 75.5 M | 77.7 M | 78.6 M | model_sndr |
 | logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | | | logic_bench, logic_reset, logic_flow |
 | logic_setup, logic_hold at the slow and fast corners (ns) | 0 | 0.139, 0.168 | | | | logic_flow |
 
-The drawn second integrator has its own sign-off (signoff/sc_integrator.toml):
-DRC clean in the kit's KLayout deck, LVS matched, 30574 um2, and the shift
-bench on its extracted netlist with the figures of the shift_match row above.
-The block runs give these further figures, none of them a row: hold-phase
-margin of the second integrator 63 to 76 deg (design target 45),
-first-integrator leak from the Cs kick 0.16 to 0.22% a cycle (plan below
-0.4%), and an effective resistor DAC delay of 0.14 to 0.21 T (schematic, the
-model's block runs in the same `.ci/run`). The model's peak SNDR at ss_hot is
-80.4 dB at -0.5 dBFS (`make sndr-sweep`). The lock-up bench (`make lockup`)
-finds no lock-up and no trap in 368 restarts at each corner's measured swings
-and overrange trip. The crossed corners are in design notes 16 and 23. No
-whole-modulator run stopped (design note 20).
+The drawn second integrator has its own sign-off (signoff/sc_integrator.toml),
+which passes: DRC clean in the kit's KLayout deck, LVS matched, 29841 um2,
+the planted layout fault caught, and the shift bench on its extracted
+netlist with the figures of the shift_match row above. ota_fc takes its
+input common mode from a replica of its own input stage (about 0.8 V) and
+its top-plate switches are pmos (design notes 26 and 27). The block runs give
+these further figures, none of them a row: hold-phase margin of the second
+integrator 63 to 72 deg (design target 45), output common-mode error of
+ota_fc within 8 mV of vcm, and the operating point of its input stage with
+the tail 0.29 V and the pair 0.45 V above saturation at ss_cold (schematic,
+ota_fc bench). The lock-up bench (`make lockup`) finds no lock-up and no
+trap in 368 restarts at each corner's measured swings and overrange trip,
+and at those of the four crossed corners. The crossed corners of this tree
+are in design note 30: every row is met there except shift_match at
+ff_wcs_hot (2.37%), which stands in signoff/pending.
 
-The whole `.ci/run` of fc948db took 74 minutes on eight cores for about 480
-CPU-minutes. The models configuration took 74 minutes, with 13
-whole-modulator runs of up to 29 minutes each including the model's block
-runs (325 CPU-minutes in all), model_sndr at about 5 minutes a corner,
-test_mode at 14 minutes and the logic flow at 4 minutes, and the drawn
-integrator's configuration 4 minutes beside it.
+The whole `.ci/run` of a76e256 took 68 minutes on eight cores. The models
+configuration took 67 minutes, with 13 whole-modulator runs of up to 25
+minutes each including the model's block runs (295 CPU-minutes in all),
+model_sndr at about 6 minutes a corner, test_mode at 11 minutes and the
+shift bench 14 runs of up to 3 minutes, and the drawn integrator's
+configuration 4 minutes beside it. No whole-modulator run needed the second
+run with a smaller step (design note 28).
 
 ## 3 Tools
 
