@@ -76,7 +76,8 @@ The IP has the following ports.
    * - inp, inn
      - input
      - differential input about vcm, full scale 0.5 V differential peak
-       (16 LSB of 31.25 mV)
+       (16 LSB of 31.25 mV), into 10 kOhm rppd a side at the virtual ground
+       of the first integrator, so the gain is 10 kOhm / (10 kOhm + source)
    * - refp, refn, vcm
      - input
      - references vcm + 0.24 V, vcm - 0.24 V and vdd/2, not counted in power
@@ -109,7 +110,8 @@ for the real-number model with parameters from block runs at the same
 corner, S for schematics, and E for a simulation in which the second
 integrator is extracted from its layout and every other block is schematic.
 The figures in the table below come from the `.ci/run` of a76e256 on a
-clean clone. An empty cell is a corner at which the row is not run.
+clean clone, with the input driven from 50 Ohm a side and refp, refn and vcm
+from 5 Ohm. An empty cell is a corner at which the row is not run.
 
 .. list-table::
    :header-rows: 1

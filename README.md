@@ -32,7 +32,8 @@ The diagram below shows the signal path of one channel.
 
 The table below gives every locked row at the four locked corners, from the
 run of `.ci/run` on a clean clone of a76e256 (the circuits of this tree; the
-commits after it change documents and recorded results only). A figure
+commits after it change documents and recorded results only), with the input
+driven from 50 Ohm a side and refp, refn and vcm from 5 Ohm. A figure
 marked E comes from a simulation with the second integrator extracted from
 its layout and every other cell from its schematic, S from schematics alone,
 and M from the real-number model with parameters from block runs at the same
