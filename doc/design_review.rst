@@ -9,7 +9,8 @@ fixed for each. The table below keeps them with the test or run that covers
 each fault now, and its status in this tree. A second reading of the plan
 raised one more case (SR1), and the overrange reset that bounds the second
 integrator was reviewed twice before it was built (OV1 to OV7). The input
-common mode that ota_fc later took was reviewed once (RV1 to RV4).
+common mode that ota_fc later took was reviewed once (RV1 to RV4). SH1
+is a fault of the drawn shift array that its extracted runs found.
 
 Severity is fatal (the modulator does not convert), serious (a binding row is
 missed) or minor (a margin or a budget is wrong).
@@ -344,3 +345,25 @@ second stable state as first drawn.
      - None. The nominal runs have no offset.
      - Open. It moves v2 in the first transfer after an overrange reset
        only, and no run with mismatch covers it.
+
+6. Shift after a code of the same sign
+======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - SH1
+     - ss_cold, drawn cell: the shift rails kept the last code, so -1 after
+       -3 came out 5.9% short.
+     - serious
+     - Rails shorted after ph2, clkc from ph1 and ph1d, Cf 1% low (design
+       note 31).
+     - shift_after_same_sign, tb/shift_history.sp.
+     - Fixed.

@@ -1048,3 +1048,73 @@ At ss_bcs_cold, where the old input stage missed (2.65%), the error is now
 1.60%. The lock-up bench with the swings and trips of the four crossings
 (56.5 LSB, 17.3 D and 8.1 D; 57.1, 17.9 and 9.9; 99.2, 22.1 and 10.1; 100.7,
 21.6 and 9.3) finds no lock-up and no trap in 368 cases each.
+
+31. Shift after a code of the same sign
+=======================================
+
+The loop drives the shift array with p = y + c, which keeps its sign from
+cycle to cycle, but tb/shift.sp steps from mid code and back only. The new
+bench tb/shift_history.sp, with the row shift_after_same_sign of
+signoff/sc_integrator.toml (2%), steps +3, -3, -1, +1, 0, -3, +3, +1, -1 with
+no reset after the release and judges the -1 after -3 and the +1 after +3,
+both from v2 near zero. On the extracted cell of b09d7dd, with the steps from
+cycle 10, it gave 0.26% at tt, 2.15% at ss_hot, 5.90% at ss_cold and 0.65%
+at ff_cold (`signoff sim signoff/sc_integrator.toml shift_history`), and
+0.36% at ss_cold on the schematic.
+
+Cause. The rails rhigh and rlow went back to vcm only through xhcmn, xhcmp,
+xlcmn and xlcmp, which have 0.54 V of drive at ss, 1.08 V and -40 C. Probed
+at the end of ph1, the bottom plates kept the last code within a few mV, so
+part of the last shift was given back in the next transfer.
+
+Trials on copies of the extracted netlist of b09d7dd, ss_cold and ss_hot,
+steps from cycle 10 (the first figure is the row at ss_cold):
+
+* A, the rails shorted at the end of ph2 by a gate pair on ph2db and ph2d,
+  ``xrsn rhigh ph2db rlow vss sg13_lv_nmos w=16u l=0.3u ng=2`` and
+  ``xrsp rhigh ph2d rlow vdd sg13_lv_pmos w=16u l=0.13u ng=2``: 2.33% and
+  1.90%. Each rail carries 32 units, whatever the code, so the short brings
+  both to vcm by charge sharing.
+* B, A with the unit nmos at 2u instead of 0.5u: 2.21% and 1.80%. Probed,
+  the plates that had sat at refp then trailed the rail by 0.9 to 2 mV and
+  those at refn by under 0.1 mV.
+* D, the unit nmos at 2u alone: 5.50% and 2.03%.
+* E, B with the vcm switches and the short on ph1d and ph1db: 2.44% and
+  1.97%; F, A on ph1d and ph1db: 2.61% and 2.07%.
+* G, B with the unit pmos at 8u: 2.47% and 1.95%; H, G with 1 pF more on
+  cmi: 2.20% and 1.90%.
+* I, B with clkc from ph1db: 1.18% and 1.81%. I0, the cell of b09d7dd with
+  clkc from ph1db: 0.44% at tt and 5.09% at ss_cold.
+
+Probed, the rest after the short was mostly in v2 at the comparator instant:
+clkc rose with ph1, where the top plates meet cmi, and v2 carried a kick of
+up to 3 mV that followed the code just shifted. The output common mode also
+comes out of the bias start up to 0.4 V high and the CMFB takes about 40% of
+that off a cycle, so steps from cycle 10 met a common mode up to 35 mV high.
+The bench therefore starts its steps at cycle 16, and clkc is now ph1 and
+ph1d: it rises with ph1d and falls with ph1, so the overrange reset lets go
+as before.
+
+With the short, B and the new clkc the extracted shift bench then missed at
+ss_cold (2.65%, ratio mean 0.985) while the schematic gave 0.79% (ratio mean
+1.002). Trials on the extracted cell at ss_cold, shift bench: without the
+short 1.39%; with the short and the old clkc 2.82%; without the short and
+vcm switches twice as wide 2.50%; the short on ph1 and ph1b 2.53%, on ph1d
+and ph1db 2.38%; a 40 ns clock 1.61% (ratio mean 0.990); ib of ota_fc at
+12.5 uA 2.23%. Every step came out short by about 0.8% at tt and 1.5% at ss,
+and the rail memory had hidden it in the pairs of the shift bench, whose
+second step follows one of the other sign. The drawn cell adds 3.5 fF of
+wiring from v2 to each summing node and 0.6 fF from v2 to the top plates,
+which act as more Cf. The Cf units are therefore drawn 2.805 um high, 1%
+below the other units: on the extracted netlist with that change alone the
+shift bench gave 0.47, 0.94, 1.82 and 0.86% and the new row 1.20, 0.56, 0.90
+and 1.58% at tt, ss_hot, ss_cold and ff_cold.
+
+Kept: the short (xrsn, xrsp) in the side blocks of the rail switches, the
+unit nmos at 0.5u (B gained 0.1% over A), clkc from ph1 and ph1d
+(``xcanda cand ph1 candm``, ``xcandb candm ph1d vss``, two pmos in parallel,
+then xccn and xccp on cand), and the Cf units 1% low
+(``xcfp0 sump v2p cap_cmim w=2.835u l=2.805u`` and the fifteen others). `signoff run signoff/sc_integrator.toml` on that tree: DRC
+clean, LVS matched, the planted layout fault caught, 30771 um2, the extracted
+shift 0.47, 0.94, 1.82 and 0.86% and shift_after_same_sign 1.19, 0.56, 0.90
+and 1.58% at tt, ss_hot, ss_cold and ff_cold.

@@ -16,7 +16,8 @@ from geoar.spice import ROOT
 CONFIG = "tb/crossed.toml"
 CORNERS = ("ff_hot_low", "ss_bcs_cold", "ff_wcs_cold", "ff_wcs_hot")
 BENCHES = ("ota_fc", "ota_fc_loop", "ota_miller_loop", "ct_reset", "bias_startup", "comparator_speed",
-           "rdac_step", "shift", "clip_levels", "quantizer_offset", "overrange", "model_sndr")
+           "rdac_step", "shift", "shift_history", "clip_levels", "quantizer_offset", "overrange",
+           "model_sndr")
 OUT = ROOT / "build" / "crossed"
 MOST_JOBS = 8
 

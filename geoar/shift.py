@@ -44,7 +44,7 @@ class ShiftError(ValueError):
 # Samples
 # ------------------------------------------------------------------------------
 
-def parse(text, source="samples"):
+def parse(text, source="samples", instants=INSTANTS):
     """(v2 by comparator instant, quantizer step D), both in volts."""
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -64,7 +64,7 @@ def parse(text, source="samples"):
             raise ShiftError("%s gives %s twice" % (source, name))
         values[name] = value
 
-    wanted = ["v2_%d" % n for n in INSTANTS] + ["step"]
+    wanted = ["v2_%d" % n for n in instants] + ["step"]
     missing = [name for name in wanted if name not in values]
     if missing:
         raise ShiftError("%s lacks %s" % (source, ", ".join(missing)))
@@ -73,16 +73,16 @@ def parse(text, source="samples"):
         raise ShiftError("%s gives unknown %s" % (source, ", ".join(unknown)))
     if values["step"] <= 0:
         raise ShiftError("%s gives a quantizer step of %g V" % (source, values["step"]))
-    return {n: values["v2_%d" % n] for n in INSTANTS}, values["step"]
+    return {n: values["v2_%d" % n] for n in instants}, values["step"]
 
 
-def read(path):
+def read(path, instants=INSTANTS):
     path = pathlib.Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise ShiftError("cannot read %s: %s" % (path, error))
-    return parse(text, str(path))
+    return parse(text, str(path), instants)
 
 
 # ------------------------------------------------------------------------------
@@ -95,9 +95,9 @@ def drift(v2, span):
     return (v2[last] - v2[first]) / (last - first)
 
 
-def ratios(v2, step, offset):
+def ratios(v2, step, offset, steps=STEPS):
     """Each step of v2, less the offset per transfer, against -2 D p."""
-    return [(name, -(v2[n] - v2[n - 1] - offset) / (2 * step * p)) for name, n, p in STEPS]
+    return [(name, -(v2[n] - v2[n - 1] - offset) / (2 * step * p)) for name, n, p in steps]
 
 
 def worst_pct(found):
@@ -119,14 +119,16 @@ def figures(v2, step):
     return result
 
 
-def main(argv):
+def run_folder(argv):
     if len(argv) > 1:
-        folder = pathlib.Path(argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    else:
-        raise ShiftError("no run folder: SIGNOFF_DIR unset and none given")
-    v2, step = read(folder / SAMPLES)
+        return pathlib.Path(argv[1])
+    if os.environ.get("SIGNOFF_DIR"):
+        return pathlib.Path(os.environ["SIGNOFF_DIR"])
+    raise ShiftError("no run folder: SIGNOFF_DIR unset and none given")
+
+
+def main(argv):
+    v2, step = read(run_folder(argv) / SAMPLES)
     for name, value in figures(v2, step).items():
         print("%s = %.6g" % (name, value))
 
