@@ -1118,3 +1118,26 @@ then xccn and xccp on cand), and the Cf units 1% low
 clean, LVS matched, the planted layout fault caught, 30771 um2, the extracted
 shift 0.47, 0.94, 1.82 and 0.86% and shift_after_same_sign 1.19, 0.56, 0.90
 and 1.58% at tt, ss_hot, ss_cold and ff_cold.
+
+At the crossed corners, on 590c342 (`signoff sim tb/crossed.toml shift` and
+`shift_history --samples 0`, extracted): shift_match 0.79, 1.28, 1.24 and
+1.59% and shift_after_same_sign 0.58, 0.29, 2.15 and 1.98% at ff_hot_low,
+ss_bcs_cold, ff_wcs_cold and ff_wcs_hot. At fast devices with wcs passives
+every step comes out 1 to 2% large (ratio mean 1.009 at ff_wcs_cold and
+1.014 at ff_wcs_hot), so the new row misses at ff_wcs_cold and is listed in
+signoff/pending. A smaller trim of Cf would take that corner down and
+ss_cold, a locked corner, past 2%. The mean plus three sigma of the shift
+with mismatch at tt (`signoff sim signoff/geoar.toml shift --samples 10`)
+is 1.70%, with every sample 0.32 to 1.27%; it was 2.57% before.
+
+Probed on the extracted cell of 590c342 at ss_cold (shift_history bench),
+0.1 ns before each fall of ph1 from cycle 15 to 26: both rails sit within
+0.07 to 0.12 mV of vcm, and the bottom plates 2.8 to 5.7 mV above it, of
+which about 2 mV follows the last code. Before the short, the plates last at
+refp sat 14 to 17 mV and those last at refn 6 to 7.5 mV above vdd/2
+(issue 18). The common part comes from the step of the top plates at
+ph1, which the unit drivers, with 0.54 V of drive, take back slowly; the
+part that follows the code is what trial G (unit pmos at 8u) and B (unit
+nmos at 2u) took down to under 0.5 mV, and is the next step if the row needs
+more margin, with the 10 fF that flow/constraint.sdc gives the code outputs
+raised to match.
