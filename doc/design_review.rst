@@ -363,7 +363,8 @@ second stable state as first drawn.
      - ss_cold, drawn cell: the shift rails kept the last code, so -1 after
        -3 came out 5.9% short.
      - serious
-     - Rails shorted after ph2, clkc from ph1 and ph1d, Cf 1% low (design
-       note 31).
+     - Tried: rails shorted after ph2, clkc from ph1 and ph1d, Cf 1% low
+       (design note 31).
      - shift_after_same_sign, tb/shift_history.sp.
-     - Fixed.
+     - Open. The fix met the row on the drawn cell but stalled the
+       whole-modulator runs, and was backed out.

@@ -1141,3 +1141,15 @@ part that follows the code is what trial G (unit pmos at 8u) and B (unit
 nmos at 2u) took down to under 0.5 mV, and is the next step if the row needs
 more margin, with the 10 fF that flow/constraint.sdc gives the code outputs
 raised to match.
+
+Backed out. The clean-clone .ci/run of 590c342 failed after about three
+hours. modulator_dc at tt and -0.7 FS did not finish within signoff's 60
+minutes, and the run at +15 LSB stopped at 'Timestep too small' at 32.9 ns
+and finished only on the second try with a 1.9 ns step, which signoff voids
+(2711 CPU seconds, against 12 to 14 minutes a run before). The rail short,
+the new clkc and the lower Cf units were therefore taken out again, and the
+cell, its layout and clockgen are those of b09d7dd. Which of the three
+slows the whole-modulator deck is not known yet: none of its runs was made
+on the new circuits before CI. The row and its bench stay, and the row
+stands in signoff/pending. The figures above of 590c342 are figures of that
+tree only.

@@ -80,16 +80,8 @@ xd2p      ph2d      ph2db     vdd       vdd  sg13_lv_pmos w=8u    l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Comparator and logic clocks
 * ------------------------------------------------------------------------------
-* clkc = ph1 and ph1d. It rises with ph1d, after the top plates have met
-* cmi and the kick of that edge has left v2, and falls with ph1, so the
-* overrange reset still lets go as early as before. Rising with ph1 put the
-* comparator instant in that kick (design note 31).
-xcanda    cand      ph1       candm     vss  sg13_lv_nmos w=2u    l=0.13u ng=1
-xcandb    candm     ph1d      vss       vss  sg13_lv_nmos w=2u    l=0.13u ng=1
-xcandc    cand      ph1       vdd       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xcandd    cand      ph1d      vdd       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xccn      clkc      cand      vss       vss  sg13_lv_nmos w=3u    l=0.13u ng=1
-xccp      clkc      cand      vdd       vdd  sg13_lv_pmos w=6u    l=0.13u ng=1
+xccn      clkc      ph1b      vss       vss  sg13_lv_nmos w=3u    l=0.13u ng=1
+xccp      clkc      ph1b      vdd       vdd  sg13_lv_pmos w=6u    l=0.13u ng=1
 xcln      clkl      clki      vss       vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 xclp      clkl      clki      vdd       vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
 
