@@ -1148,8 +1148,55 @@ minutes, and the run at +15 LSB stopped at 'Timestep too small' at 32.9 ns
 and finished only on the second try with a 1.9 ns step, which signoff voids
 (2711 CPU seconds, against 12 to 14 minutes a run before). The rail short,
 the new clkc and the lower Cf units were therefore taken out again, and the
-cell, its layout and clockgen are those of b09d7dd. Which of the three
-slows the whole-modulator deck is not known yet: none of its runs was made
-on the new circuits before CI. The row and its bench stay, and the row
-stands in signoff/pending. The figures above of 590c342 are figures of that
+cell, its layout and clockgen went back to those of b09d7dd. Which of the
+three slowed the whole-modulator deck was not known then: none of its runs
+was made on the new circuits before CI. The row and its bench stayed, and
+the row stood in signoff/pending. The figures above of 590c342 are figures of that
 tree only.
+
+Put back with a slower comparator clock. Each change was then run alone in
+the whole-modulator deck at tt, on copies of the run folders of modulator_dc
+with `ngspice -b`, one thread a run and up to eight runs side by side:
+
+* the cell and clkc of b09d7dd: -0.7 FS in 1890 CPU seconds;
+* the extracted cell of 590c342 (short and Cf) with the clkc of b09d7dd:
+  -0.7 FS in 1853 s and +15 LSB in 1871 s, so neither the short nor the Cf
+  units slow the deck;
+* clkc = ph1 and ph1d straight from the NAND (``xccn clkc cand``), on
+  either cell: -0.7 FS stopped with 'timestep too small' at 190.1 ns, in the
+  reset, 2.6 ns after a rise of clk, where ph1d rises and the comparators
+  fire on the same edge. The same deck cut at 190.3 ns ran through, so the
+  stop depends on the step history; signoff's second try with a 1.9 ns step
+  is what ran past 60 minutes in CI;
+* clkc as a NOR of ph1b and ph1db (``xcnp1 cnorm ph1b vdd``, ``xcnp2 clkc
+  ph1db cnorm``, 12u, and two nmos of 3u): stopped at 189.8 ns at -0.7 and at
+  +0.8 FS;
+* clkc from ph1db through one inverter, and the NAND followed by three
+  inverters: both ran past the reset at -0.7 and +0.8 FS.
+
+The second keeps the fall of clkc with ph1, which the overrange reset
+needs, so clkc is now the NAND of ph1 and ph1d with three inverters
+(``xcc1n clkc1 cand`` 1u/2u, ``xcc2n clkc2 clkc1`` 1.5u/3u, ``xccn clkc
+clkc2`` 3u/6u). Whole-modulator runs at tt with it, on the
+extracted cell of the short and Cf: -0.7 FS in 2204 CPU seconds and +0.8 FS
+in 2233 s, with 33151 and 33218 time points against 31429 for b09d7dd; the
+separate edge of clkc costs about 6% more points, and the CPU seconds were
+taken with up to twelve runs on the eight cores.
+
+The old clkc cannot stay beside the short and the Cf units: with them,
+the extracted shift bench gave 2.12% at tt and 2.61% at ff_cold (ratio mean
+1.018 and 1.020) and 1.89% at ss_cold (0.997). A comparator instant inside
+the kick of ph1 adds about 1% to every step at the fast and typical
+corners, and the Cf units then overshoot.
+
+With the short, the Cf units and the new clkc, on the extracted cell
+(`signoff sim signoff/sc_integrator.toml shift` and `shift_history` at each
+corner): shift_match 0.38, 0.97, 1.85 and 0.76% and shift_after_same_sign
+1.16, 0.59, 0.96 and 1.55% at tt, ss_hot, ss_cold and ff_cold. At the
+crossed corners (`signoff sim tb/crossed.toml shift` and `shift_history
+--samples 0`): shift_match 0.83, 1.31, 1.14 and 1.51% and
+shift_after_same_sign 0.55, 0.39, 2.13 and 1.99% at ff_hot_low,
+ss_bcs_cold, ff_wcs_cold and ff_wcs_hot. Shift with mismatch at tt
+(`signoff sim signoff/geoar.toml shift --samples 10`): mean plus three sigma
+1.43%, every sample 0.12 to 0.95%, so shift_match_mismatch is met (2.57%
+on b09d7dd).

@@ -186,11 +186,16 @@ def test_extra_line_fails(extra):
         shift.parse(text(sequence()) + extra + "\n")
 
 
-def test_command_exits_non_zero(tmp_path):
-    (tmp_path / shift.SAMPLES).write_text("v2_7 = 0.01\n")
-    result = subprocess.run([sys.executable, "-m", "geoar.shift", str(tmp_path)],
+def exits_non_zero(module, folder):
+    """Runs geoar.MODULE on a run folder; it must fail with one line and no figure."""
+    result = subprocess.run([sys.executable, "-m", "geoar." + module, str(folder)],
                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                             text=True)
     assert result.returncode != 0
-    assert "shift failed" in result.stderr
+    assert module + " failed" in result.stderr
     assert result.stdout == ""
+
+
+def test_command_exits_non_zero(tmp_path):
+    (tmp_path / shift.SAMPLES).write_text("v2_7 = 0.01\n")
+    exits_non_zero("shift", tmp_path)

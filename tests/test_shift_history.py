@@ -2,14 +2,11 @@
 # test_shift_history.py   Known answers and bad input for geoar.shift_history
 # ==============================================================================
 
-import subprocess
-import sys
-
 import pytest
 
 from geoar import shift, shift_history
 
-from test_shift import ROOT, STEP
+from test_shift import STEP, exits_non_zero
 
 # shift code of each transfer of tb/shift_history.sp
 CODES = {16: 3, 17: -3, 18: -1, 19: 1, 21: -3, 22: 3, 23: 1, 24: -1}
@@ -85,9 +82,4 @@ def test_samples_of_the_other_bench_fail():
 
 def test_command_exits_non_zero(tmp_path):
     (tmp_path / shift_history.SAMPLES).write_text("v2_13 = 0.01\n")
-    result = subprocess.run([sys.executable, "-m", "geoar.shift_history", str(tmp_path)],
-                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                            text=True)
-    assert result.returncode != 0
-    assert "shift_history failed" in result.stderr
-    assert result.stdout == ""
+    exits_non_zero("shift_history", tmp_path)
