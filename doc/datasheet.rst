@@ -356,13 +356,10 @@ the two halves are mirrored. Every shift unit's bottom-plate track runs the
 full height of its column, so that the parasitic between a unit's wiring
 and its top plate is alike for every unit (0.36 to 0.46 fF), and the clock
 links are spread to keep the load on ph2 and ph2b low (design note 29). The
-Cf units are drawn 1% lower than the others, which takes up the about 4 fF
-of wiring from v2 to the summing nodes and top plates, and a gate pair
-shorts the two shift rails after every transfer, so that they return to vcm
-whatever the last code (design note 31). The cell measures 30771 um2, has
-no DRC violation in the kit's KLayout deck and matches its schematic in LVS.
-Its extracted netlist (capacitance only) replaces the schematic in every
-bench that holds the block.
+cell measures 29841 um2, has no DRC
+violation in the kit's KLayout deck and matches its schematic in LVS. Its
+extracted netlist (capacitance only) replaces the schematic in every bench
+that holds the block.
 
 .. image:: sc_integrator_layout.png
 

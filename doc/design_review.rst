@@ -363,8 +363,8 @@ second stable state as first drawn.
      - ss_cold, drawn cell: the shift rails kept the last code, so -1 after
        -3 came out 5.9% short.
      - serious
-     - Rails shorted after ph2, clkc the AND of ph1 and ph1d, Cf 1% low
+     - Tried twice: rails shorted after ph2, Cf 1% low, clkc after ph1d
        (design note 31).
      - shift_after_same_sign, tb/shift_history.sp.
-     - Fixed at the four corners (0.59 to 1.55%, extracted). Missed at the
-       crossing ff_wcs_cold (2.13%), listed.
+     - Open. It met the row on the drawn cell, but both later clocks
+       stopped whole-modulator runs; backed out.

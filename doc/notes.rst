@@ -1200,3 +1200,33 @@ ss_bcs_cold, ff_wcs_cold and ff_wcs_hot. Shift with mismatch at tt
 (`signoff sim signoff/geoar.toml shift --samples 10`): mean plus three sigma
 1.43%, every sample 0.12 to 0.95%, so shift_match_mismatch is met (2.57%
 on b09d7dd).
+
+Backed out again. The clean-clone .ci/run of 399e6d7 (the short, the Cf
+units and clkc as the NAND with three inverters) was stopped after 47
+minutes: modulator_dc at ss_hot and +0.8 FS stopped with 'timestep too
+small' at 223.4 ns on both tries, and at ss_hot and -0.7 FS at 3.035 us on
+the first. sc_integrator was SIGNOFF PASS in that run, with the figures
+above. Any comparator clock that rises apart from the edge of ph1 has so
+far made the whole-modulator deck stop somewhere, so the circuits went back
+to those of b09d7dd once more, and shift_after_same_sign stands in
+signoff/pending. What is left to try: keep clkc on ph1 and take the kick
+of the ph1 edge out of v2 in the integrator (slower top-plate switch edges,
+or dummies on the summing nodes sized for the pmos switches), so that the
+short and the Cf units can stay; or find what in the reset the late clkc
+makes stop (the stop sits in the reset, 2.6 ns after a rise of clk, at tt,
+and at 223 ns at ss_hot).
+
+32. Cost of the whole-modulator runs in CI
+==========================================
+
+In the stopped run of 399e6d7 each modulator_dc run took about 41 minutes
+of simulation (nine runs and the eight runs of the drawn cell's
+configuration side by side) and then 9 to 11 minutes (model_wall_s 553 to
+683 s) for the model's block runs, which every one of the 13 runs and the
+four model_sndr runs made again for its corner. Those block runs are now
+made once a corner: geoar.params.cached_parameters keys them by the header
+without its dc_input lines, the netlist, the supply and the files of tb/
+and spice/, and the first run at a corner makes them under a lock in
+build/params while the others wait and read them (tests/test_params.py).
+That takes 13 of the 17 sets of block runs out of CI, about 130
+CPU-minutes.

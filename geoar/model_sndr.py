@@ -47,7 +47,8 @@ def write_values(path, corner, values, sources):
 def main():
     corner = spice.corner_from_env()
     folder = corner["dir"]
-    values, sources = params.corner_parameters(corner)
+    values, sources, origin = params.cached_parameters(corner)
+    print("# block runs of the model's parameters made in %s" % origin)
     print_values(values, sources)
     write_values(folder / "params.json", corner, values, sources)
 

@@ -4,7 +4,8 @@
 # The input is present before rst_n is released and is never ramped. After the
 # release 32 cycles settle and the next 128 are averaged; auto-resets are
 # counted over the whole run after the release. The model then runs on the
-# same input and cycles with the parameters of block runs at the same corner.
+# same input and cycles with the parameters of block runs at the same corner,
+# which the first run at that corner makes and the others read.
 
 import os
 import resource
@@ -65,7 +66,8 @@ def main():
     print("wall_s = %.1f" % wall)
 
     started = time.time()
-    values, sources = params.corner_parameters(corner)
+    values, sources, origin = params.cached_parameters(corner)
+    print("# block runs of the model's parameters made in %s" % origin)
     model_sndr.print_values(values, sources)
     model_mean, model_resets = model.dc_mean_code(folder, values, dc_input * 16)
     print("# model, same input and cycles, seed 1")

@@ -2,12 +2,21 @@
 # params.py   Model parameters of GEOAR from block runs
 # ==============================================================================
 
+import fcntl
+import hashlib
+import json
 import math
+import os
 import re
 
 from geoar import shift, spice
 
 TB = spice.ROOT / "tb"
+CACHE = spice.ROOT / "build" / "params"
+
+# Decks of the block runs, which corner_parameters runs in this order
+DECKS = ("ota_fc", "ota_miller", "ota_miller_loop", "rdac_step", "shift",
+         "quantizer_offset", "model_swing", "model_noise")
 
 INPUT_LSB = 31.25e-3           # V differential
 STEP = 60e-3                   # quantizer step D, V differential
@@ -117,6 +126,51 @@ def shift_ratio(corner, cells):
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
+
+def cache_key(corner):
+    """Hash of all that the block runs of a corner read.
+
+    The header's dc_input lines are left out: modulator_dc sets dc_input for
+    its own deck, and no deck of DECKS reads it (tests/test_params.py).
+    """
+    digest = hashlib.sha256()
+    header = [line for line in corner["header"].read_text().splitlines()
+              if "dc_input" not in line]
+    digest.update("\n".join(header).encode())
+    digest.update(corner["netlist"].read_bytes())
+    digest.update(repr(corner["vdd"]).encode())
+    for folder in (TB, spice.ROOT / "spice"):
+        for path in sorted(p for p in folder.iterdir() if p.is_file()):
+            digest.update(path.name.encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def cached_parameters(corner, compute=None):
+    """(values, sources, origin) of a corner, from its block runs once.
+
+    The runs of modulator_dc and model_sndr at one corner share one netlist
+    and header, so the first run that gets here makes the block runs and
+    writes them to build/params; the others wait on its lock and read them.
+    origin names the run folder that made them.
+    """
+    compute = compute or corner_parameters
+    CACHE.mkdir(parents=True, exist_ok=True)
+    key = cache_key(corner)
+    stored = CACHE / (key + ".json")
+    with open(CACHE / (key + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            kept = json.loads(stored.read_text())
+            return kept["values"], kept["sources"], kept["origin"]
+        values, sources = compute(corner)
+        origin = str(corner["dir"])
+        partial = stored.with_suffix(".part")
+        partial.write_text(json.dumps({"values": values, "sources": sources,
+                                       "origin": origin, "corner": corner["corner"]}))
+        os.replace(partial, stored)
+        return values, sources, origin
+
 
 def corner_parameters(corner):
     """(values, sources) from the block runs at one corner."""

@@ -26,8 +26,6 @@ array set size {
     xlcmn    {8     0.3   1}
     xlcmp    {8     0.13  1}
     xlref    {8     0.2   1}
-    xrsn     {16    0.3   2}
-    xrsp     {16    0.13  2}
     xdrvp    {4     0.13  1}
     xdrvn    {0.5   0.3   1}
     xvcmn    {1     0.3   1}
@@ -161,15 +159,6 @@ proc capacitor {} {
         set definition(cap) [generate cmim_unit cap_cmim w 2.835 l 2.835]
     }
     return $definition(cap)
-}
-
-# Cf units are 1% lower than the others (spice/sc_integrator.sp).
-proc cf_capacitor {} {
-    global definition
-    if {![info exists definition(cf)]} {
-        set definition(cf) [generate cmim_cf cap_cmim w 2.835 l 2.805]
-    }
-    return $definition(cf)
 }
 
 proc place {cell x y} {
@@ -522,8 +511,8 @@ proc fan {offset} {
 
 # Via4 sits on a tab below the plate, 0.9 um from the MIM, because Magic's
 # rules keep Via4 at least 0.81 um from a MIM.
-proc tab {x y {edge 2.02}} {
-    rect metal5 [expr {$x - 0.2}] [expr {$y - 2.62}] [expr {$x + 0.2}] [expr {$y - $edge}]
+proc tab {x y} {
+    rect metal5 [expr {$x - 0.2}] [expr {$y - 2.62}] [expr {$x + 0.2}] [expr {$y - 2.02}]
     rect metal4 [expr {$x - 0.1}] [expr {$y - 2.57}] [expr {$x + 0.1}] [expr {$y - 2.27}]
     square via4 $x [expr {$y - 2.42}] 0.1
 }
@@ -537,8 +526,8 @@ foreach unit $units {
         set x [column_x $column]
         set y [expr {$r * $pitch}]
         set track [expr {$x + $sign * $offset}]
-        place [expr {$kind eq "cf" ? [cf_capacitor] : [capacitor]}] $x $y
-        tab $track $y [expr {$kind eq "cf" ? 2.005 : 2.02}]
+        place [capacitor] $x $y
+        tab $track $y
         switch $kind {
             cf    { vwire metal4 $track [expr {$y - 2.42}] $exit 0.2 }
             cs    { vwire metal4 $track [expr {$y - 2.42}] $samp($side) 0.2
@@ -751,13 +740,11 @@ foreach side {p n} sign {-1 1} other {n p} {
         pmos xhcmp  ph2d   rhigh      vcm     \
         pmos xhref  ph2db  rhigh      refp    \
         pmos xlcmp  ph2d   rlow       vcm     \
-        pmos xrsp   ph2d   rhigh      rlow    \
         nmos xshort ph2d   samp$side  samp$other \
         nmos xsinn  ph1d   samp$side  v1$side \
         nmos xhcmn  ph2db  rhigh      vcm     \
         nmos xlcmn  ph2db  rlow       vcm     \
-        nmos xlref  ph2d   rlow       refn    \
-        nmos xrsn   ph2db  rhigh      rlow    ] {
+        nmos xlref  ph2d   rlow       refn    ] {
         lappend block($type) [unit $type $name [expr {$name in {xsinp xsinn} ? 1 : 2}] $g $a $b]
     }
     set floor [row floor:-50.0 [line_up [expr {$sign * 53.5}] $sign $block(nmos)] p]

@@ -50,27 +50,22 @@ xdumn     sumn      ph2       sumn      vdd  sg13_lv_pmos w=20u   l=0.13u ng=2
 * ------------------------------------------------------------------------------
 * Integrating capacitors and reset
 * ------------------------------------------------------------------------------
-* Cf units are 2.805 um high, 1% below the units of Cs and the shift array.
-* The drawn cell adds about 4 fF of wiring from v2 to the summing node and
-* the top plates, which acts as more Cf; with units of the same size its
-* extracted shift came out 0.8% short at tt and 1.5% short at ss (design
-* note 31).
-xcfp0     sump      v2p       cap_cmim w=2.835u l=2.805u
-xcfp1     sump      v2p       cap_cmim w=2.835u l=2.805u
-xcfp2     sump      v2p       cap_cmim w=2.835u l=2.805u
-xcfp3     sump      v2p       cap_cmim w=2.835u l=2.805u
-xcfp4     sump      v2p       cap_cmim w=2.835u l=2.805u
-xcfp5     sump      v2p       cap_cmim w=2.835u l=2.805u
-xcfp6     sump      v2p       cap_cmim w=2.835u l=2.805u
-xcfp7     sump      v2p       cap_cmim w=2.835u l=2.805u
-xcfn0     sumn      v2n       cap_cmim w=2.835u l=2.805u
-xcfn1     sumn      v2n       cap_cmim w=2.835u l=2.805u
-xcfn2     sumn      v2n       cap_cmim w=2.835u l=2.805u
-xcfn3     sumn      v2n       cap_cmim w=2.835u l=2.805u
-xcfn4     sumn      v2n       cap_cmim w=2.835u l=2.805u
-xcfn5     sumn      v2n       cap_cmim w=2.835u l=2.805u
-xcfn6     sumn      v2n       cap_cmim w=2.835u l=2.805u
-xcfn7     sumn      v2n       cap_cmim w=2.835u l=2.805u
+xcfp0     sump      v2p       cap_cmim w=2.835u l=2.835u
+xcfp1     sump      v2p       cap_cmim w=2.835u l=2.835u
+xcfp2     sump      v2p       cap_cmim w=2.835u l=2.835u
+xcfp3     sump      v2p       cap_cmim w=2.835u l=2.835u
+xcfp4     sump      v2p       cap_cmim w=2.835u l=2.835u
+xcfp5     sump      v2p       cap_cmim w=2.835u l=2.835u
+xcfp6     sump      v2p       cap_cmim w=2.835u l=2.835u
+xcfp7     sump      v2p       cap_cmim w=2.835u l=2.835u
+xcfn0     sumn      v2n       cap_cmim w=2.835u l=2.835u
+xcfn1     sumn      v2n       cap_cmim w=2.835u l=2.835u
+xcfn2     sumn      v2n       cap_cmim w=2.835u l=2.835u
+xcfn3     sumn      v2n       cap_cmim w=2.835u l=2.835u
+xcfn4     sumn      v2n       cap_cmim w=2.835u l=2.835u
+xcfn5     sumn      v2n       cap_cmim w=2.835u l=2.835u
+xcfn6     sumn      v2n       cap_cmim w=2.835u l=2.835u
+xcfn7     sumn      v2n       cap_cmim w=2.835u l=2.835u
 
 * The summing nodes sit at cmi and the outputs at vcm, so reset ties both
 * summing nodes to cmi and shorts v2p to v2n. Cf then keeps no differential
@@ -162,14 +157,6 @@ xhref     rhigh     ph2db     refp      vdd  sg13_lv_pmos w=16u   l=0.13u ng=2
 xlcmn     rlow      ph2db     vcm       vss  sg13_lv_nmos w=8u    l=0.3u  ng=1
 xlcmp     rlow      ph2d      vcm       vdd  sg13_lv_pmos w=8u    l=0.13u ng=1
 xlref     rlow      ph2d      refn      vss  sg13_lv_nmos w=8u    l=0.2u  ng=1
-
-* Each rail carries 32 units, one at refp and one at refn, whatever the code,
-* so shorting the rails at the end of ph2 brings both to vcm by charge sharing
-* while the switches have 0.78 V of drive. The vcm switches alone have 0.54 V
-* at ss, 1.08 V and -40 C, and left the rails of the drawn cell 6 to 17 mV
-* off vcm at the end of ph1, by an amount that followed the last code.
-xrsn      rhigh     ph2db     rlow      vss  sg13_lv_nmos w=16u   l=0.3u  ng=2
-xrsp      rhigh     ph2d      rlow      vdd  sg13_lv_pmos w=16u   l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Shift array, outp side

@@ -2,6 +2,8 @@
 # test_params.py   Figures and decks of the model's block runs
 # ==============================================================================
 
+import re
+
 import pytest
 
 from geoar import params
@@ -94,3 +96,66 @@ def test_shift_ratio_ignores_an_older_file(tmp_path, monkeypatch):
     monkeypatch.setattr(params, "deck_text", lambda *args: "deck")
     with pytest.raises(params.shift.ShiftError, match="cannot read"):
         params.shift_ratio(corner(tmp_path), set())
+
+
+# ------------------------------------------------------------------------------
+# Block runs made once a corner
+# ------------------------------------------------------------------------------
+
+def cached_corner(tmp_path, monkeypatch, dc_input="-0.7"):
+    monkeypatch.setattr(params, "CACHE", tmp_path / "cache")
+    where = corner(tmp_path)
+    where["dir"] = tmp_path / ("run" + dc_input)
+    where["header"] = tmp_path / ("header" + dc_input)
+    where["header"].write_text("* tt dc_input=%s\n.temp 27\n.param dc_input=%s\n"
+                               % (dc_input, dc_input))
+    return where
+
+
+def test_second_run_reads_the_first(tmp_path, monkeypatch):
+    made = []
+
+    def compute(where):
+        made.append(where["dir"])
+        return {"shift_ratio": 1.0012, "thresholds_d": [0.5, -0.25]}, {"shift_ratio": "tb"}
+
+    first = params.cached_parameters(cached_corner(tmp_path, monkeypatch), compute)
+    second = params.cached_parameters(cached_corner(tmp_path, monkeypatch, "0.8"), compute)
+    assert made == [tmp_path / "run-0.7"]
+    assert first == second
+    assert second[0] == {"shift_ratio": 1.0012, "thresholds_d": [0.5, -0.25]}
+    assert second[2] == str(tmp_path / "run-0.7")
+
+
+def test_other_netlist_or_header_runs_again(tmp_path, monkeypatch):
+    made = []
+
+    def compute(where):
+        made.append(1)
+        return {"leak_pct": 0.2}, {}
+
+    where = cached_corner(tmp_path, monkeypatch)
+    params.cached_parameters(where, compute)
+    where["netlist"].write_text(where["netlist"].read_text() + "* one more line\n")
+    params.cached_parameters(where, compute)
+    where["header"].write_text(where["header"].read_text() + ".temp -40\n")
+    params.cached_parameters(where, compute)
+    assert len(made) == 3
+
+
+def test_failed_block_runs_leave_nothing(tmp_path, monkeypatch):
+    def compute(where):
+        raise params.ParameterError("ota_fc printed no gain_db")
+
+    where = cached_corner(tmp_path, monkeypatch)
+    with pytest.raises(params.ParameterError):
+        params.cached_parameters(where, compute)
+    assert list((tmp_path / "cache").glob("*.json")) == []
+
+
+def test_no_block_deck_reads_dc_input():
+    source = (params.spice.ROOT / "geoar" / "params.py").read_text()
+    called = set(re.findall(r'run_deck\("(\w+)"', source))
+    assert called == set(params.DECKS)
+    for name in params.DECKS:
+        assert "dc_input" not in (params.TB / (name + ".sp")).read_text()

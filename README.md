@@ -67,15 +67,9 @@ plots.
 | logic_setup, logic_hold at the slow and fast corners (ns) | 0 | 0.139, 0.168 | | | | logic_flow |
 
 The drawn second integrator has its own sign-off (signoff/sc_integrator.toml),
-which passes: DRC clean in the kit's KLayout deck, LVS matched, 30771 um2,
-the planted layout fault caught, the shift bench on its extracted netlist
-with the figures of the shift_match row above, and its own row
-shift_after_same_sign (tb/shift_history.sp, a one-position step right after
-a three-position step of the same sign, 2%): 1.16, 0.59, 0.96 and 1.55% at
-tt, ss_hot, ss_cold and ff_cold, extracted (`signoff sim` of each bench and
-corner on this circuit). The two shift rails are shorted after every
-transfer, the comparators decide just after the rise of ph1d, and the Cf
-units are drawn 1% low (design note 31). ota_fc takes its
+which passes: DRC clean in the kit's KLayout deck, LVS matched, 29841 um2,
+the planted layout fault caught, and the shift bench on its extracted
+netlist with the figures of the shift_match row above. ota_fc takes its
 input common mode from a replica of its own input stage (about 0.8 V) and
 its top-plate switches are pmos (design notes 26 and 27). The block runs give
 these further figures, none of them a row: hold-phase margin of the second
@@ -84,11 +78,9 @@ ota_fc within 8 mV of vcm, and the operating point of its input stage with
 the tail 0.29 V and the pair 0.45 V above saturation at ss_cold (schematic,
 ota_fc bench). The lock-up bench (`make lockup`) finds no lock-up and no
 trap in 368 restarts at each corner's measured swings and overrange trip,
-and at those of the four crossed corners. At the four crossed corners the
-extracted shift of this tree meets shift_match (0.83 to 1.51%), and
-shift_after_same_sign is met at three and missed at ff_wcs_cold (2.13%),
-which stands in signoff/pending; the other block benches were last run
-there before the comparator clock and Cf changed (design note 30).
+and at those of the four crossed corners. The crossed corners of this tree
+are in design note 30: every row is met there except shift_match at
+ff_wcs_hot (2.37%), which stands in signoff/pending.
 
 The whole `.ci/run` of a76e256 took 68 minutes on eight cores. The models
 configuration took 67 minutes, with 13 whole-modulator runs of up to 25
