@@ -1228,5 +1228,10 @@ made once a corner: geoar.params.cached_parameters keys them by the header
 without its dc_input lines, the netlist, the supply and the files of tb/
 and spice/, and the first run at a corner makes them under a lock in
 build/params while the others wait and read them (tests/test_params.py).
-That takes 13 of the 17 sets of block runs out of CI, about 130
-CPU-minutes.
+In the clean-clone .ci/run of cf4d581 the nine first modulator_dc runs
+made three sets, one a corner, and got the same dc_code and model_agreement
+figures as the run of a76e256 to the last digit; so the 13 runs make four
+sets where they made 13, about 90 CPU-minutes less. model_sndr shares a set
+only where its netlist is the same file, which its list of cells (no
+overrange) may not give; that run had not reached model_sndr when this was
+written.
