@@ -1231,7 +1231,6 @@ build/params while the others wait and read them (tests/test_params.py).
 In the clean-clone .ci/run of cf4d581 the nine first modulator_dc runs
 made three sets, one a corner, and got the same dc_code and model_agreement
 figures as the run of a76e256 to the last digit; so the 13 runs make four
-sets where they made 13, about 90 CPU-minutes less. model_sndr shares a set
-only where its netlist is the same file, which its list of cells (no
-overrange) may not give; that run had not reached model_sndr when this was
-written.
+sets where they made 13, about 90 CPU-minutes less. model_sndr makes its
+own set at each corner in that run: its list of cells has no overrange, so
+its netlist is another file and the key differs.
