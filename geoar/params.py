@@ -149,10 +149,11 @@ def cache_key(corner):
 def cached_parameters(corner, compute=None):
     """(values, sources, origin) of a corner, from its block runs once.
 
-    The runs of modulator_dc and model_sndr at one corner share one netlist
-    and header, so the first run that gets here makes the block runs and
-    writes them to build/params; the others wait on its lock and read them.
-    origin names the run folder that made them.
+    The modulator_dc runs at one corner share one netlist and differ in the
+    header only by dc_input, so the first run that gets here makes the block
+    runs and writes them to build/params; the others wait on its lock and
+    read them. model_sndr holds another netlist and makes its own. origin
+    names the run folder that made them.
     """
     compute = compute or corner_parameters
     CACHE.mkdir(parents=True, exist_ok=True)
