@@ -13,9 +13,9 @@ LOCKUP   := $(BUILD)/lockup/lockup_tb
 RTL      := rtl/geoar_ctrl.sv
 VFLAGS   := -Wall -Wno-DECLFILENAME --timescale 1ns/1ps
 
-.PHONY: all setup cosim lockup logic-bench logic-reset clip-levels flow layout layout-plot test check dc sndr-sweep signoff clean
+.PHONY: all setup cosim lockup logic-bench logic-reset clip-levels flow layout extracted layout-plot test check dc sndr-sweep signoff clean
 
-all: cosim lockup layout
+all: cosim lockup layout extracted
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -74,7 +74,7 @@ logic-reset:
 	$(PYTHON) -m geoar.logic_reset
 
 # Integrator swings and overrange trip on transistors at the four corners
-clip-levels: setup
+clip-levels: setup extracted
 	$(PYTHON) -m geoar.clip_levels
 
 # ------------------------------------------------------------------------------
@@ -95,7 +95,7 @@ flow:
 CROSSED_JOBS ?= 8
 
 .PHONY: crossed
-crossed: setup
+crossed: setup extracted
 	$(PYTHON) -m geoar.crossed --jobs $(CROSSED_JOBS)
 
 # ------------------------------------------------------------------------------
@@ -118,6 +118,21 @@ $(LAYOUT): layout/sc_integrator.tcl
 	! grep -i "error" $(BUILD)/layout/magic.log
 	test -s $@
 
+# Magic's extraction of the drawn cell, as signoff makes it (merged set empty
+# in signoff/sc_integrator.toml), then with the fingers of each transistor
+# merged, which both configurations simulate in its place.
+MERGED     := $(BUILD)/extracted/sc_integrator.merged.spice
+CELL_SPICE := spice/sc_integrator.sp spice/ota_fc.sp spice/sc_cmfb.sp
+
+extracted: $(MERGED)
+
+$(MERGED): $(LAYOUT) $(CELL_SPICE) geoar/merge_fingers.py signoff/sc_integrator.toml
+	rm -rf $(BUILD)/extracted && mkdir -p $(BUILD)/extracted
+	$(SIGNOFF) extract signoff/sc_integrator.toml sc_integrator -D merged= \
+	    --to $(BUILD)/extracted/magic --out $(BUILD)/extracted/log > $(BUILD)/extracted/extract.log 2>&1 \
+	    || { cat $(BUILD)/extracted/extract.log; exit 1; }
+	$(PYTHON) -m geoar.merge_fingers $(BUILD)/extracted/magic/sc_integrator.spice $@
+
 layout-plot: doc/sc_integrator_layout.png
 
 doc/sc_integrator_layout.png: layout/plot_layout.py $(LAYOUT)
@@ -132,7 +147,7 @@ test: setup lockup
 
 check: test
 
-dc: setup cosim
+dc: setup cosim extracted
 	$(PYTHON) -m geoar.dc_progress tt $(DC_INPUT)
 
 # SNDR of the model against level, from the parameters that model_sndr left
@@ -144,7 +159,7 @@ PARAMS ?=
 sndr-sweep: setup
 	$(PYTHON) -m geoar.sndr_sweep --corner $(CORNER) $(PARAMS)
 
-signoff: setup cosim
+signoff: setup cosim extracted
 	$(SIGNOFF) run signoff/geoar.toml
 
 clean:

@@ -1234,3 +1234,83 @@ figures as the run of a76e256 to the last digit; so the 13 runs make four
 sets where they made 13, about 90 CPU-minutes less. model_sndr makes its
 own set at each corner in that run: its list of cells has no overrange, so
 its netlist is another file and the key differs.
+
+Since then model_sndr lists the same cells as modulator_dc, in the same
+order, and the key leaves out comment lines (the bench's name that signoff
+writes at the head of the netlist), so the two benches share one set a
+corner; the eight decks of a set run side by side, one ngspice each
+(tests/test_params.py).
+
+33. Cost of the whole-modulator runs, second look
+=================================================
+
+The project's CI of 40074c6 and of 8b51353 was stopped at 7200 s. Profile
+of a copy of the modulator_dc deck at tt and 0.1 FS, cut to 20 cycles after
+the release, with the extracted cell of b09d7dd and `rusage all`: 244 s,
+of which 207 s load the devices, 16 s factor and 5 s solve, for 25897
+Newton iterations and 6941 time points (1549 rejected). The same cut deck
+on schematics alone (673 MOSFETs against 881) took 183 s. A PSP103
+evaluation costs about 10 us here and an rppd segment 0.7 to 1.9 us, so the
+MOSFETs set the time. The extracted cell holds 411 of them where its
+schematic holds 301, because Magic writes every finger as a device.
+
+Trials on that cut deck, CPU seconds of runs side by side:
+
+* ``.options xtrtol=7`` (ngspice's usual trtol in place of the 1 that it
+  sets once XSPICE devices are present): 14991 iterations and 3172 time
+  points, the same codes over 19 cycles, 129 s against 212 s; xtrtol=3 gave
+  19576 iterations and xtrtol=2 21368. With xtrtol=7 in tb/modulator_dc.sp,
+  tb/test_mode.sp and tb/power.sp, `signoff sim signoff/geoar.toml
+  modulator_dc` at ss_cold and ff_cold stopped with 'timestep too small' in
+  six of eight runs, between 157 and 377 ns, while the comparators fire.
+  Not kept. A copy of the ss_cold +0.8 FS deck cut at 420 ns, which stopped
+  at 376.9 ns, ran through with ``cw_da da vss 1f`` and ``cw_db db vss 1f``
+  in comparator_core; one run, not followed further.
+* ``chgtol=1e-13``: 'timestep too small' at 1.0 us. Not kept.
+* rdac with four or two rppd segments a unit (l=150.96u and 301.91u, which
+  keep the unit at 307 kOhm) instead of eight: the same iterations and 7%
+  and 11% less time (197 s against 212 s, 235 s against 263 s). Not kept:
+  four segments keep 94% of the distributed delay and two 75%, for a small
+  gain.
+* PSP103 compiled here from the kit's Verilog-A with openvaf: 9% less load
+  time over six cycles, with other iteration counts. Not kept; the kit's
+  compiled model stays the reference.
+* Fingers merged: 134 s against 171 s (22% less), the same codes over all
+  19 cycles. Kept, as below.
+
+geoar/merge_fingers.py writes the fingers of Magic's extraction that are
+the same device (model, nets, width, length, junction areas and perimeters,
+drain and source in either order where the kit allows) once with m; 411
+MOSFETs become 220. Two traps shaped it. PSP103 takes the junction
+sidewall as PS less the gate-edge width and clips it at zero, so junction
+values are never pooled, only identical fingers counted. The kit's
+subcircuit computes all four junction values itself when as is zero, so a
+finger with a zero as keeps its drain and source in order. `make
+extracted` runs `signoff extract signoff/sc_integrator.toml sc_integrator
+-D merged=` (Magic's own netlist) and the script, and both configurations
+name the result as the cell's extracted netlist, which signoff checks
+against the schematic and Magic's capacitance. Group by group, separate
+and merged fingers gave the same DC currents and 1 MHz capacitance (1e-6
+apart) and the same transient waveforms at ss and -40 C (1e-10 V apart).
+
+In the benches the two netlists then differ a little:
+
+============================  ================  ================
+figure                        Magic's netlist   fingers merged
+============================  ================  ================
+shift, tt, error_pct          1.055             1.088
+shift_history, ss_cold        6.097, 1.956      5.968, 2.198
+same, reltol=1e-4             6.138, 1.947      5.972, 2.197
+same, rshunt=1e12             5.892, 2.315      5.886, 2.316
+modulator_dc, tt, code error  0.0594 to 0.0859  see the CI run below
+============================  ================  ================
+
+(shift_history gives error_pct and error_other_pct; `signoff sim
+signoff/sc_integrator.toml shift --corner tt` and `shift_history --corner
+ss_cold`, with and without ``-D merged=``, and copies of their decks with
+the options changed.) The difference goes with rshunt: ngspice puts it on
+every node, and each PSP103 instance has three internal nodes (7009
+equations against 6436 in the cut deck), so the 191 fingers that the merge
+removes took 573 shunts of 1 GOhm with them. With rshunt=1e12 the two agree
+within 0.01 points. The same table shows that rshunt=1e9 itself moves the
+ss_cold figures of the shift_history bench by 0.2 to 0.4 points.

@@ -8,13 +8,14 @@ import json
 import math
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 from geoar import shift, spice
 
 TB = spice.ROOT / "tb"
 CACHE = spice.ROOT / "build" / "params"
 
-# Decks of the block runs, which corner_parameters runs in this order
+# Decks of the block runs, which corner_parameters runs side by side
 DECKS = ("ota_fc", "ota_miller", "ota_miller_loop", "rdac_step", "shift",
          "quantizer_offset", "model_swing", "model_noise")
 
@@ -127,17 +128,25 @@ def shift_ratio(corner, cells):
 # Parameters
 # ------------------------------------------------------------------------------
 
+def circuit_lines(path):
+    """The lines of a header or netlist that ngspice reads, comments left out."""
+    return [line for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
 def cache_key(corner):
     """Hash of all that the block runs of a corner read.
 
-    The header's dc_input lines are left out: modulator_dc sets dc_input for
-    its own deck, and no deck of DECKS reads it (tests/test_params.py).
+    Comment lines are left out, such as the bench's name that signoff writes
+    at the head of the netlist, so that modulator_dc and model_sndr, which
+    list the same cells, share their block runs. So are the header's
+    dc_input lines: modulator_dc sets dc_input for its own deck, and no deck
+    of DECKS reads it (tests/test_params.py).
     """
     digest = hashlib.sha256()
-    header = [line for line in corner["header"].read_text().splitlines()
-              if "dc_input" not in line]
+    header = [line for line in circuit_lines(corner["header"]) if "dc_input" not in line]
     digest.update("\n".join(header).encode())
-    digest.update(corner["netlist"].read_bytes())
+    digest.update("\n".join(circuit_lines(corner["netlist"])).encode())
     digest.update(repr(corner["vdd"]).encode())
     for folder in (TB, spice.ROOT / "spice"):
         for path in sorted(p for p in folder.iterdir() if p.is_file()):
@@ -149,11 +158,10 @@ def cache_key(corner):
 def cached_parameters(corner, compute=None):
     """(values, sources, origin) of a corner, from its block runs once.
 
-    The modulator_dc runs at one corner share one netlist and differ in the
-    header only by dc_input, so the first run that gets here makes the block
-    runs and writes them to build/params; the others wait on its lock and
-    read them. model_sndr holds another netlist and makes its own. origin
-    names the run folder that made them.
+    The modulator_dc and model_sndr runs at one corner share one netlist and
+    differ in the header only by dc_input, so the first run that gets here
+    makes the block runs and writes them to build/params; the others wait on
+    its lock and read them. origin names the run folder that made them.
     """
     compute = compute or corner_parameters
     CACHE.mkdir(parents=True, exist_ok=True)
@@ -185,36 +193,49 @@ def corner_parameters(corner):
     def view(cell):
         return "extracted" if cell in extracted else "schematic"
 
+    # The decks are independent, so they run side by side, one ngspice each.
+    with ThreadPoolExecutor(max_workers=len(DECKS)) as pool:
+        runs = {
+            "ota_fc": pool.submit(run_deck, "ota_fc", corner, cells, ["gain_db"]),
+            "ota_miller": pool.submit(run_deck, "ota_miller", corner, cells, ["gain_db"]),
+            "ota_miller_loop": pool.submit(run_deck, "ota_miller_loop", corner, cells,
+                                           ["leak_pct"]),
+            "rdac_step": pool.submit(run_deck, "rdac_step", corner, cells, ["delay_t"]),
+            "shift": pool.submit(shift_ratio, corner, cells),
+            "quantizer_offset": pool.submit(run_deck, "quantizer_offset", corner, cells,
+                                            ["err%d_mv" % k for k in range(10)]),
+            "model_swing": pool.submit(run_deck, "model_swing", corner, cells,
+                                       ["v1_clip_lsb", "v2_clip_d"]),
+            "model_noise": pool.submit(run_deck, "model_noise", corner, cells,
+                                       ["input_uv", "v2_uv", "resistor_nv"]),
+        }
+    # result() raises the first failure once all the runs have ended
+    fc, miller, loop, dac, ratio, offsets, swing, noise = (
+        runs[name].result() for name in DECKS)
+
     values, sources = {}, {}
 
-    fc = run_deck("ota_fc", corner, cells, ["gain_db"])
     values["gain_fc_db"] = fc["gain_db"]
     sources["gain_fc_db"] = "tb/ota_fc.sp, ota_fc %s" % view("ota_fc")
 
-    miller = run_deck("ota_miller", corner, cells, ["gain_db"])
     values["gain_miller_db"] = miller["gain_db"]
     sources["gain_miller_db"] = "tb/ota_miller.sp, ota_miller %s" % view("ota_miller")
 
-    loop = run_deck("ota_miller_loop", corner, cells, ["leak_pct"])
     values["leak_pct"] = loop["leak_pct"]
     sources["leak_pct"] = "tb/ota_miller_loop.sp, ct_integrator %s" % view("ct_integrator")
 
-    dac = run_deck("rdac_step", corner, cells, ["delay_t"])
     values["dac_delay"] = dac["delay_t"]
     sources["dac_delay"] = "tb/rdac_step.sp, rdac and ct_integrator %s" % view("rdac")
 
-    values["shift_ratio"] = shift_ratio(corner, cells)
+    values["shift_ratio"] = ratio
     sources["shift_ratio"] = "tb/shift.sp, mean of six steps, sc_integrator %s" \
         % view("sc_integrator")
 
-    offsets = run_deck("quantizer_offset", corner, cells,
-                       ["err%d_mv" % k for k in range(10)])
     values["thresholds_d"] = [((2 * k - 9) * 30.0 + offsets["err%d_mv" % k]) * 1e-3 / STEP
                               for k in range(10)]
     sources["thresholds_d"] = "tb/quantizer_offset.sp, no mismatch, quantizer %s" \
         % view("quantizer")
 
-    swing = run_deck("model_swing", corner, cells, ["v1_clip_lsb", "v2_clip_d"])
     values["v1_clip_lsb"] = swing["v1_clip_lsb"]
     values["v2_clip_d"] = swing["v2_clip_d"]
     sources["v1_clip_lsb"] = "tb/model_swing.sp, static swing, ct_integrator %s" \
@@ -226,7 +247,6 @@ def corner_parameters(corner):
     sources["v2_over_d"] = "design value of spice/overrange.sp at the corner's supply, " \
         "not simulated"
 
-    noise = run_deck("model_noise", corner, cells, ["input_uv", "v2_uv", "resistor_nv"])
     if not 5 < noise["resistor_nv"] < 30:
         raise ParameterError("a 10 kOhm rppd gave %.3g nV/rtHz in .noise, not about 4kTR"
                              % noise["resistor_nv"])

@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -45,7 +46,12 @@ def write_spiceinit(folder):
         if not path.is_file():
             raise SimulationError("kit model %s not found" % path)
         lines.append("osdi %s" % path)
-    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # Runs side by side in one folder (test_mode's parts, the model's block
+    # runs) write it too, so it is replaced whole and never read half written.
+    target = pathlib.Path(folder) / ".spiceinit"
+    partial = target.with_name(".spiceinit.%d.%d" % (os.getpid(), threading.get_ident()))
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, target)
 
 
 def assemble(template, header, netlist, params, substitutions):

@@ -136,11 +136,29 @@ def test_other_netlist_or_header_runs_again(tmp_path, monkeypatch):
 
     where = cached_corner(tmp_path, monkeypatch)
     params.cached_parameters(where, compute)
-    where["netlist"].write_text(where["netlist"].read_text() + "* one more line\n")
+    where["netlist"].write_text(where["netlist"].read_text() + "rload v1p 0 1k\n")
     params.cached_parameters(where, compute)
     where["header"].write_text(where["header"].read_text() + ".temp -40\n")
     params.cached_parameters(where, compute)
     assert len(made) == 3
+
+
+def test_comment_lines_do_not_count(tmp_path, monkeypatch):
+    made = []
+
+    def compute(where):
+        made.append(1)
+        return {"leak_pct": 0.2}, {}
+
+    where = cached_corner(tmp_path, monkeypatch)
+    where["netlist"].write_text("* The cells of bench modulator_dc\n"
+                                + where["netlist"].read_text())
+    params.cached_parameters(where, compute)
+    where["netlist"].write_text(where["netlist"].read_text().replace(
+        "bench modulator_dc", "bench model_sndr"))
+    where["header"].write_text(where["header"].read_text().replace("* tt dc_input=-0.7", "* tt"))
+    params.cached_parameters(where, compute)
+    assert len(made) == 1
 
 
 def test_failed_block_runs_leave_nothing(tmp_path, monkeypatch):
@@ -155,7 +173,27 @@ def test_failed_block_runs_leave_nothing(tmp_path, monkeypatch):
 
 def test_no_block_deck_reads_dc_input():
     source = (params.spice.ROOT / "geoar" / "params.py").read_text()
-    called = set(re.findall(r'run_deck\("(\w+)"', source))
+    called = set(re.findall(r'run_deck(?:\(|, )"(\w+)"', source))
     assert called == set(params.DECKS)
     for name in params.DECKS:
         assert "dc_input" not in (params.TB / (name + ".sp")).read_text()
+
+
+def test_one_failed_block_deck_fails_the_corner(tmp_path, monkeypatch):
+    where = corner(tmp_path)
+    where["netlist"].write_text("".join(".subckt %s a\n.ends\n" % cell for cell in (
+        "bias", "ota_miller", "ct_integrator", "rdac", "ota_fc", "sc_cmfb", "sc_integrator",
+        "ladder", "comparator", "quantizer", "clockgen", "test_mux")))
+    ran = []
+
+    def run_deck(name, where, cells, wanted):
+        ran.append(name)
+        if name == "model_swing":
+            raise params.ParameterError("model_swing printed no v2_clip_d")
+        return {key: 1.0 for key in wanted}
+
+    monkeypatch.setattr(params, "run_deck", run_deck)
+    monkeypatch.setattr(params, "shift_ratio", lambda *args: 1.0)
+    with pytest.raises(params.ParameterError, match="v2_clip_d"):
+        params.corner_parameters(where)
+    assert sorted(ran) == sorted(name for name in params.DECKS if name != "shift")
