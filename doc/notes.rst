@@ -1302,7 +1302,7 @@ shift, tt, error_pct          1.055             1.088
 shift_history, ss_cold        6.097, 1.956      5.968, 2.198
 same, reltol=1e-4             6.138, 1.947      5.972, 2.197
 same, rshunt=1e12             5.892, 2.315      5.886, 2.316
-modulator_dc, tt, code error  0.0594 to 0.0859  see the CI run below
+modulator_dc, tt, code error  0.0594 to 0.0859  the same to 4 digits
 ============================  ================  ================
 
 (shift_history gives error_pct and error_other_pct; `signoff sim
@@ -1314,3 +1314,20 @@ equations against 6436 in the cut deck), so the 191 fingers that the merge
 removes took 573 shunts of 1 GOhm with them. With rshunt=1e12 the two agree
 within 0.01 points. The same table shows that rshunt=1e9 itself moves the
 ss_cold figures of the shift_history bench by 0.2 to 0.4 points.
+
+In the clean-clone .ci/run of ceac77f, the first with the merged netlist,
+the drawn integrator's configuration took 364 s (992 s in that of cf4d581)
+and the models configuration 3045 s. The 13 modulator_dc runs took 862 to
+1152 s each, with 806 to 958 CPU seconds of simulation where another run
+had made the block runs, against about 1200 s of simulation a run before
+(four runs side by side). The extracted shift moved with the netlist:
+shift_match 1.09, 0.84, 1.38 and 1.47% at tt, ss_hot, ss_cold and ff_cold
+(1.05, 0.79, 1.78 and 1.45% in the run of a76e256), shift_after_same_sign
+0.11, 1.62, 5.97 and 0.66%, and the shift with mismatch at tt 2.02% (mean
+plus three sigma of 10 samples; 2.57% before). The planted fault
+ota_fc_tail_narrow went uncaught there: it narrowed the tail in the
+schematic only, and signoff refused the merged netlist, which no longer
+matched, so the SNDR runs gave no value. The fault now narrows the tail in
+the layout too and rebuilds it with `make layout extracted`; on such a copy
+`signoff sim signoff/geoar.toml model_sndr --corner tt` gave gain_fc_db
+37.5 and an SNDR of 18.8 dB against 68.

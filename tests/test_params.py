@@ -127,13 +127,17 @@ def test_second_run_reads_the_first(tmp_path, monkeypatch):
     assert second[2] == str(tmp_path / "run-0.7")
 
 
-def test_other_netlist_or_header_runs_again(tmp_path, monkeypatch):
-    made = []
-
+def counting(made):
+    """A stand-in for the block runs that counts its calls in made."""
     def compute(where):
         made.append(1)
         return {"leak_pct": 0.2}, {}
+    return compute
 
+
+def test_other_netlist_or_header_runs_again(tmp_path, monkeypatch):
+    made = []
+    compute = counting(made)
     where = cached_corner(tmp_path, monkeypatch)
     params.cached_parameters(where, compute)
     where["netlist"].write_text(where["netlist"].read_text() + "rload v1p 0 1k\n")
@@ -145,11 +149,7 @@ def test_other_netlist_or_header_runs_again(tmp_path, monkeypatch):
 
 def test_comment_lines_do_not_count(tmp_path, monkeypatch):
     made = []
-
-    def compute(where):
-        made.append(1)
-        return {"leak_pct": 0.2}, {}
-
+    compute = counting(made)
     where = cached_corner(tmp_path, monkeypatch)
     where["netlist"].write_text("* The cells of bench modulator_dc\n"
                                 + where["netlist"].read_text())
