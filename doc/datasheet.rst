@@ -108,9 +108,10 @@ The locked corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 105 C), ss_cold
 (ss, 1.08 V, -40 C) and ff_cold (ff, 1.32 V, -40 C). Each figure is marked M
 for the real-number model with parameters from block runs at the same
 corner, S for schematics, and E for a simulation in which the second
-integrator is extracted from its layout and every other block is schematic.
-The figures in the table below come from the `.ci/run` of a76e256 on a
-clean clone, with the input driven from 50 Ohm a side and refp, refn and vcm
+integrator is extracted from its layout (Magic's extraction, with the
+fingers that are the same device written once with m, design note 33) and
+every other block is schematic. The figures in the table below come from
+the `.ci/run` of ceac77f on a clean clone, with the input driven from 50 Ohm a side and refp, refn and vcm
 from 5 Ohm. An empty cell is a corner at which the row is not run.
 
 .. list-table::
@@ -126,9 +127,9 @@ from 5 Ohm. An empty cell is a corner at which the row is not run.
    * - mean code error at -0.7, 0.1, 0.8 FS (LSB)
      - 0.5
      - 0.059, 0.006, 0.066 E
-     - 0.052, 0.006, 0.066 E
-     - 0.028, 0.006, 0.034 E
-     - 0.067, 0.014, 0.081 E
+     - 0.059, 0.002, 0.066 E
+     - 0.036, 0.006, 0.034 E
+     - 0.067, 0.006, 0.081 E
    * - auto-resets in those runs
      - 0
      - 0, 0, 0 E
@@ -143,25 +144,25 @@ from 5 Ohm. An empty cell is a corner at which the row is not run.
      -
    * - model against transistors at -0.7, 0.1, 0.8 FS (LSB)
      - 0.25
-     - 0.016, 0.008, 0.023 M/E
-     - 0.055, 0.016, 0.047 M/E
+     - 0.016, 0.008, 0.031 M/E
+     - 0.039, 0.016, 0.055 M/E
      - 0.039, 0.008, 0.047 M/E
-     - 0.000, 0.008, 0.000 M/E
+     - 0.016, 0.008, 0.000 M/E
    * - SNDR, 100 kHz at -6 dBFS, 500 kHz band (dB)
      - 68
-     - 77.0 M
-     - 75.5 M
-     - 77.7 M
+     - 76.8 M
+     - 75.3 M
+     - 77.9 M
      - 78.6 M
    * - shift match (%)
      - 2
-     - 1.05 E
-     - 0.79 E
-     - 1.78 E
-     - 1.45 E
+     - 1.09 E
+     - 0.84 E
+     - 1.38 E
+     - 1.47 E
    * - shift match with mismatch, mean + 3 sigma of 10 seeds (%)
      - 2
-     - 2.57 E, missed
+     - 2.02 E, missed
      -
      -
      -
@@ -233,9 +234,9 @@ from 5 Ohm. An empty cell is a corner at which the row is not run.
      -
    * - SNDR, stretch (dB)
      - 80
-     - 77.0 M, missed
-     - 75.5 M, missed
-     - 77.7 M, missed
+     - 76.8 M, missed
+     - 75.3 M, missed
+     - 77.9 M, missed
      - 78.6 M, missed
 
 The SNDR of the model against input level at the worst corner (ss_hot) is
@@ -358,8 +359,9 @@ and its top plate is alike for every unit (0.36 to 0.46 fF), and the clock
 links are spread to keep the load on ph2 and ph2b low (design note 29). The
 cell measures 29841 um2, has no DRC
 violation in the kit's KLayout deck and matches its schematic in LVS. Its
-extracted netlist (capacitance only) replaces the schematic in every bench
-that holds the block.
+extracted netlist (capacitance only, with identical fingers merged into one
+device with m by geoar/merge_fingers.py) replaces the schematic in every
+bench that holds the block.
 
 .. image:: sc_integrator_layout.png
 
@@ -410,9 +412,9 @@ The margins of every binding row at its worst corner are given below.
      - 0.20
    * - shift_match (%)
      - 2
-     - 1.78 E
-     - ss_cold
-     - 0.22
+     - 1.47 E
+     - ff_cold
+     - 0.53
    * - sc_ota_gain (dB)
      - 55
      - 64.9 S
@@ -430,9 +432,9 @@ The margins of every binding row at its worst corner are given below.
      - 1.0
    * - sndr (dB)
      - 68
-     - 75.5 M
+     - 75.3 M
      - ss_hot
-     - 7.5
+     - 7.3
    * - power (mW)
      - 3.5
      - 2.47 E
@@ -465,9 +467,9 @@ The margins of every binding row at its worst corner are given below.
      - met
    * - shift_match_mismatch (%)
      - 2
-     - 2.57 E
+     - 2.02 E
      - tt
-     - missed by 0.57
+     - missed by 0.02
    * - dc_code_full_scale (LSB)
      - 0.5
      - 0.086 E

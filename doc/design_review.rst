@@ -70,13 +70,13 @@ missed) or minor (a margin or a budget is wrong).
      - beta x GBW of at least 72 MHz at ss and 105 C, bottom plates switched
        on ph2d after the code is valid, Cd halved to 12.5 fF.
      - ota_fc_loop at every corner, shift at ss_hot and ss_cold.
-     - Met at the four corners on the extracted block: 1.05% at tt, 0.79% at
-       ss_hot, 1.78% at ss_cold and 1.45% at ff_cold (.ci/run of a76e256).
+     - Met at the four corners on the extracted block: 1.09% at tt, 0.84% at
+       ss_hot, 1.38% at ss_cold and 1.47% at ff_cold (.ci/run of ceac77f).
        At ss_cold the input pair of ota_fc had worked in triode at vcm; it
        now takes an input common mode of its own (design notes 26 and 27).
        ota_fc_loop gives a loop bandwidth of 54 to 71 MHz, 63 MHz at
        ss_hot, with 76 to 81 deg of margin (schematic). The row with
-       mismatch misses (2.57%, design note 29) and stands in
+       mismatch misses (2.02%, design notes 29 and 33) and stands in
        signoff/pending.
    * - DR5
      - Cs connected to v1 in ph1 pulls the first integrator and leaks 1.0 to
@@ -218,7 +218,7 @@ specification and the plan.
        overrange_hold (at most 15 D) at every corner.
      - Met with the extracted integrator: fires at 10.3, 9.6, 10.3 and 11.1
        D and holds up to 10.3, 9.1, 9.6 and 10.4 D at tt, ss_hot, ss_cold and
-       ff_cold (.ci/run of a76e256).
+       ff_cold (.ci/run of ceac77f).
    * - OV4
      - At the trip only the two high gates of each four-input preamplifier
        conduct, so a common-mode error of v2 moves the trip by twice that
@@ -314,7 +314,7 @@ second stable state as first drawn.
      - signoff/sc_integrator.toml (DRC, LVS, extracted shift at the four
        corners).
      - Fixed. DRC clean, LVS matched, and the extracted shift meets the row
-       at the four corners (.ci/run of a76e256).
+       at the four corners (.ci/run of ceac77f).
    * - RV2
      - tt, 0.1 FS: the output common mode sat 17 mV above vcm, the
        four-input comparators' trips closed in by 0.1 to 0.45 D, v2 rang to

@@ -31,25 +31,26 @@ The diagram below shows the signal path of one channel.
 ## 2 Results
 
 The table below gives every locked row at the four locked corners, from the
-run of `.ci/run` on a clean clone of a76e256 (the circuits of this tree; the
-commits after it change documents and recorded results only), with the input
-driven from 50 Ohm a side and refp, refn and vcm from 5 Ohm. A figure
-marked E comes from a simulation with the second integrator extracted from
-its layout and every other cell from its schematic, S from schematics alone,
-and M from the real-number model with parameters from block runs at the same
-corner. The logic figures come from RTL simulation and from the routed,
-extracted logic. Rows not met stand in signoff/pending, which CI prints. The
-datasheet, doc/datasheet.rst, gives the same figures with the margins and
-plots.
+run of `.ci/run` on a clean clone of ceac77f (the circuits of this tree; the
+commit after it changes a planted fault, documents and recorded results
+only), with the input driven from 50 Ohm a side and refp, refn and vcm from
+5 Ohm. A figure marked E comes from a simulation with the second integrator
+extracted from its layout (Magic's extraction, with the fingers that are the
+same device written once with m, design note 33) and every other cell from
+its schematic, S from schematics alone, and M from the real-number model
+with parameters from block runs at the same corner. The logic figures come
+from RTL simulation and from the routed, extracted logic. Rows not met stand
+in signoff/pending, which CI prints. The datasheet, doc/datasheet.rst, gives
+the same figures with the margins and plots.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| dc_code, mean code error at -0.7, 0.1, 0.8 FS (LSB) | 0.5 | 0.059, 0.006, 0.066 E | 0.052, 0.006, 0.066 E | 0.028, 0.006, 0.034 E | 0.067, 0.014, 0.081 E | modulator_dc |
+| dc_code, mean code error at -0.7, 0.1, 0.8 FS (LSB) | 0.5 | 0.059, 0.006, 0.066 E | 0.059, 0.002, 0.066 E | 0.036, 0.006, 0.034 E | 0.067, 0.006, 0.081 E | modulator_dc |
 | dc_resets, auto-resets in those runs | 0 | 0, 0, 0 E | 0, 0, 0 E | 0, 0, 0 E | 0, 0, 0 E | modulator_dc |
 | dc_code_full_scale, +15 LSB (LSB) | 0.5 | 0.086, no auto-reset E | | | | modulator_dc |
 | power at 1.2 V and 27 C (mW) | 3.5 | 2.47 E | | | | power |
-| shift_match (%) | 2 | 1.05 E | 0.79 E | 1.78 E | 1.45 E | shift |
-| shift_match_mismatch, mean + 3 sigma of 10 samples (%) | 2 | 2.57 E, pending | | | | shift |
+| shift_match (%) | 2 | 1.09 E | 0.84 E | 1.38 E | 1.47 E | shift |
+| shift_match_mismatch, mean + 3 sigma of 10 samples (%) | 2 | 2.02 E, pending | | | | shift |
 | sc_ota_gain (dB) | 55 | 70.2 S | 64.9 S | 73.7 S | 74.0 S | ota_fc |
 | ota_fc_pm, ota_fc_cm_pm (deg) | 60, 45 | 81.1, 92.4 S | 76.4, 90.9 S | 76.6, 87.9 S | 77.2, 93.5 S | ota_fc_loop |
 | ota_miller_pm, ota_miller_cm_pm (deg) | 60, 45 | 76.3, 67.6 S | 79.5, 58.2 S | 81.2, 68.7 S | 72.5, 64.2 S | ota_miller_loop |
@@ -60,9 +61,9 @@ plots.
 | overrange_fire, overrange_hold (D) | 8 min, 15 max | 10.3, 10.3 E | 9.6, 9.1 E | 10.3, 9.6 E | 11.1, 10.4 E | overrange |
 | overrange_margin (ns) | 0 | 1.33 E | 1.59 E | 1.85 E | 1.12 E | overrange |
 | reset_offset, v1 in reset at -0.7, 0.8, 1 FS (mV) | 16 | 1.5, 1.7, 2.1 S | 2.9, 3.3, 4.1 S | 4.1, 4.7, 5.8 S | 0.8, 0.9, 1.1 S | ct_reset |
-| model_agreement, model against transistors at -0.7, 0.1, 0.8 FS (LSB) | 0.25 | 0.016, 0.008, 0.023 M/E | 0.055, 0.016, 0.047 M/E | 0.039, 0.008, 0.047 M/E | 0.000, 0.008, 0.000 M/E | modulator_dc |
-| sndr, 100 kHz at -6 dBFS (dB) | 68 | 77.0 M | 75.5 M | 77.7 M | 78.6 M | model_sndr |
-| sndr_stretch (dB) | 80 | 77.0 M | 75.5 M | 77.7 M | 78.6 M | model_sndr |
+| model_agreement, model against transistors at -0.7, 0.1, 0.8 FS (LSB) | 0.25 | 0.016, 0.008, 0.031 M/E | 0.039, 0.016, 0.055 M/E | 0.039, 0.008, 0.047 M/E | 0.016, 0.008, 0.000 M/E | modulator_dc |
+| sndr, 100 kHz at -6 dBFS (dB) | 68 | 76.8 M | 75.3 M | 77.9 M | 78.6 M | model_sndr |
+| sndr_stretch (dB) | 80 | 76.8 M | 75.3 M | 77.9 M | 78.6 M | model_sndr |
 | logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | | | logic_bench, logic_reset, logic_flow |
 | logic_setup, logic_hold at the slow and fast corners (ns) | 0 | 0.139, 0.168 | | | | logic_flow |
 
@@ -82,12 +83,12 @@ and at those of the four crossed corners. The crossed corners of this tree
 are in design note 30: every row is met there except shift_match at
 ff_wcs_hot (2.37%), which stands in signoff/pending.
 
-The whole `.ci/run` of a76e256 took 68 minutes on eight cores. The models
-configuration took 67 minutes, with 13 whole-modulator runs of up to 25
-minutes each including the model's block runs (295 CPU-minutes in all),
-model_sndr at about 6 minutes a corner, test_mode at 11 minutes and the
-shift bench 14 runs of up to 3 minutes, and the drawn integrator's
-configuration 4 minutes beside it. No whole-modulator run needed the second
+The whole `.ci/run` of ceac77f took about 53 minutes on eight cores. The
+models configuration took 51 minutes, with 13 whole-modulator runs of 14 to 21
+minutes each including the model's block runs (247 minutes in all),
+model_sndr at about 3 minutes a corner, test_mode at 10 minutes and the
+shift bench 14 runs of up to 2.3 minutes, and the drawn integrator's
+configuration 6 minutes beside it. No whole-modulator run needed the second
 run with a smaller step (design note 28).
 
 ## 3 Tools
@@ -131,6 +132,7 @@ doc/notes.rst.
 | target | what it does |
 |---|---|
 | `make layout` | draws the second integrator into build/layout/sc_integrator.gds |
+| `make extracted` | Magic's extraction of that layout (`signoff extract`) and the same with identical fingers merged, build/extracted/sc_integrator.merged.spice, which the sign-off simulates; `make all` runs it |
 | `make layout-plot` | redraws doc/sc_integrator_layout.png from that GDS |
 | `make clip-levels` | measures the integrator swings and the overrange trip at the four corners into tb/clip_levels.txt (about 20 minutes on four threads) |
 | `make lockup` | the held-input sweep of the ideal loop with each corner's levels |
