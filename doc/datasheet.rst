@@ -111,8 +111,9 @@ corner, S for schematics, and E for a simulation in which the second
 integrator is extracted from its layout (Magic's extraction, with the
 fingers that are the same device written once with m, design note 33) and
 every other block is schematic. The figures in the table below come from
-the `.ci/run` of ceac77f on a clean clone, with the input driven from 50 Ohm a side and refp, refn and vcm
-from 5 Ohm. An empty cell is a corner at which the row is not run.
+the `.ci/run` of ceac77f on a clean clone, with the input driven from 50
+Ohm a side and refp, refn and vcm from 5 Ohm. An empty cell is a corner at
+which the row is not run.
 
 .. list-table::
    :header-rows: 1

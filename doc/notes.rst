@@ -1331,3 +1331,9 @@ matched, so the SNDR runs gave no value. The fault now narrows the tail in
 the layout too and rebuilds it with `make layout extracted`; on such a copy
 `signoff sim signoff/geoar.toml model_sndr --corner tt` gave gain_fc_db
 37.5 and an SNDR of 18.8 dB against 68.
+
+The clean-clone .ci/run of c66a253, with the fault narrowed in both views,
+ended with exit 0 in about 50 minutes (models configuration 2819 s, drawn
+integrator 371 s): every figure of both configurations equal to that of
+ceac77f, the three planted faults of geoar and the layout fault of
+sc_integrator caught, and only the rows of signoff/pending open.
