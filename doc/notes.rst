@@ -1216,6 +1216,23 @@ short and the Cf units can stay; or find what in the reset the late clkc
 makes stop (the stop sits in the reset, 2.6 ns after a rise of clk, at tt,
 and at 223 ns at ss_hot).
 
+Run again with the merged netlist of design note 33: the circuits of
+399e6d7 (short, Cf units, clkc as the NAND with three inverters) with the
+tooling of c66a253, `signoff sim signoff/geoar.toml modulator_dc` at the
+four corners and four inputs, sixteen runs side by side. ss_hot -0.7 FS ran
+past the 3.035 us and ss_hot +0.8 FS past the 223.4 ns of the CI stops of
+399e6d7, but two runs stopped with 'timestep too small' and were run again
+with a 1.9 ns step, which signoff voids: ss_cold +0.8 FS at 3.660 us, in the
+ladder of the quantizer, and ss_hot +0.8 FS at 5.4415 us. The others ended
+with dc_code 0.0016 to 0.0781 LSB and no auto-reset, except ss_cold at +15
+LSB (1.06 LSB and two auto-resets; the +15 LSB rows are held at tt only,
+where it gave 0.078 LSB and none). ff_cold +0.8 and +15 LSB were stopped
+unfinished at the end of the session. A copy of the ss_hot +0.8 FS deck cut
+at 320 ns also ran through with ``cw_da da vss 1f`` and ``cw_db db vss 1f``
+in comparator_core. So the late clkc still makes whole-modulator runs stop,
+now at other instants; the stops move with the step history and are not yet
+understood.
+
 32. Cost of the whole-modulator runs in CI
 ==========================================
 
