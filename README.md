@@ -32,8 +32,8 @@ The diagram below shows the signal path of one channel.
 
 The table below gives every locked row at the four locked corners, from the
 run of `.ci/run` on a clean clone of ceac77f (the circuits of this tree; the
-commit after it changes a planted fault, documents and recorded results
-only), with the input driven from 50 Ohm a side and refp, refn and vcm from
+commits after it change a planted fault, documents and recorded results
+only, and the run of c66a253 gave the same figures), with the input driven from 50 Ohm a side and refp, refn and vcm from
 5 Ohm. A figure marked E comes from a simulation with the second integrator
 extracted from its layout (Magic's extraction, with the fingers that are the
 same device written once with m, design note 33) and every other cell from
