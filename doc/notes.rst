@@ -1233,6 +1233,83 @@ in comparator_core. So the late clkc still makes whole-modulator runs stop,
 now at other instants; the stops move with the step history and are not yet
 understood.
 
+Third round (trials on copies of 65a1624, each built with `make layout
+extracted` and run with `signoff sim signoff/sc_integrator.toml shift` and
+`shift_history` at tt, ss_hot, ss_cold and ff_cold on the extracted cell;
+figures in that order, shift_match first, then shift_after_same_sign):
+
+* 1, the rail short on ph2d and ph2db, the Cf units 1% low, and clkc = clk
+  or ph1 (``xccna clkc clkb ccm``, ``xccnb ccm ph1b vss``, nmos 6u, and
+  ``xccpa``, ``xccpb`` pmos 6u, with the input inverter at 2u/4u), so that
+  the comparators decide at the end of ph2 where v2 is settled: 3.53, 3.74,
+  6.95 and 3.76%, and 0.98, 0.95, 0.91 and 0.83% (4.49% and 6.13% at tt and
+  ss_cold on the schematic). Every step right after one of the other sign
+  came out 2.5 to 6% short. Probed at tt (a copy of the run folder that
+  saves more nodes), the comparators fired 0.18 ns after the rise of clk
+  and the top plates let go at 0.43 ns; their kickback moved v2 by -14 mV
+  at 0.3 ns, and v2 then ended 7.8 mV (3%) beyond its value at the end of
+  ph2, where it stayed. With the quantizer's clock tied low the same deck
+  kept v2 and the return step landed at +1.25 mV. Kickback that reaches
+  the summing node while the top plates are still on it is kept.
+* A comparator clock from an ideal source 1, 2 and 4 ns before the rise of
+  clk (same circuit): at tt the steps were 0.9% large at 1 ns, but at
+  ss_cold v2 had not settled (the steps drifted 3.3, 6.7 and 14.3 mV after
+  the pairs). The transfer settles from ph2d, about 3 ns after the fall of
+  clk, with a time constant of about 2 ns, and reaches its last 0.1% only
+  13 ns after the fall of clk at tt and at ss_cold.
+* 2, the clkc of this tree (ph1), the Cf units 1% low, and the short and the
+  four vcm switches on ph1d and ph1db, so that the rails stay at the code
+  until the top plates sit at cmi: 1.99, 1.80, 2.03 and 2.35% (ratio mean
+  1.017, 1.012, 0.995 and 1.018), and 1.22, 0.51, 1.69 and 1.83%. 2a, the
+  same with Cf units of the usual size: 0.99, 0.82, 2.95 and 1.33%, and
+  0.24, 1.44, 2.59 and 0.84%; 2b, with Cf units 2.825 um high: 1.32, 1.14,
+  2.65 and 1.67%, and 0.56, 1.13, 2.29 and 1.17%.
+
+Probed at ss_cold on trial 2: when ph2 ends the switch xtsmp lets go on
+ph2b and its dummy takes the charge back on ph2, 0.14 ns later, and in
+between the summing nodes' common mode jumps by 43 mV. The output common
+mode follows by -13 mV, and v2 moves by +8 mV where it sits at -240 mV and
+by 0.1 mV where it sits near zero: at 1.08 V the two outputs at vcm plus
+and minus 120 mV see different output resistances, so a common-mode jump
+becomes a differential one that grows with v2. At the comparator instant
+(ph1, 1.8 ns after clk) it was still +3 mV, a step about 1.5% short at
+ss_cold and 0.7% large at tt, which no trim of Cf serves at all corners.
+
+* 2c, 2a with the top-plate switches at 20u (ng=2) and their dummies at
+  10u: 0.78, 0.84, 1.95 and 1.06%, and 0.15, 1.59, 2.67 and 0.81%.
+* 2d, 2c with the unit drivers at 8u (pmos) and 1u (nmos): 0.85, 0.89, 2.16
+  and 1.10%, and 0.14, 1.73, 2.42 and 0.83%.
+* 2e, 2c with the short and the vcm switches back on ph2d and ph2db, as in
+  399e6d7: 0.94, 0.84, 1.51 and 1.34%, and 0.16, 1.59, 2.34 and 0.46%. At
+  ss_cold the -1 after -3 and the +1 after +3 were both 2.3% short, while the steps after a code of the other sign were within 1.1%.
+
+Kept: 2e (``xrsn rhigh ph2db rlow`` 16u/0.3u and ``xrsp rhigh ph2d rlow``
+16u/0.13u, ``xtsmp``/``xtsmn`` 20u ng=2, ``xdump``/``xdumn`` 10u ng=1, Cf
+units and clkc as before). It keeps shift_match met at the four corners
+and takes shift_after_same_sign at ss_cold from 5.97% to 2.34%, which still
+misses. Probed 0.05 ns before each fall of ph1 at ss_cold (a copy of the
+2e shift_history run folder that saves the plates of units 13 to 18 of
+both sides), from instant 16 to 26: the rails sat 2.1 and 2.5 mV above
+vcm and every bottom plate 8.5 to 11.4 mV above it. A plate whose unit has
+its pmos on sat about 1.1 mV above one whose nmos is on, and a plate that
+came from the other reference another 1 to 2 mV apart. In ph1 the code of
+the last transfer still selects the device, and near vcm both devices have
+about 0.54 V of gate drive and work in weak inversion at -40 C, so the
+plates keep the last code by about 2 mV; over the three units that a
+three-position step moves on each side that is about the 2.3%. 2d shows that
+wider drivers alone take little of it. What is left to try: a path to vcm
+for every plate in ph1 that does not depend on the code, or a code held at
+one value through ph1.
+
+Found on the way and left as it is (not part of this issue): at ss_cold the
+loop path of test_mux does not follow the output that rises. In the probe
+of trial 2, qn stayed 25 to 50 mV below v2n while v2n sat at 0.61 to 0.66
+V, through the whole cycle, while qp followed v2p at 0.42 V. Both devices
+of that transmission gate lose their drive near 0.6 V at ss, 1.08 V and
+-40 C (body effect included), so the quantizer there sees a lagging,
+smaller v2 when v2 is large. The shift benches read v2 itself, not qp -
+qn.
+
 32. Cost of the whole-modulator runs in CI
 ==========================================
 
