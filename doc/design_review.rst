@@ -360,11 +360,10 @@ second stable state as first drawn.
      - Covering test or run
      - Status
    * - SH1
-     - ss_cold, drawn cell: the shift rails kept the last code, so -1 after
-       -3 came out 5.9% short.
+     - ss_cold, drawn cell: -1 after -3 came out 5.9% short; the shift
+       rails kept the last code.
      - serious
-     - Tried twice: rails shorted after ph2, Cf 1% low, clkc after ph1d
-       (design note 31).
+     - Rail short with a later clkc, then with 20 um top-plate switches:
+       2.34% (note 31).
      - shift_after_same_sign, tb/shift_history.sp.
-     - Open. It met the row on the drawn cell, but both later clocks
-       stopped whole-modulator runs; backed out.
+     - Open; each fix stopped other runs.

@@ -1281,21 +1281,48 @@ ss_cold and 0.7% large at tt, which no trim of Cf serves at all corners.
   and 1.10%, and 0.14, 1.73, 2.42 and 0.83%.
 * 2e, 2c with the short and the vcm switches back on ph2d and ph2db, as in
   399e6d7: 0.94, 0.84, 1.51 and 1.34%, and 0.16, 1.59, 2.34 and 0.46%. At
-  ss_cold the -1 after -3 and the +1 after +3 were both 2.3% short, while the steps after a code of the other sign were within 1.1%.
+  ss_cold the -1 after -3 and the +1 after +3 were both 2.3% short, while
+  the steps after a code of the other sign were within 1.1%.
 
-Kept: 2e (``xrsn rhigh ph2db rlow`` 16u/0.3u and ``xrsp rhigh ph2d rlow``
-16u/0.13u, ``xtsmp``/``xtsmn`` 20u ng=2, ``xdump``/``xdumn`` 10u ng=1, Cf
-units and clkc as before). It keeps shift_match met at the four corners
-and takes shift_after_same_sign at ss_cold from 5.97% to 2.34%, which still
-misses. Probed 0.05 ns before each fall of ph1 at ss_cold (a copy of the
+Put in as 5bc2e1c and backed out: 2e (``xrsn rhigh ph2db rlow``
+16u/0.3u and ``xrsp rhigh ph2d rlow`` 16u/0.13u, ``xtsmp``/``xtsmn`` 20u
+ng=2, ``xdump``/``xdumn`` 10u ng=1, Cf units and clkc as before). Before
+it went in, `signoff sim signoff/geoar.toml modulator_dc` with it at the
+four corners and four inputs, sixteen runs side by side, had none stopped,
+dc_code 0.0016 to 0.081 LSB with no auto-reset and model_agreement at most
+0.055 LSB. At ss_cold and +15 LSB, which no row holds, it gave 1.07 LSB and
+two auto-resets; a copy of that run with the extracted cell of 65a1624 gave
+1.08 LSB and two auto-resets too, so that case is not new.
+
+The clean-clone .ci/run of 5bc2e1c failed (exit 1). Its rows: shift_match
+0.94, 0.84, 1.51 and 1.34%, shift_after_same_sign 0.16, 1.59, 2.34 and
+0.46% (still missed at ss_cold), shift_match_mismatch 1.67% (mean plus
+three sigma of 10 samples; 2.02% on 65a1624, so met), dc_code 0.0016 to
+0.081 LSB with no auto-reset, model_agreement at most 0.055 LSB, power
+2.47 mW, DRC clean and LVS matched. Two runs stopped with 'timestep too
+small': test_mode at tt, where one ramp deck stopped at 876.7 ns on both
+tries (in the quantizer's ladder) and another at 345.4 ns ran on its
+second try, so test_mode_thresholds gave no value; and the shift block run
+of model_sndr at ss_cold on the copy with the planted fault
+ota_fc_tail_narrow (223.0 ns, 'trouble with node vcm'), so that fault went
+uncaught. The thirteen
+modulator_dc runs took 1037 to 1291 CPU seconds each (806 to 958 in the run
+of ceac77f), and the models configuration 3861 s; one more single-thread
+run shared the eight cores for its first 25 minutes. With too little of the
+session left for another whole run, the circuit went back to that of
+65a1624, and shift_after_same_sign stays in signoff/pending. The next
+attempt can start from 2e, with the stops of test_mode and of the faulted
+shift block run to be found first.
+
+Probed 0.05 ns before each fall of ph1 at ss_cold (a copy of the
 2e shift_history run folder that saves the plates of units 13 to 18 of
 both sides), from instant 16 to 26: the rails sat 2.1 and 2.5 mV above
 vcm and every bottom plate 8.5 to 11.4 mV above it. A plate whose unit has
 its pmos on sat about 1.1 mV above one whose nmos is on, and a plate that
 came from the other reference another 1 to 2 mV apart. In ph1 the code of
 the last transfer still selects the device, and near vcm both devices have
-about 0.54 V of gate drive and work in weak inversion at -40 C, so the
-plates keep the last code by about 2 mV; over the three units that a
+about 0.54 V of gate drive, little above their thresholds at ss and -40 C,
+so the plates keep the last code by about 2 mV; over the three units that a
 three-position step moves on each side that is about the 2.3%. 2d shows that
 wider drivers alone take little of it. What is left to try: a path to vcm
 for every plate in ph1 that does not depend on the code, or a code held at
@@ -1303,12 +1330,12 @@ one value through ph1.
 
 Found on the way and left as it is (not part of this issue): at ss_cold the
 loop path of test_mux does not follow the output that rises. In the probe
-of trial 2, qn stayed 25 to 50 mV below v2n while v2n sat at 0.61 to 0.66
-V, through the whole cycle, while qp followed v2p at 0.42 V. Both devices
-of that transmission gate lose their drive near 0.6 V at ss, 1.08 V and
--40 C (body effect included), so the quantizer there sees a lagging,
-smaller v2 when v2 is large. The shift benches read v2 itself, not qp -
-qn.
+of trial 2, qn stayed 25 to 50 mV below v2n through the whole cycle while
+v2n sat at 0.61 to 0.66 V, and qp followed v2p at 0.42 V to within 1 mV.
+So near 0.6 V at ss, 1.08 V and -40 C that transmission gate hardly
+conducts (its comment gives about 1.3 kOhm at ss_cold), and the quantizer
+sees a smaller, lagging v2 when v2 is large. Its devices were not probed
+further. The shift benches read v2 itself, not qp - qn.
 
 32. Cost of the whole-modulator runs in CI
 ==========================================
