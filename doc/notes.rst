@@ -1305,14 +1305,14 @@ tries (in the quantizer's ladder) and another at 345.4 ns ran on its
 second try, so test_mode_thresholds gave no value; and the shift block run
 of model_sndr at ss_cold on the copy with the planted fault
 ota_fc_tail_narrow (223.0 ns, 'trouble with node vcm'), so that fault went
-uncaught. The thirteen
-modulator_dc runs took 1037 to 1291 CPU seconds each (806 to 958 in the run
-of ceac77f), and the models configuration 3861 s; one more single-thread
-run shared the eight cores for its first 25 minutes. With too little of the
-session left for another whole run, the circuit went back to that of
-65a1624, and shift_after_same_sign stays in signoff/pending. The next
-attempt can start from 2e, with the stops of test_mode and of the faulted
-shift block run to be found first.
+uncaught. The thirteen modulator_dc runs took 1037 to 1291 CPU seconds
+each (806 to 958 in the run of ceac77f), and the models configuration
+3861 s; one more single-thread run shared the eight cores for its first 25
+minutes. The session was too short to find those stops and run .ci/run
+again, so the circuit went back to that of 65a1624 (ec65e17), and
+shift_after_same_sign stays in signoff/pending. The next attempt can start
+from 2e, with the stops of test_mode and of the faulted shift block run to
+be found first.
 
 Probed 0.05 ns before each fall of ph1 at ss_cold (a copy of the
 2e shift_history run folder that saves the plates of units 13 to 18 of
