@@ -155,12 +155,18 @@ which the row is not run.
      - 75.3 M
      - 77.9 M
      - 78.6 M
-   * - shift match (%)
+   * - shift match, steps from mid code (%)
      - 2
      - 1.09 E
      - 0.84 E
      - 1.38 E
      - 1.47 E
+   * - shift match, one-position step after a three-position step of the same sign (%)
+     - 2
+     - 0.11 E
+     - 1.62 E
+     - 5.97 E, missed
+     - 0.66 E
    * - shift match with mismatch, mean + 3 sigma of 10 seeds (%)
      - 2
      - 2.02 E, missed
@@ -471,6 +477,11 @@ The margins of every binding row at its worst corner are given below.
      - 2.02 E
      - tt
      - missed by 0.02
+   * - shift_after_same_sign (%)
+     - 2
+     - 5.97 E
+     - ss_cold
+     - missed by 3.97
    * - dc_code_full_scale (LSB)
      - 0.5
      - 0.086 E

@@ -271,7 +271,7 @@ ss, 1.08 V and -40 C. The pair then runs without a defined tail current and
 the output common mode swings by up to 0.45 V. The extracted cell happened to
 do better. The cure is an input common mode of its own for ota_fc, about
 0.8 V, with pmos top-plate switches, because nmos switches cannot pass it.
-That change is left for the next issue.
+That change came later (design notes 26 and 27).
 
 The bench itself started from a DC operating point that converged only by
 ngspice's transient fallback, with the common-mode feedback node set by
@@ -422,7 +422,7 @@ while Newton wandered. The runs at tt, ss_hot and ss_cold converted with
 errors of 0.0016 to 0.059 LSB and no auto-reset. The symptom is the one of
 design note 12, which rshunt=1e10 had cured before the clock phases, the
 test mux, the cascode boosters and the reset switches of ct_integrator were
-changed in this issue. A start-up check of two whole-modulator runs at
+changed. A start-up check of two whole-modulator runs at
 ff_cold and ss_cold (-0.7 of full scale) ran for nine minutes, past the
 release and about 50 cycles, without a stop, so the run has to go further
 to show it. The 0.8 FS run is a deterministic reproduction: its deck from
@@ -520,7 +520,7 @@ more fold current gave 4.23% and 16% less tail current 7.82% (both on copies
 of the extracted netlist). The cure is an input common mode of about 0.75 V
 for ota_fc; the input cascode, whose gate already sits at 0.98 V at ss_hot,
 cannot follow it, so the amplifier's input stage has to change. That is left
-for the next issue, and shift_match at ss_cold stays in signoff/pending.
+for a later change, and shift_match at ss_cold stays in signoff/pending.
 
 The .ci/run of the tree with both changes (the shield and the 40u/0.3u
 cascodes) gave the same shift figures, 2.50% for the mismatch row (0.49 to
@@ -1134,13 +1134,12 @@ Probed on the extracted cell of 590c342 at ss_cold (shift_history bench),
 0.1 ns before each fall of ph1 from cycle 15 to 26: both rails sit within
 0.07 to 0.12 mV of vcm, and the bottom plates 2.8 to 5.7 mV above it, of
 which about 2 mV follows the last code. Before the short, the plates last at
-refp sat 14 to 17 mV and those last at refn 6 to 7.5 mV above vdd/2
-(issue 18). The common part comes from the step of the top plates at
-ph1, which the unit drivers, with 0.54 V of drive, take back slowly; the
-part that follows the code is what trial G (unit pmos at 8u) and B (unit
-nmos at 2u) took down to under 0.5 mV, and is the next step if the row needs
-more margin, with the 10 fF that flow/constraint.sdc gives the code outputs
-raised to match.
+refp sat 14 to 17 mV and those last at refn 6 to 7.5 mV above vdd/2. The
+common part comes from the step of the top plates at ph1, which the unit
+drivers, with 0.54 V of drive, take back slowly; the part that follows the
+code is what trial G (unit pmos at 8u) and B (unit nmos at 2u) took down
+to under 0.5 mV, and is the next step if the row needs more margin, with
+the 10 fF that flow/constraint.sdc gives the code outputs raised to match.
 
 Backed out. The clean-clone .ci/run of 590c342 failed after about three
 hours. modulator_dc at tt and -0.7 FS did not finish within signoff's 60
@@ -1328,7 +1327,7 @@ wider drivers alone take little of it. What is left to try: a path to vcm
 for every plate in ph1 that does not depend on the code, or a code held at
 one value through ph1.
 
-Found on the way and left as it is (not part of this issue): at ss_cold the
+Found on the way and left as it is (no row covers it): at ss_cold the
 loop path of test_mux does not follow the output that rises. In the probe
 of trial 2, qn stayed 25 to 50 mV below v2n through the whole cycle while
 v2n sat at 0.61 to 0.66 V, and qp followed v2p at 0.42 V to within 1 mV.

@@ -72,7 +72,7 @@ which ends SIGNOFF OPEN: DRC clean in the kit's KLayout deck, LVS matched,
 29841 um2, the planted layout fault caught, and the shift bench on its
 extracted netlist with the figures of the shift_match row above; its own row
 shift_after_same_sign (2%) gives 0.11, 1.62, 5.97 and 0.66% at tt, ss_hot,
-ss_cold and ff_cold and stands in signoff/pending (issue 18, design note
+ss_cold and ff_cold and stands in signoff/pending (design note
 31). ota_fc takes its input common mode from a replica of its own input
 stage (about 0.8 V) and
 its top-plate switches are pmos (design notes 26 and 27). The block runs give
