@@ -1321,11 +1321,68 @@ its pmos on sat about 1.1 mV above one whose nmos is on, and a plate that
 came from the other reference another 1 to 2 mV apart. In ph1 the code of
 the last transfer still selects the device, and near vcm both devices have
 about 0.54 V of gate drive, little above their thresholds at ss and -40 C,
-so the plates keep the last code by about 2 mV; over the three units that a
-three-position step moves on each side that is about the 2.3%. 2d shows that
-wider drivers alone take little of it. What is left to try: a path to vcm
-for every plate in ph1 that does not depend on the code, or a code held at
-one value through ph1.
+so the plates keep the last code by about 2 mV. Those values were read
+inside the kick of the ph1 edge; 0.3 ns earlier the plates sat 0.1 to 2.5 mV
+above vcm. Over the three units that a three-position step moves on each
+side, 2 mV would be about the 2.3%, but the fourth round below shows that
+the plates no longer carry the error.
+
+Fourth round. Trials on copies of the run folders of 2e at ss_cold (the
+extracted cell of 5bc2e1c, tb/shift_history.sp), changed in the netlist
+and run again with `ngspice -b`; figures are shift_after_same_sign first,
+then the steps after a code of the other sign:
+
+* the unit drivers four times as wide (``w=16u`` and ``w=2u`` in place of
+  4u and 0.5u, in the extracted netlist): 3.00 and 1.19%. The plates then
+  follow the rails to within 0.6 mV, and the rails come back to vcm more
+  slowly (16 mV at 4 ns into ph1 against 3.4 mV);
+* every bottom plate tied to vcm through an ideal switch (100 Ohm) while
+  ph1 is high: 2.33 and 1.32%, the same as 2e (2.34 and 1.11%). So with the
+  rail short the plates no longer carry the error. On the cell of 65a1624
+  the same switches take 5.97% to 2.54%;
+* the bench clock at 62.5 ns (both phases twice as long): 0.19 and 0.65%;
+  at 40 ns with ph1 as before and ph2 9 ns longer: 0.75 and 0.93%; at 40 ns
+  with ph2 as before and ph1 9 ns longer: 2.23 and 0.91%. The error is the
+  part of the transfer that has not settled at the end of ph2, which the
+  next transfer completes;
+* probed at ss_cold: when ph2 connects the top plates, which sit at cmi,
+  13 mV below the summing nodes, the summing nodes drop in common mode and
+  v2 moves 65 mV the wrong way, from -355 to -420 mV, before the transfer
+  starts on ph2d; the transfer then slews at about 50 mV/ns and is still
+  0.1 to 0.5 mV off at the summing nodes when ph2 ends;
+* a shift array without vcm (each unit reset in ph1 to refn or refp, half
+  of each side either way, rails held at refp and refn, the code gated by
+  ph2d through ideal gates): 0.24 and 2.42%, shift_match 0.51% at ss_cold
+  and 1.07% at tt. The same with switched rails and one reset switch a
+  unit (``Xrs`` nmos 1u/0.13u to refn on ph2db, pmos 2u/0.13u to refp on
+  ph2d): 1.51 and 1.62%, shift_match 1.57% at ss_cold and 2.18% at tt. Not
+  kept: it needs 64 more devices in the drawn array and gains nothing once
+  the plates are no longer the cause;
+* the bias current of ota_fc raised (``xmp6`` in bias.sp, 10u/2u): 13u gave
+  1.52 and 0.99%, 14.5u 1.35 and 0.93%, 16u 1.24 and 0.88%; on the cell of
+  65a1624, 16u gave 4.73% and 16u with the ideal plate switches 1.16%.
+
+At ss_hot the extracted shift bench (tb/shift.sp) then lost accuracy on
+the largest step, where v2 swings to 6 D and the output of the fold sources
+has least headroom: shift_match 0.84% with 10u, 1.38% with 13u, 1.75% with
+14.5u and 2.15% with 16u (ratio_up3 0.979). 13u is kept with 2e: the
+transfer then settles in time at ss_cold, and ss_hot keeps a margin.
+
+2e with ota_fc at 13 uA (``xmp6 ib_fc pb vdd vdd sg13_lv_pmos w=13u l=2u``),
+built with `make layout extracted`, before it went in, each a `signoff
+sim` run of this tree: shift_match 0.53, 1.38, 0.78 and 0.92% and
+shift_after_same_sign 0.29, 1.13, 1.52 and 0.08% at tt, ss_hot, ss_cold and
+ff_cold (extracted); at the crossed corners (`signoff sim tb/crossed.toml
+shift --samples 0` and `shift_history`) shift_match 1.61, 1.19, 1.26 and
+1.17% and shift_after_same_sign 1.24, 1.02, 0.52 and 0.19% at ff_hot_low,
+ss_bcs_cold, ff_wcs_cold and ff_wcs_hot; shift with mismatch at tt 0.89%
+(mean plus three sigma of 10 samples); sc_ota_gain 68.5, 62.7, 71.9 and
+72.4 dB, ota_fc_pm 82.2, 77.8, 78.0 and 78.5 deg and ota_fc_cm_pm 92.7,
+91.0, 87.1 and 93.8 deg (schematic); power 2.81 mW at tt (2.47 mW with
+10 uA); test_mode at tt ran through with test_mode_thresholds 1 mV; and
+model_sndr at ss_cold on a copy with the planted fault ota_fc_tail_narrow
+ran through its block runs and gave 20.3 dB, so that fault is caught
+there. modulator_dc was not run before the .ci/run.
 
 Found on the way and left as it is (no row covers it): at ss_cold the
 loop path of test_mux does not follow the output that rises. In the probe
