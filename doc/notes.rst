@@ -1384,6 +1384,25 @@ model_sndr at ss_cold on a copy with the planted fault ota_fc_tail_narrow
 ran through its block runs and gave 20.3 dB, so that fault is caught
 there. modulator_dc was not run before the .ci/run.
 
+The clean-clone .ci/run of ea05867 (2e with ota_fc at 13 uA) failed (exit
+1). The drawn integrator's configuration ended SIGNOFF PASS with the
+figures above. In the models configuration every row that gave a value was
+met: dc_code 0.0063 to 0.075 LSB with no auto-reset in the eleven runs that
+ran through, dc_code_full_scale 0.078 LSB, model_agreement at most 0.055
+LSB, shift_match_mismatch 0.89%, sndr 75.27 dB at ss_hot, power 2.81 mW,
+test_mode_thresholds 1 mV, and the three planted faults caught. But
+modulator_dc at ff_cold and 0.8 FS stopped with 'timestep too small' at
+4.689 us, 'cause unrecorded', and its second try with a 1.9 ns step
+(0.089 LSB) is void, so dc_code, dc_resets and model_agreement gave no
+value there. The runs took 884 to 1156 CPU seconds each (806 to 958 in the
+run of ceac77f), and the models configuration 3345 s.
+
+The latch sources da and db of comparator_core were the only nodes of that
+cell without a wire estimate, and a copy of a stopped deck in design note
+33 had run through with 1 fF on each. They now have 1 fF each (``cw_da``,
+``cw_db``), with the circuits of ea05867 otherwise unchanged; no
+whole-modulator run was made with them before the .ci/run.
+
 Found on the way and left as it is (no row covers it): at ss_cold the
 loop path of test_mux does not follow the output that rises. In the probe
 of trial 2, qn stayed 25 to 50 mV below v2n through the whole cycle while
