@@ -1403,6 +1403,22 @@ cell without a wire estimate, and a copy of a stopped deck in design note
 ``cw_db``), with the circuits of ea05867 otherwise unchanged; no
 whole-modulator run was made with them before the .ci/run.
 
+Run again outside CI (copies of that run folder, `ngspice -b`, one thread
+each): the deck with its first ``.tran 2n`` stopped at 4.68866 us as in
+CI, and the same deck with ``cw_da`` and ``cw_db`` of 1 fF in both copies
+of comparator_core ran through to 5.48 us.
+
+The clean-clone .ci/run of 9914bca (ea05867 with those two capacitors)
+was seen to fail the same way before it ended: modulator_dc at ff_cold and
+0.1 FS stopped with 'timestep too small' at 2.626 us. So the capacitors
+move the stop and do not remove it. The circuits went back to those of
+65a1624 (spice/sc_integrator.sp, layout/sc_integrator.tcl, spice/bias.sp
+and spice/comparator_core.sp), whose clean-clone .ci/run (ec65e17) was
+green, and shift_after_same_sign stays in signoff/pending. What the next
+attempt needs first is a whole-modulator deck that does not stop at
+ff_cold: every change to the circuit so far has moved its stops, which
+come while the comparators fire and are not understood.
+
 Found on the way and left as it is (no row covers it): at ss_cold the
 loop path of test_mux does not follow the output that rises. In the probe
 of trial 2, qn stayed 25 to 50 mV below v2n through the whole cycle while

@@ -42,10 +42,5 @@ cw_src   src   vss   1f    $ wire estimate
 cw_tail  tail  vss   1f    $ wire estimate
 cw_xa    xa    vss   1.5f  $ wire estimate
 cw_xb    xb    vss   1.5f  $ wire estimate
-* The latch sources had no wiring of their own. Left with junctions alone,
-* they made whole-modulator runs stop with 'timestep too small' while the
-* comparators fired (design notes 33 and 31).
-cw_da    da    vss   1f    $ wire estimate
-cw_db    db    vss   1f    $ wire estimate
 
 .ends comparator_core
