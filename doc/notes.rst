@@ -1410,8 +1410,9 @@ of comparator_core ran through to 5.48 us.
 
 The clean-clone .ci/run of 9914bca (ea05867 with those two capacitors)
 was seen to fail the same way before it ended: modulator_dc at ff_cold and
-0.1 FS stopped with 'timestep too small' at 2.626 us. So the capacitors
-move the stop and do not remove it. The circuits went back to those of
+0.1 FS stopped with 'timestep too small' at 2.626 us, and it ended with exit
+1, where test_mode at tt also stopped (one ramp deck, at 1.579 us). So the
+capacitors move the stops and do not remove them. The circuits went back to those of
 65a1624 (spice/sc_integrator.sp, layout/sc_integrator.tcl, spice/bias.sp
 and spice/comparator_core.sp), whose clean-clone .ci/run (ec65e17) was
 green, and shift_after_same_sign stays in signoff/pending. What the next
