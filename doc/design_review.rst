@@ -363,7 +363,7 @@ second stable state as first drawn.
      - ss_cold, drawn cell: -1 after -3 came out 5.9% short; the shift
        rails kept the last code.
      - serious
-     - Rail short, 20 um top-plate switches, ota_fc at 13 uA: 1.52%,
-       but whole-modulator runs stopped (note 31).
+     - Rail short, 20 um top-plate switches, ota_fc at 13 uA so that
+       the transfer settles in ph2: 1.52% (notes 31 and 34).
      - shift_after_same_sign, tb/shift_history.sp.
-     - Open; each fix stopped other runs.
+     - Closed.

@@ -1411,14 +1411,14 @@ of comparator_core ran through to 5.48 us.
 The clean-clone .ci/run of 9914bca (ea05867 with those two capacitors)
 was seen to fail the same way before it ended: modulator_dc at ff_cold and
 0.1 FS stopped with 'timestep too small' at 2.626 us, and it ended with exit
-1, where test_mode at tt also stopped (one ramp deck, at 1.579 us). So the
-capacitors move the stops and do not remove them. The circuits went back to those of
-65a1624 (spice/sc_integrator.sp, layout/sc_integrator.tcl, spice/bias.sp
-and spice/comparator_core.sp), whose clean-clone .ci/run (ec65e17) was
-green, and shift_after_same_sign stays in signoff/pending. What the next
-attempt needs first is a whole-modulator deck that does not stop at
-ff_cold: every change to the circuit so far has moved its stops, which
-come while the comparators fire and are not understood.
+1, where test_mode at tt also stopped (the third part of its fine
+staircase, at 0.158 us; design note 34). So the capacitors move the stops
+and do not remove them. The circuits went back to those of 65a1624
+(spice/sc_integrator.sp, layout/sc_integrator.tcl, spice/bias.sp and
+spice/comparator_core.sp), whose clean-clone .ci/run (ec65e17) was green.
+Design note 34 found where these stops lie and holds the steps short
+there; the circuits of ea05867 (without ``cw_da`` and ``cw_db``) are back
+in the tree with it.
 
 Found on the way and left as it is (no row covers it): at ss_cold the
 loop path of test_mux does not follow the output that rises. In the probe
@@ -1550,3 +1550,90 @@ ended with exit 0 in about 50 minutes (models configuration 2819 s, drawn
 integrator 371 s): every figure of both configurations equal to that of
 ceac77f, the three planted faults of geoar and the layout fault of
 sc_integrator caught, and only the rows of signoff/pending open.
+
+34. Steps held short while clockgen switches
+============================================
+
+The four stops of design note 31 were run again outside CI from copies of
+their decks (`ngspice -b`, one thread each, the first ``.tran 2n``
+restored), and each stopped at the same time as in CI. The time points
+that they wrote up to the stop place every one of them just before ph1d
+rises, with the step growing:
+
+==========================================  ==========  ============  =================
+deck                                        stop        after edge    last steps
+==========================================  ==========  ============  =================
+modulator_dc, ff_cold, 0.8 FS (ea05867)     4.68866 us  1.161 ns      26, 42, 45 ps
+modulator_dc, ff_cold, 0.1 FS (9914bca)     2.62615 us  1.154 ns      26, 40, 44 ps
+test_mode, tt, fine part 3 (9914bca)        0.15791 us  1.664 ns      42, 56, 70 ps
+test_mode, tt, fine part 2 (9914bca)        0.65794 us  1.693 ns      not kept
+==========================================  ==========  ============  =================
+
+(after edge: time after the start of the rising clock edge. The time
+points of fine part 2 were overwritten by its second try, which stopped at
+0.15791 us.) Copies of the modulator_dc
+deck cut to 24 cycles and saving the clocks give the 50% crossings of
+clockgen's outputs, in ns after the rising edge and after the falling edge
+(at 15.625 ns):
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+corner     ph2 ↓   ph2d ↓  ph1 ↑   clkc ↑  ph1d ↑  ph1 ↓   ph2 ↑   ph2d ↑
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+ff_cold    0.29    0.75    0.88    0.92    1.35    15.85   16.46   17.41
+tt         0.43    1.05    1.25    1.29    1.90    15.93   16.84   17.89
+ss_hot     0.58    1.60    1.91    2.00    2.88    16.06   17.41   18.68
+ss_cold    0.57    1.60    1.93    2.00    2.92    16.06   17.44   18.89
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+
+(tt from a copy on the circuits of 65a1624, the other corners on those of
+ea05867; clockgen is the same in both.)
+
+ph1d rises at 1.35 ns at ff_cold and 1.90 ns at tt, 0.2 ns after the
+stops. Between 1.0 and 1.2 ns after the edge the ff_cold copy stepped by
+39 ps in the median and 77 ps at most, so the point that diverged was a
+step of 45 to 90 ps while the ph1d driver switched. This is the failure of
+design note 20 (a step across a switching node, Newton diverging in the
+kit's compiled models, every retry inheriting the NaN), 1.2 to 1.7 ns
+after the edge where vstep held only its first 60 ps. The 1 fF of
+``cw_da`` and ``cw_db`` moved the stops by changing the step sequence; it
+did not make them.
+
+The bench (tb/geoar_core_bench.inc, used by modulator_dc, test_mode and
+power) now holds vpace in place of vstep: a PWL source that drives only
+1 kOhm, with corners 50 and 60 ps into every clock edge and then every
+100 ps from 0.2 to 3.4 ns after it, repeated every half period. Each
+corner is a breakpoint, after which ngspice restarts from a tenth of its
+step, so the steps stay below about 50 ps while clockgen, the comparators
+and the switches change state, up to the rise of ph2d at ss (3.3 ns after
+the falling edge). vphase of tb/test_mode.sp (a corner 0.55 ns after every
+edge) lies inside those windows and is gone. The changed lines::
+
+    -vstep   step     0        pulse(0 1 {2 * period + 50p} 10p 10p {period / 2 - 10p} {period / 2})
+    -rstep   step     0        1k
+    +vpace   pace     0        pwl(
+    ++       0 0  0.05n 1  0.06n 0  0.2n 1  0.3n 0  ...  3.3n 0  3.4n 1
+    ++       {period / 2} 0) r=0 td={2 * period}
+    +rpace   pace     0        1k
+
+Trials on the 24-cycle copy of the ff_cold 0.8 FS deck of ea05867 (CPU
+seconds, up to ten runs side by side; points a clock period after the
+start):
+
+====================================================  ========  ========  ======
+holder                                                ff_cold   ss_cold   points
+====================================================  ========  ========  ======
+vstep alone (the bench before)                        213       202       198
+corners every 100 ps, 0.2 to 2.0 ns after each edge   258       257       321
+corners every 50 ps, 0.2 to 2.0 ns after each edge    331       348       451
+corners every 100 ps, 0 to 3 ns after each edge       310       301       424
+``.tran 2n {tstop} 0 0.1n`` (maximum step 0.1 ns)     330                 439
+``.tran 2n {tstop} 0 0.05n``                          446                 716
+vpace (every 100 ps, 0.2 to 3.4 ns)                   333       302       437
+====================================================  ========  ========  ======
+
+A maximum step of 0.1 ns everywhere costs as much as vpace and leaves
+steps of up to 0.1 ns inside the edges; vpace gives its points to the
+edges. With corners every 100 ps to 2.0 ns the two stopped ff_cold decks ran
+to 5.48 us (1253 and 1170 CPU seconds). With vpace the two test_mode parts
+ran to their ends (195 and 193 CPU seconds), where the part 3 copy without
+it stopped at 0.15791 us again.

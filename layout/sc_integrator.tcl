@@ -11,8 +11,8 @@
 # v2. xdrvp and xdrvn are the pmos and nmos of the 64 shift unit drivers.
 array set size {
     xtcm     {12    0.13  2}
-    xtsm     {40    0.13  4}
-    xdum     {20    0.13  2}
+    xtsm     {20    0.13  2}
+    xdum     {10    0.13  1}
     xrstn    {2     0.3   1}
     xrstp    {2     0.13  1}
     xrstvn   {16    0.3   2}
@@ -26,6 +26,8 @@ array set size {
     xlcmn    {8     0.3   1}
     xlcmp    {8     0.13  1}
     xlref    {8     0.2   1}
+    xrsn     {16    0.3   2}
+    xrsp     {16    0.13  2}
     xdrvp    {4     0.13  1}
     xdrvn    {0.5   0.3   1}
     xvcmn    {1     0.3   1}
@@ -740,11 +742,13 @@ foreach side {p n} sign {-1 1} other {n p} {
         pmos xhcmp  ph2d   rhigh      vcm     \
         pmos xhref  ph2db  rhigh      refp    \
         pmos xlcmp  ph2d   rlow       vcm     \
+        pmos xrsp   ph2d   rhigh      rlow    \
         nmos xshort ph2d   samp$side  samp$other \
         nmos xsinn  ph1d   samp$side  v1$side \
         nmos xhcmn  ph2db  rhigh      vcm     \
         nmos xlcmn  ph2db  rlow       vcm     \
-        nmos xlref  ph2d   rlow       refn    ] {
+        nmos xlref  ph2d   rlow       refn    \
+        nmos xrsn   ph2db  rhigh      rlow    ] {
         lappend block($type) [unit $type $name [expr {$name in {xsinp xsinn} ? 1 : 2}] $g $a $b]
     }
     set floor [row floor:-50.0 [line_up [expr {$sign * 53.5}] $sign $block(nmos)] p]

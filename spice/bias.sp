@@ -11,9 +11,14 @@ xr      ns      vss     vss     rppd    w=1u l=37.6u b=0               $ 9.7 kOh
 xmp3    pb      pb      vdd     vdd     sg13_lv_pmos w=10u l=2u  ng=1
 xmp4    nb      pb      vdd     vdd     sg13_lv_pmos w=10u l=2u  ng=1
 
-* outputs, 10 uA each
-xmp5    ib_mil  pb      vdd     vdd     sg13_lv_pmos w=10u l=2u  ng=1
-xmp6    ib_fc   pb      vdd     vdd     sg13_lv_pmos w=10u l=2u  ng=1
+* outputs. ota_fc takes 13 uA: at 10 uA the transfer of the second
+* integrator had not settled when ph2 ends at ss, 1.08 V and -40 C, and the
+* next transfer completed it, so a one-position step after a three-position
+* one came out 2.3% short (extracted). At 16 uA the step to 6 D lost 2.2% at
+* ss and 105 C, where the fold sources have the least headroom (design note
+* 31).
+xmp5    ib_mil  pb      vdd     vdd     sg13_lv_pmos w=10u l=2u  ng=1   $ 10 uA
+xmp6    ib_fc   pb      vdd     vdd     sg13_lv_pmos w=13u l=2u  ng=1   $ 13 uA
 
 * start-up
 * With the core off, xms1 pulls st high and xms3 drives current from pb into

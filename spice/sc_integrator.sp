@@ -39,13 +39,18 @@ xshort    sampp     ph2d      sampn     vss  sg13_lv_nmos w=40u   l=0.3u  ng=4
 * node takes back the channel charge that the switch leaves there, so the
 * input common mode of the amplifier stays put from phase to phase. The
 * switches are pmos, because cmi sits too close to vdd for nmos at ss and
-* 1.08 V.
+* 1.08 V. The switch lets go on ph2b and its dummy takes the charge back on
+* ph2, a gate later, so the summing nodes' common mode jumps in between, and
+* the amplifier turns the jump into a differential error of v2 that grows
+* with v2 and is still there at the comparator instant. At 40 um the jump was
+* 43 mV at ss, 1.08 V and -40 C; at 20 um the extracted shift error there
+* fell from 2.95% to 1.95%, and the transfer still settles (design note 31).
 xtcmp     topp      ph1b      cmi       vdd  sg13_lv_pmos w=12u   l=0.13u ng=2
-xtsmp     topp      ph2b      sump      vdd  sg13_lv_pmos w=40u   l=0.13u ng=4
-xdump     sump      ph2       sump      vdd  sg13_lv_pmos w=20u   l=0.13u ng=2
+xtsmp     topp      ph2b      sump      vdd  sg13_lv_pmos w=20u   l=0.13u ng=2
+xdump     sump      ph2       sump      vdd  sg13_lv_pmos w=10u   l=0.13u ng=1
 xtcmn     topn      ph1b      cmi       vdd  sg13_lv_pmos w=12u   l=0.13u ng=2
-xtsmn     topn      ph2b      sumn      vdd  sg13_lv_pmos w=40u   l=0.13u ng=4
-xdumn     sumn      ph2       sumn      vdd  sg13_lv_pmos w=20u   l=0.13u ng=2
+xtsmn     topn      ph2b      sumn      vdd  sg13_lv_pmos w=20u   l=0.13u ng=2
+xdumn     sumn      ph2       sumn      vdd  sg13_lv_pmos w=10u   l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Integrating capacitors and reset
@@ -157,6 +162,14 @@ xhref     rhigh     ph2db     refp      vdd  sg13_lv_pmos w=16u   l=0.13u ng=2
 xlcmn     rlow      ph2db     vcm       vss  sg13_lv_nmos w=8u    l=0.3u  ng=1
 xlcmp     rlow      ph2d      vcm       vdd  sg13_lv_pmos w=8u    l=0.13u ng=1
 xlref     rlow      ph2d      refn      vss  sg13_lv_nmos w=8u    l=0.2u  ng=1
+
+* Each rail carries 32 units, one at refp and one at refn, whatever the code,
+* so shorting the rails at the end of ph2 brings both to vcm by charge sharing
+* while the switches have 0.78 V of drive. The vcm switches alone have 0.54 V
+* at ss, 1.08 V and -40 C, and left the rails of the drawn cell 6 to 17 mV
+* off vcm at the end of ph1, by an amount that followed the last code.
+xrsn      rhigh     ph2db     rlow      vss  sg13_lv_nmos w=16u   l=0.3u  ng=2
+xrsp      rhigh     ph2d      rlow      vdd  sg13_lv_pmos w=16u   l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Shift array, outp side

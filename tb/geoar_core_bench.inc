@@ -30,12 +30,24 @@ rrefn   refn_src refn     5
 vclk    clk_src  0        pulse(0 {vdd} {2 * period} 0.1n 0.1n {period / 2 - 0.1n} {period})
 rclk    clk_src  clk      50
 
-* vstep drives nothing. Its corners fall 50 and 60 ps into every clock edge,
-* so ngspice restarts from a small step there while clockgen switches. Longer
-* steps across an edge made Newton diverge in the kit's compiled models, which
-* have no voltage limiting, and the run stopped on the NaN (design note 20).
-vstep   step     0        pulse(0 1 {2 * period + 50p} 10p 10p {period / 2 - 10p} {period / 2})
-rstep   step     0        1k
+* vpace drives nothing. Its corners fall 50 and 60 ps into every clock edge
+* and then every 100 ps from 0.2 to 3.4 ns after it, the time in which
+* clockgen, the comparators and the switches of the integrators change state
+* at every corner (ph2d rises last, 3.3 ns after the falling edge at ss).
+* Each corner is a breakpoint, after which ngspice restarts from a tenth of
+* its step, so steps there stay below about 50 ps. The kit's compiled models
+* have no voltage limiting: a longer step across a switching node can make
+* Newton diverge, every retry inherits the NaN, and the run stops with
+* 'timestep too small' (design notes 20 and 34). The stops of design note 34
+* lay 1.16 ns after a rising edge at ff_cold and 1.66 ns after it at tt, just
+* before ph1d rises, after steps of 40 to 45 ps growing.
+vpace   pace     0        pwl(
++       0 0  0.05n 1  0.06n 0  0.2n 1  0.3n 0  0.4n 1  0.5n 0  0.6n 1  0.7n 0
++       0.8n 1  0.9n 0  1n 1  1.1n 0  1.2n 1  1.3n 0  1.4n 1  1.5n 0  1.6n 1
++       1.7n 0  1.8n 1  1.9n 0  2n 1  2.1n 0  2.2n 1  2.3n 0  2.4n 1  2.5n 0
++       2.6n 1  2.7n 0  2.8n 1  2.9n 0  3n 1  3.1n 0  3.2n 1  3.3n 0  3.4n 1
++       {period / 2} 0) r=0 td={2 * period}
+rpace   pace     0        1k
 
 * ------------------------------------------------------------------------------
 * Device under test

@@ -60,12 +60,6 @@ vtn     tn_src   0        pwl(@TN@)
 rtp     tp_src   tp       1k
 rtn     tn_src   tn       1k
 
-* vphase drives nothing. Its corners fall 0.55 ns after every clock edge,
-* about where ph1 or ph2 falls, so ngspice takes small steps there too. One
-* part of the staircase stopped there at the first edge (design note 20).
-vphase  phase    0        pulse(0 1 {2 * period + 550p} 10p 10p {period / 2 - 10p} {period / 2})
-rphase  phase    0        1k
-
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
