@@ -38,15 +38,16 @@ rclk    clk_src  clk      50
 * its step, so steps there stay below about 50 ps. The kit's compiled models
 * have no voltage limiting: a longer step across a switching node can make
 * Newton diverge, every retry inherits the NaN, and the run stops with
-* 'timestep too small' (design notes 20 and 34). The stops of design note 34
-* lay 1.16 ns after a rising edge at ff_cold and 1.66 ns after it at tt, just
-* before ph1d rises, after steps of 40 to 45 ps growing.
+* 'timestep too small' (design notes 20 and 34). A first form of vpace began
+* each period on a corner of vclk, and runs then stopped exactly at the start
+* of a rising edge; its period now begins 50 ps into each edge, so that no
+* corner of it falls on one of vclk.
 vpace   pace     0        pwl(
-+       0 0  0.05n 1  0.06n 0  0.2n 1  0.3n 0  0.4n 1  0.5n 0  0.6n 1  0.7n 0
-+       0.8n 1  0.9n 0  1n 1  1.1n 0  1.2n 1  1.3n 0  1.4n 1  1.5n 0  1.6n 1
-+       1.7n 0  1.8n 1  1.9n 0  2n 1  2.1n 0  2.2n 1  2.3n 0  2.4n 1  2.5n 0
-+       2.6n 1  2.7n 0  2.8n 1  2.9n 0  3n 1  3.1n 0  3.2n 1  3.3n 0  3.4n 1
-+       {period / 2} 0) r=0 td={2 * period}
++       0 0  10p 1  150p 0  250p 1  350p 0  450p 1  550p 0  650p 1  750p 0
++       850p 1  950p 0  1050p 1  1150p 0  1250p 1  1350p 0  1450p 1  1550p 0  1650p 1
++       1750p 0  1850p 1  1950p 0  2050p 1  2150p 0  2250p 1  2350p 0  2450p 1  2550p 0
++       2650p 1  2750p 0  2850p 1  2950p 0  3050p 1  3150p 0  3250p 1  3350p 0
++       {period / 2} 0) r=0 td={2 * period + 50p}
 rpace   pace     0        1k
 
 * ------------------------------------------------------------------------------
