@@ -111,7 +111,7 @@ corner, S for schematics, and E for a simulation in which the second
 integrator is extracted from its layout (Magic's extraction, with the
 fingers that are the same device written once with m, design note 33) and
 every other block is schematic. The figures in the table below come from
-the `.ci/run` of ceac77f on a clean clone, with the input driven from 50
+the `.ci/run` of 87ac1aa on a clean clone, with the input driven from 50
 Ohm a side and refp, refn and vcm from 5 Ohm. An empty cell is a corner at
 which the row is not run.
 
@@ -127,10 +127,10 @@ which the row is not run.
      - ff_cold
    * - mean code error at -0.7, 0.1, 0.8 FS (LSB)
      - 0.5
-     - 0.059, 0.006, 0.066 E
      - 0.059, 0.002, 0.066 E
+     - 0.059, 0.014, 0.058 E
      - 0.036, 0.006, 0.034 E
-     - 0.067, 0.006, 0.081 E
+     - 0.059, 0.006, 0.081 E
    * - auto-resets in those runs
      - 0
      - 0, 0, 0 E
@@ -139,52 +139,52 @@ which the row is not run.
      - 0, 0, 0 E
    * - mean code error at +15 LSB (LSB), auto-resets
      - 0.5, 0
-     - 0.086, 0 E
+     - 0.078, 0 E
      -
      -
      -
    * - model against transistors at -0.7, 0.1, 0.8 FS (LSB)
      - 0.25
-     - 0.016, 0.008, 0.031 M/E
-     - 0.039, 0.016, 0.055 M/E
-     - 0.039, 0.008, 0.047 M/E
-     - 0.016, 0.008, 0.000 M/E
+     - 0.023, 0.008, 0.023 M/E
+     - 0.047, 0.000, 0.062 M/E
+     - 0.039, 0.000, 0.047 M/E
+     - 0.023, 0.008, 0.000 M/E
    * - SNDR, 100 kHz at -6 dBFS, 500 kHz band (dB)
      - 68
-     - 76.8 M
+     - 77.1 M
      - 75.3 M
-     - 77.9 M
-     - 78.6 M
+     - 77.6 M
+     - 78.7 M
    * - shift match, steps from mid code (%)
      - 2
-     - 1.09 E
-     - 0.84 E
+     - 0.53 E
      - 1.38 E
-     - 1.47 E
+     - 0.78 E
+     - 0.92 E
    * - shift match, one-position step after a three-position step of the same sign (%)
      - 2
-     - 0.11 E
-     - 1.62 E
-     - 5.97 E, missed
-     - 0.66 E
+     - 0.29 E
+     - 1.13 E
+     - 1.52 E
+     - 0.08 E
    * - shift match with mismatch, mean + 3 sigma of 10 seeds (%)
      - 2
-     - 2.02 E, missed
+     - 0.89 E
      -
      -
      -
    * - ota_fc DC gain (dB)
      - 55
-     - 70.2 S
-     - 64.9 S
-     - 73.7 S
-     - 74.0 S
+     - 68.5 S
+     - 62.7 S
+     - 71.9 S
+     - 72.4 S
    * - ota_fc phase margin, common mode (deg)
      - 60, 45
-     - 81.1, 92.4 S
-     - 76.4, 90.9 S
-     - 76.6, 87.9 S
-     - 77.2, 93.5 S
+     - 82.2, 92.7 S
+     - 77.8, 91.0 S
+     - 78.0, 87.1 S
+     - 78.5, 93.8 S
    * - ota_miller phase margin, common mode (deg)
      - 60, 45
      - 76.3, 67.6 S
@@ -205,34 +205,34 @@ which the row is not run.
      -
    * - power at 1.2 V and 27 C (mW)
      - 3.5
-     - 2.47 E
+     - 2.81 E
      -
      -
      -
    * - bias start-up (us)
      - 10
-     - 0.16 S
+     - 0.17 S
+     - 0.22 S
      - 0.20 S
-     - 0.19 S
-     - 0.12 S
+     - 0.13 S
    * - v1 held in reset, worst of three inputs (mV)
      - 16
      - 2.1 S
      - 4.1 S
-     - 5.8 S
+     - 5.9 S
      - 1.1 S
    * - overrange reset fires, holds (D)
      - 8 min, 15 max
-     - 10.3, 10.3 E
-     - 9.6, 9.1 E
+     - 10.9, 10.2 E
+     - 9.6, 9.3 E
      - 10.3, 9.6 E
-     - 11.1, 10.4 E
+     - 11.0, 10.3 E
    * - overrange reset ends before ph2d (ns)
      - 0
-     - 1.33 E
-     - 1.59 E
-     - 1.85 E
-     - 1.12 E
+     - 1.36 E
+     - 1.64 E
+     - 1.89 E
+     - 1.14 E
    * - comparator decision at 10 mV, stretch (ns)
      - 2
      -
@@ -241,10 +241,10 @@ which the row is not run.
      -
    * - SNDR, stretch (dB)
      - 80
-     - 76.8 M, missed
+     - 77.1 M, missed
      - 75.3 M, missed
-     - 77.9 M, missed
-     - 78.6 M, missed
+     - 77.6 M, missed
+     - 78.7 M, missed
 
 The SNDR of the model against input level at the worst corner (ss_hot) is
 shown below. The peak is 80.4 dB at -0.5 dBFS, and at 0 dBFS, beyond the
@@ -290,10 +290,10 @@ comparators is not in them, because .noise cannot see a latch.
      - 58.1
      - tb/ota_miller.sp, S
    * - ota_fc DC gain (dB)
-     - 70.2
-     - 64.9
-     - 73.7
-     - 74.0
+     - 68.5
+     - 62.7
+     - 71.9
+     - 72.4
      - tb/ota_fc.sp, S
    * - first-integrator leak (% a cycle)
      - 0.20
@@ -308,16 +308,16 @@ comparators is not in them, because .noise cannot see a latch.
      - 0.142
      - tb/rdac_step.sp, S
    * - shift ratio, mean of six steps
-     - 1.0077
-     - 1.0020
-     - 0.9924
-     - 1.0088
+     - 1.0024
+     - 0.9973
+     - 0.9941
+     - 1.0043
      - tb/shift.sp, E
    * - v1 swing (LSB), v2 swing (D)
-     - 78.9, 19.5
-     - 86.0, 17.1
-     - 86.0, 17.6
-     - 70.1, 21.8
+     - 78.9, 19.4
+     - 86.0, 17.0
+     - 86.0, 17.5
+     - 70.1, 21.7
      - tb/model_swing.sp, S
    * - input noise in band (uV rms)
      - 24.5
@@ -326,10 +326,10 @@ comparators is not in them, because .noise cannot see a latch.
      - 19.9
      - tb/model_noise.sp, S
    * - ota_fc noise on v2 (uV rms)
-     - 1077
-     - 1392
-     - 906
-     - 906
+     - 1049
+     - 1351
+     - 874
+     - 874
      - tb/model_noise.sp, S
 
 4. Test mode and the tester
@@ -364,7 +364,8 @@ the two halves are mirrored. Every shift unit's bottom-plate track runs the
 full height of its column, so that the parasitic between a unit's wiring
 and its top plate is alike for every unit (0.36 to 0.46 fF), and the clock
 links are spread to keep the load on ph2 and ph2b low (design note 29). The
-cell measures 29841 um2, has no DRC
+shift rails are shorted at the end of ph2 (design note 31). The cell measures
+30771 um2, has no DRC
 violation in the kit's KLayout deck and matches its schematic in LVS. Its
 extracted netlist (capacitance only, with identical fingers merged into one
 device with m by geoar/merge_fingers.py) replaces the schematic in every
@@ -414,19 +415,19 @@ The margins of every binding row at its worst corner are given below.
      - met
    * - model_agreement (LSB)
      - 0.25
-     - 0.055 M/E
+     - 0.062 M/E
      - ss_hot
-     - 0.20
+     - 0.19
    * - shift_match (%)
      - 2
-     - 1.47 E
-     - ff_cold
-     - 0.53
+     - 1.38 E
+     - ss_hot
+     - 0.62
    * - sc_ota_gain (dB)
      - 55
-     - 64.9 S
+     - 62.7 S
      - ss_hot
-     - 9.9
+     - 7.7
    * - threshold_sigma (mV)
      - 6
      - 4.40 S
@@ -444,9 +445,9 @@ The margins of every binding row at its worst corner are given below.
      - 7.3
    * - power (mW)
      - 3.5
-     - 2.47 E
+     - 2.81 E
      - tt
-     - 1.03
+     - 0.69
    * - ota_miller_pm, ota_miller_cm_pm (deg)
      - 60, 45
      - 72.5, 58.2 S
@@ -454,12 +455,12 @@ The margins of every binding row at its worst corner are given below.
      - 12.5, 13.2
    * - ota_fc_pm, ota_fc_cm_pm (deg)
      - 60, 45
-     - 76.4, 87.9 S
+     - 77.8, 87.1 S
      - ss_hot, ss_cold
-     - 16.4, 42.9
+     - 17.8, 42.1
    * - bias_startup (us)
      - 10
-     - 0.20 S
+     - 0.22 S
      - ss_hot
      - 9.8
    * - logic_setup, logic_hold (ns)
@@ -474,33 +475,33 @@ The margins of every binding row at its worst corner are given below.
      - met
    * - shift_match_mismatch (%)
      - 2
-     - 2.02 E
+     - 0.89 E
      - tt
-     - missed by 0.02
+     - 1.11
    * - shift_after_same_sign (%)
      - 2
-     - 5.97 E
+     - 1.52 E
      - ss_cold
-     - missed by 3.97
+     - 0.48
    * - dc_code_full_scale (LSB)
      - 0.5
-     - 0.086 E
+     - 0.078 E
      - tt
-     - 0.41
+     - 0.42
    * - overrange_fire, overrange_hold (D)
      - 8 min, 15 max
-     - 9.57, 10.37 E
+     - 9.63, 10.30 E
      - ss_hot, ff_cold
-     - 1.57, 4.63
+     - 1.63, 4.70
    * - overrange_margin (ns)
      - 0
-     - 1.12 E
+     - 1.14 E
      - ff_cold
-     - 1.12
+     - 1.14
    * - reset_offset (mV)
      - 16
-     - 5.84 S
+     - 5.87 S
      - ss_cold
-     - 10.2
+     - 10.1
 
 Rows not met stand in signoff/pending with their reason.

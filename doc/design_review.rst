@@ -70,14 +70,13 @@ missed) or minor (a margin or a budget is wrong).
      - beta x GBW of at least 72 MHz at ss and 105 C, bottom plates switched
        on ph2d after the code is valid, Cd halved to 12.5 fF.
      - ota_fc_loop at every corner, shift at ss_hot and ss_cold.
-     - Met at the four corners on the extracted block: 1.09% at tt, 0.84% at
-       ss_hot, 1.38% at ss_cold and 1.47% at ff_cold (.ci/run of ceac77f).
+     - Met at the four corners on the extracted block: 0.53% at tt, 1.38% at
+       ss_hot, 0.78% at ss_cold and 0.92% at ff_cold (.ci/run of 87ac1aa).
        At ss_cold the input pair of ota_fc had worked in triode at vcm; it
        now takes an input common mode of its own (design notes 26 and 27).
-       ota_fc_loop gives a loop bandwidth of 54 to 71 MHz, 63 MHz at
-       ss_hot, with 76 to 81 deg of margin (schematic). The row with
-       mismatch misses (2.02%, design notes 29 and 33) and stands in
-       signoff/pending.
+       ota_fc_loop gives a loop bandwidth of 61 to 81 MHz, 72 MHz at
+       ss_hot, with 78 to 82 deg of margin (schematic). The row with
+       mismatch gives 0.89% (mean plus three sigma of 10 samples).
    * - DR5
      - Cs connected to v1 in ph1 pulls the first integrator and leaks 1.0 to
        2.7% a cycle, which moves the mean code beyond the model agreement.
@@ -216,9 +215,9 @@ specification and the plan.
        swings of 18 and 30 D, and traps at 7.75 D.
      - overrange bench rows overrange_fire (at least 8 D) and
        overrange_hold (at most 15 D) at every corner.
-     - Met with the extracted integrator: fires at 10.3, 9.6, 10.3 and 11.1
-       D and holds up to 10.3, 9.1, 9.6 and 10.4 D at tt, ss_hot, ss_cold and
-       ff_cold (.ci/run of ceac77f).
+     - Met with the extracted integrator: fires at 10.9, 9.6, 10.3 and 11.0
+       D and holds up to 10.2, 9.3, 9.6 and 10.3 D at tt, ss_hot, ss_cold and
+       ff_cold (.ci/run of 87ac1aa).
    * - OV4
      - At the trip only the two high gates of each four-input preamplifier
        conduct, so a common-mode error of v2 moves the trip by twice that
@@ -275,10 +274,11 @@ Every block bench, the overrange bench and model_sndr were run once at four
 crossings of the ranges that the locked corners leave out: ff at 1.08 V and
 105 C with bcs passives, ss with bcs passives at -40 C, and ff with wcs
 passives at 1.32 V at both temperature ends (``make crossed``, design notes
-16, 23 and 30). In the run of this tree every row is met there except
-shift_match at ff_wcs_hot (2.37%), which stands in signoff/pending. At
-ss_bcs_cold, which missed with the old input stage (2.65%), the shift error
-is now 1.60%. The lock-up bench with the smallest swings and trip found
+16, 23 and 30). In the last full run (design note 30, before ota_fc took
+13 uA) every row was met there except shift_match at ff_wcs_hot (2.37%). On
+the integrator and bias of this tree, shift and shift_history at the four
+crossings give shift_match 1.17 to 1.61% and shift_after_same_sign 0.19 to
+1.24% (design note 31); the other benches were not run there again. The lock-up bench with the smallest swings and trip found
 there (56.5 LSB, 17.3 D, 8.1 D) finds no lock-up and no trap.
 
 5. Review of the input common mode of ota_fc
@@ -314,7 +314,7 @@ second stable state as first drawn.
      - signoff/sc_integrator.toml (DRC, LVS, extracted shift at the four
        corners).
      - Fixed. DRC clean, LVS matched, and the extracted shift meets the row
-       at the four corners (.ci/run of ceac77f).
+       at the four corners (.ci/run of 87ac1aa).
    * - RV2
      - tt, 0.1 FS: the output common mode sat 17 mV above vcm, the
        four-input comparators' trips closed in by 0.1 to 0.45 D, v2 rang to

@@ -1611,9 +1611,14 @@ edge) lies inside those windows and is gone. The changed lines::
     -vstep   step     0        pulse(0 1 {2 * period + 50p} 10p 10p {period / 2 - 10p} {period / 2})
     -rstep   step     0        1k
     +vpace   pace     0        pwl(
-    ++       0 0  0.05n 1  0.06n 0  0.2n 1  0.3n 0  ...  3.3n 0  3.4n 1
-    ++       {period / 2} 0) r=0 td={2 * period}
+    ++       0 0  10p 1  150p 0  250p 1  ...  3250p 1  3350p 0
+    ++       {period / 2} 0) r=0 td={2 * period + 50p}
     +rpace   pace     0        1k
+
+(the form that stands; the first form, in the table below as 'vpace,
+first form', had the same corners counted from the start of each edge,
+``0 0  0.05n 1  0.06n 0  0.2n 1 ... 3.4n 1  {period / 2} 0`` with
+``td={2 * period}``.)
 
 Trials on the 24-cycle copy of the ff_cold 0.8 FS deck of ea05867 (CPU
 seconds, up to ten runs side by side; points a clock period after the
@@ -1628,7 +1633,7 @@ corners every 50 ps, 0.2 to 2.0 ns after each edge    331       348       451
 corners every 100 ps, 0 to 3 ns after each edge       310       301       424
 ``.tran 2n {tstop} 0 0.1n`` (maximum step 0.1 ns)     330                 439
 ``.tran 2n {tstop} 0 0.05n``                          446                 716
-vpace (every 100 ps, 0.2 to 3.4 ns)                   333       302       437
+vpace, first form (every 100 ps, 0.2 to 3.4 ns)       333       302       437
 ====================================================  ========  ========  ======
 
 A maximum step of 0.1 ns everywhere costs as much as vpace and leaves
@@ -1637,3 +1642,45 @@ edges. With corners every 100 ps to 2.0 ns the two stopped ff_cold decks ran
 to 5.48 us (1253 and 1170 CPU seconds). With vpace the two test_mode parts
 ran to their ends (195 and 193 CPU seconds), where the part 3 copy without
 it stopped at 0.15791 us again.
+
+The .ci/run of 2d3143f (the first form of vpace) was stopped after
+modulator_dc at ff_cold and -0.7 FS stopped at 1.875 us, and the copy of
+the 0.1 FS ff_cold deck of 9914bca with that form stopped at 2.78125 us:
+both exactly at the start of a rising clock edge (the copy within 1e-22 s,
+after steps of 2 ns through the quiet half of the period and one of 0.58
+ns that landed on the edge; the time points of the CI run were overwritten
+by its second try). The copy run again with `set ngdebug`: every retry
+reported a NaN at node inp, so Newton had diverged at the first step from
+the edge. This is the form of stop that design note 20 found before vstep.
+The first form began and repeated its waveform on that instant, on the
+corner of vclk. In the ngspice sources read (vsrcacct.c of an older
+release), breakpoints closer than a minimum spacing (5e-5 of the maximum
+step, 0.1 ps here) are merged, and a PULSE or PWL source sets its next
+breakpoint only when the run lands on one of its own corners, so one of
+the two sources can lose its next corner at a shared instant, and the
+step after it can cross the whole edge. That this is what happened was not
+traced in ngspice 45 itself. vpace now begins and repeats 50 ps into each
+edge, with the same corners, and none of them falls on one of vclk.
+
+With the second form, copies of the two decks that had stopped with the
+first (modulator_dc at ff_cold and -0.7 FS from the .ci/run of 2d3143f,
+and the 0.1 FS ff_cold deck of 9914bca) ran to 5.48 us, in 1760 and 1705
+CPU seconds beside a .ci/run; the 0.8 FS ff_cold deck of ea05867, which had
+stopped at 4.68866 us with vstep alone, ran to its end with the first form
+(1648 CPU seconds). These copies show that the known stops are gone, not
+that no other step can diverge: the compiled models still have no voltage
+limiting.
+
+The clean-clone .ci/run of 87ac1aa (the circuits of ea05867 and vpace in
+its second form) ended with exit 0 in about 84 minutes, two of the copies
+above running beside it for its first 40 minutes: SIGNOFF PASS for both
+configurations (models 5018 s, drawn integrator 518 s), every row met, the
+three planted faults of geoar and the layout fault of sc_integrator caught.
+All 13 modulator_dc runs and the test_mode and power runs reached their
+ends at the first try: dc_code 0.0016 to 0.0813 LSB with no auto-reset,
+dc_code_full_scale 0.078 LSB, model_agreement at most 0.0625 LSB,
+test_mode_thresholds 1.0 mV, power 2.81 mW; shift_after_same_sign 0.29,
+1.13, 1.52 and 0.08% and shift_match 0.53, 1.38, 0.78 and 0.92% at tt,
+ss_hot, ss_cold and ff_cold, shift_match_mismatch 0.89% (all extracted).
+The modulator_dc runs took 1487 to 1914 CPU seconds each (806 to 958 in
+the run of ceac77f), 27453 s in all.

@@ -31,9 +31,9 @@ The diagram below shows the signal path of one channel.
 ## 2 Results
 
 The table below gives every locked row at the four locked corners, from the
-run of `.ci/run` on a clean clone of ceac77f (the circuits of this tree; the
-commits after it change a planted fault, documents and recorded results
-only, and the run of c66a253 gave the same figures), with the input driven from 50 Ohm a side and refp, refn and vcm from
+run of `.ci/run` on a clean clone of 87ac1aa (the circuits and benches of
+this tree; the commit after it changes documents and recorded results
+only), with the input driven from 50 Ohm a side and refp, refn and vcm from
 5 Ohm. A figure marked E comes from a simulation with the second integrator
 extracted from its layout (Magic's extraction, with the fingers that are the
 same device written once with m, design note 33) and every other cell from
@@ -45,53 +45,59 @@ the same figures with the margins and plots.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| dc_code, mean code error at -0.7, 0.1, 0.8 FS (LSB) | 0.5 | 0.059, 0.006, 0.066 E | 0.059, 0.002, 0.066 E | 0.036, 0.006, 0.034 E | 0.067, 0.006, 0.081 E | modulator_dc |
+| dc_code, mean code error at -0.7, 0.1, 0.8 FS (LSB) | 0.5 | 0.059, 0.002, 0.066 E | 0.059, 0.014, 0.058 E | 0.036, 0.006, 0.034 E | 0.059, 0.006, 0.081 E | modulator_dc |
 | dc_resets, auto-resets in those runs | 0 | 0, 0, 0 E | 0, 0, 0 E | 0, 0, 0 E | 0, 0, 0 E | modulator_dc |
-| dc_code_full_scale, +15 LSB (LSB) | 0.5 | 0.086, no auto-reset E | | | | modulator_dc |
-| power at 1.2 V and 27 C (mW) | 3.5 | 2.47 E | | | | power |
-| shift_match (%) | 2 | 1.09 E | 0.84 E | 1.38 E | 1.47 E | shift |
-| shift_match_mismatch, mean + 3 sigma of 10 samples (%) | 2 | 2.02 E, pending | | | | shift |
-| sc_ota_gain (dB) | 55 | 70.2 S | 64.9 S | 73.7 S | 74.0 S | ota_fc |
-| ota_fc_pm, ota_fc_cm_pm (deg) | 60, 45 | 81.1, 92.4 S | 76.4, 90.9 S | 76.6, 87.9 S | 77.2, 93.5 S | ota_fc_loop |
+| dc_code_full_scale, +15 LSB (LSB) | 0.5 | 0.078, no auto-reset E |  |  |  | modulator_dc |
+| power at 1.2 V and 27 C (mW) | 3.5 | 2.81 E |  |  |  | power |
+| shift_match (%) | 2 | 0.53 E | 1.38 E | 0.78 E | 0.92 E | shift |
+| shift_match_mismatch, mean + 3 sigma of 10 samples (%) | 2 | 0.89 E |  |  |  | shift |
+| sc_ota_gain (dB) | 55 | 68.5 S | 62.7 S | 71.9 S | 72.4 S | ota_fc |
+| ota_fc_pm, ota_fc_cm_pm (deg) | 60, 45 | 82.2, 92.7 S | 77.8, 91.0 S | 78.0, 87.1 S | 78.5, 93.8 S | ota_fc_loop |
 | ota_miller_pm, ota_miller_cm_pm (deg) | 60, 45 | 76.3, 67.6 S | 79.5, 58.2 S | 81.2, 68.7 S | 72.5, 64.2 S | ota_miller_loop |
-| threshold_sigma, 30 samples (mV) | 6 | 4.40 mean RMS S | | | | quantizer_offset |
-| test_mode_thresholds (mV) | 2 | 1.0 E | | | | test_mode |
-| bias_startup (us) | 10 | 0.16 S | 0.20 S | 0.19 S | 0.12 S | bias_startup |
-| decision_time, stretch (ns) | 2 | | 0.94 S | | | comparator_speed |
-| overrange_fire, overrange_hold (D) | 8 min, 15 max | 10.3, 10.3 E | 9.6, 9.1 E | 10.3, 9.6 E | 11.1, 10.4 E | overrange |
-| overrange_margin (ns) | 0 | 1.33 E | 1.59 E | 1.85 E | 1.12 E | overrange |
-| reset_offset, v1 in reset at -0.7, 0.8, 1 FS (mV) | 16 | 1.5, 1.7, 2.1 S | 2.9, 3.3, 4.1 S | 4.1, 4.7, 5.8 S | 0.8, 0.9, 1.1 S | ct_reset |
-| model_agreement, model against transistors at -0.7, 0.1, 0.8 FS (LSB) | 0.25 | 0.016, 0.008, 0.031 M/E | 0.039, 0.016, 0.055 M/E | 0.039, 0.008, 0.047 M/E | 0.016, 0.008, 0.000 M/E | modulator_dc |
-| sndr, 100 kHz at -6 dBFS (dB) | 68 | 76.8 M | 75.3 M | 77.9 M | 78.6 M | model_sndr |
-| sndr_stretch (dB) | 80 | 76.8 M | 75.3 M | 77.9 M | 78.6 M | model_sndr |
-| logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | | | logic_bench, logic_reset, logic_flow |
-| logic_setup, logic_hold at the slow and fast corners (ns) | 0 | 0.139, 0.168 | | | | logic_flow |
+| threshold_sigma, 30 samples (mV) | 6 | 4.40 mean RMS S |  |  |  | quantizer_offset |
+| test_mode_thresholds (mV) | 2 | 1.0 E |  |  |  | test_mode |
+| bias_startup (us) | 10 | 0.17 S | 0.22 S | 0.20 S | 0.13 S | bias_startup |
+| decision_time, stretch (ns) | 2 |  | 0.94 S |  |  | comparator_speed |
+| overrange_fire, overrange_hold (D) | 8 min, 15 max | 10.9, 10.2 E | 9.6, 9.3 E | 10.3, 9.6 E | 11.0, 10.3 E | overrange |
+| overrange_margin (ns) | 0 | 1.36 E | 1.64 E | 1.89 E | 1.14 E | overrange |
+| reset_offset, v1 in reset at -0.7, 0.8, 1 FS (mV) | 16 | 1.5, 1.7, 2.1 S | 2.9, 3.3, 4.1 S | 4.1, 4.7, 5.9 S | 0.8, 0.9, 1.1 S | ct_reset |
+| model_agreement, model against transistors at -0.7, 0.1, 0.8 FS (LSB) | 0.25 | 0.023, 0.008, 0.023 M/E | 0.047, 0.000, 0.062 M/E | 0.039, 0.000, 0.047 M/E | 0.023, 0.008, 0.000 M/E | modulator_dc |
+| sndr, 100 kHz at -6 dBFS (dB) | 68 | 77.1 M | 75.3 M | 77.6 M | 78.7 M | model_sndr |
+| sndr_stretch (dB) | 80 | 77.1 M | 75.3 M | 77.6 M | 78.7 M | model_sndr |
+| logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 |  |  |  | logic_bench, logic_reset, logic_flow |
+| logic_setup, logic_hold at the slow and fast corners (ns) | 0 | 0.139, 0.168 |  |  |  | logic_flow |
 
 The drawn second integrator has its own sign-off (signoff/sc_integrator.toml),
-which ends SIGNOFF OPEN: DRC clean in the kit's KLayout deck, LVS matched,
-29841 um2, the planted layout fault caught, and the shift bench on its
+which ends SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched,
+30771 um2, the planted layout fault caught, and the shift bench on its
 extracted netlist with the figures of the shift_match row above; its own row
-shift_after_same_sign (2%) gives 0.11, 1.62, 5.97 and 0.66% at tt, ss_hot,
-ss_cold and ff_cold and stands in signoff/pending (design note
-31). ota_fc takes its input common mode from a replica of its own input
+shift_after_same_sign (2%) gives 0.29, 1.13, 1.52 and 0.08% at tt, ss_hot,
+ss_cold and ff_cold (design notes 31 and 34). ota_fc takes its input common mode from a replica of its own input
 stage (about 0.8 V) and
 its top-plate switches are pmos (design notes 26 and 27). The block runs give
 these further figures, none of them a row: hold-phase margin of the second
-integrator 63 to 72 deg (design target 45), output common-mode error of
-ota_fc within 8 mV of vcm, and the operating point of its input stage with
-the tail 0.29 V and the pair 0.45 V above saturation at ss_cold (schematic,
-ota_fc bench). The lock-up bench (`make lockup`) finds no lock-up and no
+integrator 66 to 74 deg (design target 45; ota_fc_loop in the same
+`.ci/run`, schematic), and, from runs of the ota_fc bench before ota_fc
+took 13 uA (design note 27, schematic), output common-mode error of ota_fc
+within 8 mV of vcm and the operating point of its input stage with the
+tail 0.29 V and the pair 0.45 V above saturation at ss_cold. The lock-up bench (`make lockup`) finds no lock-up and no
 trap in 368 restarts at each corner's measured swings and overrange trip,
-and at those of the four crossed corners. The crossed corners of this tree
-are in design note 30: every row is met there except shift_match at
-ff_wcs_hot (2.37%), which stands in signoff/pending.
+and at those of the four crossed corners. At the crossed corners, shift and
+shift_history on this tree's integrator and bias give shift_match 1.61,
+1.19, 1.26 and 1.17% and shift_after_same_sign 1.24, 1.02, 0.52 and 0.19%
+at ff_hot_low, ss_bcs_cold, ff_wcs_cold and ff_wcs_hot (design note 31);
+the other benches were last run there in full by `make crossed` on the
+circuits of design note 30, before ota_fc took 13 uA, and met every row
+there but shift_match at ff_wcs_hot (2.37%), which this tree meets.
 
-The whole `.ci/run` of ceac77f took about 53 minutes on eight cores. The
-models configuration took 51 minutes, with 13 whole-modulator runs of 14 to 21
-minutes each including the model's block runs (247 minutes in all),
-model_sndr at about 3 minutes a corner, test_mode at 10 minutes and the
-shift bench 14 runs of up to 2.3 minutes, and the drawn integrator's
-configuration 6 minutes beside it. No whole-modulator run needed the second
+The whole `.ci/run` of 87ac1aa took about 84 minutes on eight cores, two
+other simulations running beside it for its first 40 minutes. The models
+configuration took 84 minutes, with 13 whole-modulator runs of 27 to 41
+minutes each including the model's block runs (458 minutes in all; vpace of
+design note 34 holds their steps short in every clock edge), model_sndr at
+about 3 minutes a corner, test_mode at 15 minutes, power at 12 minutes and
+the shift bench 14 runs of up to 2.6 minutes, and the drawn integrator's
+configuration 9 minutes beside it. No whole-modulator run needed the second
 run with a smaller step (design note 28).
 
 ## 3 Tools
