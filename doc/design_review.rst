@@ -274,12 +274,11 @@ Every block bench, the overrange bench and model_sndr were run once at four
 crossings of the ranges that the locked corners leave out: ff at 1.08 V and
 105 C with bcs passives, ss with bcs passives at -40 C, and ff with wcs
 passives at 1.32 V at both temperature ends (``make crossed``, design notes
-16, 23 and 30). In the last full run (design note 30, before ota_fc took
-13 uA) every row was met there except shift_match at ff_wcs_hot (2.37%). On
-the integrator and bias of this tree, shift and shift_history at the four
-crossings give shift_match 1.17 to 1.61% and shift_after_same_sign 0.19 to
-1.24% (design note 31); the other benches were not run there again. The lock-up bench with the smallest swings and trip found
-there (56.5 LSB, 17.3 D, 8.1 D) finds no lock-up and no trap.
+16, 23, 30 and 35). In the run of this tree every row is met there;
+shift_match at ff_wcs_hot, which missed before ota_fc took 13 uA (2.37%),
+is 1.17%. The lock-up bench with the smallest swings and trip of design
+note 30 (56.5 LSB, 17.3 D, 8.1 D) found no lock-up and no trap; it was not
+run again with those of design note 35 (57.5 LSB, 17.1 D, 8.1 D).
 
 5. Review of the input common mode of ota_fc
 ============================================

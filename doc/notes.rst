@@ -1684,3 +1684,35 @@ test_mode_thresholds 1.0 mV, power 2.81 mW; shift_after_same_sign 0.29,
 ss_hot, ss_cold and ff_cold, shift_match_mismatch 0.89% (all extracted).
 The modulator_dc runs took 1487 to 1914 CPU seconds each (806 to 958 in
 the run of ceac77f), 27453 s in all.
+
+35. Crossed corners with ota_fc at 13 uA
+========================================
+
+`make crossed` was run again on the tree of 0b1284b (52 runs, the second
+integrator extracted, all of them to their ends, `build/crossed/table.md`,
+outside CI). The table gives the main figures at the four crossings.
+
+============================  ============  ============  ============  ============
+Figure                        ff_hot_low    ss_bcs_cold   ff_wcs_cold   ff_wcs_hot
+============================  ============  ============  ============  ============
+ota_fc gain (dB)              58.0          70.0          74.1          66.9
+ota_fc_loop margins (deg)     82.8, 97.4    80.1, 87.4    78.1, 93.2    77.3, 96.4
+ota_miller_loop margins       73.4, 59.3    75.5, 62.6    79.6, 71.0    80.2, 72.0
+shift error (%)               1.61          1.19          1.26          1.17
+shift after same sign (%)     1.24          1.02          0.52          0.19
+overrange fire, hold (D)      8.58, 8.13    10.15, 10.14  11.07, 10.36  9.51, 8.82
+v1 in reset, worst (mV)       2.5           6.9           0.9           1.3
+bias start-up (us)            0.17          0.19          0.14          0.16
+model SNDR at -6 dBFS (dB)    75.9          78.5          77.9          75.5
+v1 and v2 swing (LSB, D)      57.5, 17.1    57.9, 17.5    104.1, 21.7   105.1, 21.2
+============================  ============  ============  ============  ============
+
+(loop margins in the order differential and common mode; all figures on
+schematics except the shift rows and the overrange bench, which hold the
+extracted integrator.) Every row of the limits is met at the four
+crossings; sndr_stretch (80 dB, a stretch row) is missed there as at the
+locked corners. shift_match at ff_wcs_hot, which missed in design note 30
+(2.37%), is now 1.17%. The lock-up bench was not run again with these
+swings and trips; the nearest it has run are those of design note 30
+(56.5 LSB, 17.3 D and 8.1 D at ff_hot_low), which found no lock-up and no
+trap.

@@ -82,13 +82,10 @@ took 13 uA (design note 27, schematic), output common-mode error of ota_fc
 within 8 mV of vcm and the operating point of its input stage with the
 tail 0.29 V and the pair 0.45 V above saturation at ss_cold. The lock-up bench (`make lockup`) finds no lock-up and no
 trap in 368 restarts at each corner's measured swings and overrange trip,
-and at those of the four crossed corners. At the crossed corners, shift and
-shift_history on this tree's integrator and bias give shift_match 1.61,
-1.19, 1.26 and 1.17% and shift_after_same_sign 1.24, 1.02, 0.52 and 0.19%
-at ff_hot_low, ss_bcs_cold, ff_wcs_cold and ff_wcs_hot (design note 31);
-the other benches were last run there in full by `make crossed` on the
-circuits of design note 30, before ota_fc took 13 uA, and met every row
-there but shift_match at ff_wcs_hot (2.37%), which this tree meets.
+and at those of the four crossed corners of design note 30. `make crossed` on
+this tree (design note 35, outside CI) meets every row at the four
+crossings, with shift_match 1.17 to 1.61% and shift_after_same_sign 0.19
+to 1.24%.
 
 The whole `.ci/run` of 87ac1aa took about 84 minutes on eight cores, two
 other simulations running beside it for its first 40 minutes. The models
