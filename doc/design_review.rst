@@ -276,9 +276,8 @@ crossings of the ranges that the locked corners leave out: ff at 1.08 V and
 passives at 1.32 V at both temperature ends (``make crossed``, design notes
 16, 23, 30 and 35). In the run of this tree every row is met there;
 shift_match at ff_wcs_hot, which missed before ota_fc took 13 uA (2.37%),
-is 1.17%. The lock-up bench with the smallest swings and trip of design
-note 30 (56.5 LSB, 17.3 D, 8.1 D) found no lock-up and no trap; it was not
-run again with those of design note 35 (57.5 LSB, 17.1 D, 8.1 D).
+is 1.17%. The lock-up bench with the smallest swings and trip found
+there (57.5 LSB, 17.1 D, 8.1 D) finds no lock-up and no trap.
 
 5. Review of the input common mode of ota_fc
 ============================================

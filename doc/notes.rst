@@ -1712,7 +1712,7 @@ schematics except the shift rows and the overrange bench, which hold the
 extracted integrator.) Every row of the limits is met at the four
 crossings; sndr_stretch (80 dB, a stretch row) is missed there as at the
 locked corners. shift_match at ff_wcs_hot, which missed in design note 30
-(2.37%), is now 1.17%. The lock-up bench was not run again with these
-swings and trips; the nearest it has run are those of design note 30
-(56.5 LSB, 17.3 D and 8.1 D at ff_hot_low), which found no lock-up and no
-trap.
+(2.37%), is now 1.17%. The lock-up bench (build/lockup/lockup_tb, run by
+hand) with these swings and the overrange hold figure as the trip (57.5
+LSB, 17.1 D and 8.1 D; 57.9, 17.5 and 10.1; 104.1, 21.7 and 10.4; 105.1,
+21.2 and 8.8) finds no lock-up and no trap in 368 cases each.
